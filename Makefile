@@ -20,7 +20,7 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	@mkdir -p $(BUILD)/netlist/$* $(BUILD)/xschem-home/.xschem
 	HOME=$(abspath $(BUILD)/xschem-home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	    --tcl 'set undo_type memory' -o $(abspath $(BUILD)/netlist/$*) $<
-	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*+/+/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' \
 	    $(BUILD)/netlist/$*/$*.spice > $@
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
@@ -40,13 +40,15 @@ setup: .venv
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	@echo "Open items (signoff/pending):"
+	@grep -v '^#' signoff/pending | grep . | sed 's/^/    /'
 	signoff run $(CONFIG) -j $(JOBS)
 
 lane: all
 	signoff sim $(CONFIG) lane --corner typical --out $(BUILD)/lane-typical
 
 lane-cost: all
-	OTTRA_LANE_BITS=20 signoff sim $(CONFIG) lane --corner typical --out $(BUILD)/lane-cost
+	signoff sim $(CONFIG) lane_cost --corner typical --out $(BUILD)/lane-cost
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,60 @@
+clock receiver with the channel's reduced swing
+
+.param period=1n tedge=250p
+
+* Feed the supplies, the receiver from its own source
+Vvdd vdd 0 {vdd}
+Vvdd_rx vdd_rx 0 {vdd}
+Vvddt vddt 0 {vdd}
+Vvss vss 0 0
+
+* Drive the pad as the channel leaves it, 0.3 V about the mid level with slow edges
+Vclk clk 0 pulse({0.25*vdd} {0.75*vdd} 0.2n {tedge} {tedge} {period/2-tedge} {period})
+Xsource clk pad vss rppd w=4u l=5.9u m=8 b=0
+Xpad pad vss cparasitic c=200f
+
+* Terminate, filter and receive
+Xterm pad vddt rx_term
+Xvref pad vref vddt vss rx_vref
+Xrx pad vref en ck vdd_rx vss rx_clkrx
+
+* Drive the enable from a CMOS gate
+Ven en_in 0 0
+Xen_p en en_in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+Xen_n en en_in vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+
+* Load with one delay stage input and its wire
+Xload_p load ck vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+Xload_n load ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+Xwire ck vss cparasitic c=10f
+Xload_wire load vss cparasitic c=5f
+
+* Start the filter at the mid level to skip its settling
+.ic v(vref)={0.75*vdd} v(xvref.mid1)={0.75*vdd} v(xvref.mid2)={0.75*vdd}
+
+.control
+set num_threads=1
+tran 1p 40n 0 2p
+let half = 0.5 * v(vdd)[0]
+let mid = 0.75 * v(vdd)[0]
+
+* Time the edges of cycles 30 and 35
+meas tran ck_rise when v(ck)=$&half rise=30
+meas tran ck_fall when v(ck)=$&half fall=30
+meas tran ck_rise_next when v(ck)=$&half rise=31
+meas tran ck_rise_b when v(ck)=$&half rise=35
+meas tran ck_fall_b when v(ck)=$&half fall=35
+meas tran ck_rise_b_next when v(ck)=$&half rise=36
+let pad_start = ck_rise - 1n
+meas tran pad_rise when v(pad)=$&mid rise=1 td=$&pad_start
+meas tran pad_swing pp v(pad) from=ck_rise to=ck_rise_b
+
+* Report swing, delay and duty-cycle error
+let clkrx_swing_pad_mv = 1e3 * pad_swing
+let clkrx_swing_delay_ps = 1e12 * (ck_rise - pad_rise)
+let high_a = ck_fall - ck_rise
+let high_b = ck_fall_b - ck_rise_b
+let clkrx_swing_duty_ps = 1e12 * (0.5 * (high_a + high_b) - 0.25 * (ck_rise_next - ck_rise + ck_rise_b_next - ck_rise_b))
+print clkrx_swing_pad_mv clkrx_swing_delay_ps clkrx_swing_duty_ps
+.endc
+.end

@@ -1,0 +1,208 @@
+OTTRA equaliser PRBS7 response and idle current at codes 0, 8 and 15
+
+* Supplies and static controls
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vhigh code_high 0 {vdd}
+Vlow code_low 0 0
+
+* Drop the enable at 66 ns for the idle check, and raise it again at 150 ns
+Ven en_source 0 PWL(0 {vdd} 66.0n {vdd} 66.1n 0 150n 0 150.1n {vdd})
+Ren en_source en 1k
+
+* Each code has its own cell supply, line, termination, reference and reference current.
+* The line is a 50 ohm driver into shunt RC branches fitted to 6 dB at 1 GHz
+* (3.6 dB at 500 MHz, 1.2 dB at 100 MHz), in place of the channel model.
+* The reference current comes from a PMOS mirror, so it loses compliance when the cell opens it.
+
+* Code 0
+Vcell0 vdd_cell0 0 {vdd}
+Vpattern0 pattern0 0 PWL(0.000n {vdd} 0.500n {vdd} 0.550n 0 3.500n 0 3.550n {vdd} 4.000n {vdd} 4.050n 0 6.500n 0 6.550n {vdd} 7.500n {vdd} 7.550n 0 9.500n 0 9.550n {vdd} 10.000n {vdd} 10.050n 0 10.500n 0 10.550n {vdd} 11.000n {vdd} 11.050n 0 12.500n 0 12.550n {vdd} 14.500n {vdd} 14.550n 0 15.500n 0 15.550n {vdd} 16.000n {vdd} 16.050n 0 17.500n 0 17.550n {vdd} 18.000n {vdd} 18.050n 0 18.500n 0 18.550n {vdd} 19.500n {vdd} 19.550n 0 20.500n 0 20.550n {vdd} 22.000n {vdd} 22.050n 0 22.500n 0 22.550n {vdd} 23.000n {vdd} 23.050n 0 23.500n 0 23.550n {vdd} 24.000n {vdd} 24.050n 0 25.000n 0 25.050n {vdd} 27.500n {vdd} 27.550n 0 28.000n 0 28.050n {vdd} 28.500n {vdd} 28.550n 0 30.500n 0 30.550n {vdd} 32.000n {vdd} 32.050n 0 33.500n 0 33.550n {vdd} 34.000n {vdd} 34.050n 0 35.000n 0 35.050n {vdd} 35.500n {vdd} 35.550n 0 36.500n 0 36.550n {vdd} 37.500n {vdd} 37.550n 0 38.000n 0 38.050n {vdd} 39.000n {vdd} 39.050n 0 39.500n 0 39.550n {vdd} 40.000n {vdd} 40.050n 0 40.500n 0 40.550n {vdd} 41.500n {vdd} 41.550n 0 42.000n 0 42.050n {vdd} 44.000n {vdd} 44.050n 0 44.500n 0 44.550n {vdd} 45.500n {vdd} 45.550n 0 47.000n 0 47.050n {vdd} 48.000n {vdd} 48.050n 0 48.500n 0 48.550n {vdd} 49.000n {vdd} 49.050n 0 50.000n 0 50.050n {vdd} 50.500n {vdd} 50.550n 0 51.000n 0 51.050n {vdd} 52.500n {vdd} 52.550n 0 53.000n 0 53.050n {vdd} 54.500n {vdd} 54.550n 0 55.500n 0 55.550n {vdd} 56.500n {vdd} 56.550n 0 57.500n 0 57.550n {vdd} 58.000n {vdd} 58.050n 0 58.500n 0 58.550n {vdd} 59.000n {vdd} 59.050n 0 59.500n 0 59.550n {vdd} 60.000n {vdd} 60.050n 0 60.500n 0 60.550n {vdd})
+Rdriver0 pattern0 pad0 50
+Cline0 pad0 0 9.3p
+Rskin0 pad0 skin0 284
+Cskin0 skin0 0 36.4p
+Rdielectric0 pad0 dielectric0 111
+Cdielectric0 dielectric0 0 6.25p
+Xterm0 vdd pad0 vss rppd w=10u l=1.65u m=1 b=0
+Vref0 vref_source0 0 0.9
+Rref0 vref_source0 vref0 2k
+Xcrefh0 vdd vref0 cap_cmim w=25u l=25u m=1
+Xcrefl0 vref0 vss cap_cmim w=25u l=25u m=1
+Ibias0 gate0 0 50u
+Xmirror0 gate0 gate0 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+Xsource0 iref_bench0 gate0 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+Viref0 iref_bench0 iref0 0
+X0 pad0 vref0 code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low en iref0 outp0 outn0 vdd_cell0 vdd_cell0 vss rx_eq
+Xslp0 outp0 vss cparasitic C=20f
+Xwp0 outp0 vss cparasitic C=10f
+Xsln0 outn0 vss cparasitic C=20f
+Xwn0 outn0 vss cparasitic C=10f
+
+* Code 8
+Vcell8 vdd_cell8 0 {vdd}
+Vpattern8 pattern8 0 PWL(0.000n {vdd} 0.500n {vdd} 0.550n 0 3.500n 0 3.550n {vdd} 4.000n {vdd} 4.050n 0 6.500n 0 6.550n {vdd} 7.500n {vdd} 7.550n 0 9.500n 0 9.550n {vdd} 10.000n {vdd} 10.050n 0 10.500n 0 10.550n {vdd} 11.000n {vdd} 11.050n 0 12.500n 0 12.550n {vdd} 14.500n {vdd} 14.550n 0 15.500n 0 15.550n {vdd} 16.000n {vdd} 16.050n 0 17.500n 0 17.550n {vdd} 18.000n {vdd} 18.050n 0 18.500n 0 18.550n {vdd} 19.500n {vdd} 19.550n 0 20.500n 0 20.550n {vdd} 22.000n {vdd} 22.050n 0 22.500n 0 22.550n {vdd} 23.000n {vdd} 23.050n 0 23.500n 0 23.550n {vdd} 24.000n {vdd} 24.050n 0 25.000n 0 25.050n {vdd} 27.500n {vdd} 27.550n 0 28.000n 0 28.050n {vdd} 28.500n {vdd} 28.550n 0 30.500n 0 30.550n {vdd} 32.000n {vdd} 32.050n 0 33.500n 0 33.550n {vdd} 34.000n {vdd} 34.050n 0 35.000n 0 35.050n {vdd} 35.500n {vdd} 35.550n 0 36.500n 0 36.550n {vdd} 37.500n {vdd} 37.550n 0 38.000n 0 38.050n {vdd} 39.000n {vdd} 39.050n 0 39.500n 0 39.550n {vdd} 40.000n {vdd} 40.050n 0 40.500n 0 40.550n {vdd} 41.500n {vdd} 41.550n 0 42.000n 0 42.050n {vdd} 44.000n {vdd} 44.050n 0 44.500n 0 44.550n {vdd} 45.500n {vdd} 45.550n 0 47.000n 0 47.050n {vdd} 48.000n {vdd} 48.050n 0 48.500n 0 48.550n {vdd} 49.000n {vdd} 49.050n 0 50.000n 0 50.050n {vdd} 50.500n {vdd} 50.550n 0 51.000n 0 51.050n {vdd} 52.500n {vdd} 52.550n 0 53.000n 0 53.050n {vdd} 54.500n {vdd} 54.550n 0 55.500n 0 55.550n {vdd} 56.500n {vdd} 56.550n 0 57.500n 0 57.550n {vdd} 58.000n {vdd} 58.050n 0 58.500n 0 58.550n {vdd} 59.000n {vdd} 59.050n 0 59.500n 0 59.550n {vdd} 60.000n {vdd} 60.050n 0 60.500n 0 60.550n {vdd})
+Rdriver8 pattern8 pad8 50
+Cline8 pad8 0 9.3p
+Rskin8 pad8 skin8 284
+Cskin8 skin8 0 36.4p
+Rdielectric8 pad8 dielectric8 111
+Cdielectric8 dielectric8 0 6.25p
+Xterm8 vdd pad8 vss rppd w=10u l=1.65u m=1 b=0
+Vref8 vref_source8 0 0.9
+Rref8 vref_source8 vref8 2k
+Xcrefh8 vdd vref8 cap_cmim w=25u l=25u m=1
+Xcrefl8 vref8 vss cap_cmim w=25u l=25u m=1
+Ibias8 gate8 0 50u
+Xmirror8 gate8 gate8 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+Xsource8 iref_bench8 gate8 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+Viref8 iref_bench8 iref8 0
+X8 pad8 vref8 code_low code_low code_low code_low code_low code_low code_low code_high code_high code_high code_high code_high code_high code_high code_high en iref8 outp8 outn8 vdd_cell8 vdd_cell8 vss rx_eq
+Xslp8 outp8 vss cparasitic C=20f
+Xwp8 outp8 vss cparasitic C=10f
+Xsln8 outn8 vss cparasitic C=20f
+Xwn8 outn8 vss cparasitic C=10f
+
+* Code 15
+Vcell15 vdd_cell15 0 {vdd}
+Vpattern15 pattern15 0 PWL(0.000n {vdd} 0.500n {vdd} 0.550n 0 3.500n 0 3.550n {vdd} 4.000n {vdd} 4.050n 0 6.500n 0 6.550n {vdd} 7.500n {vdd} 7.550n 0 9.500n 0 9.550n {vdd} 10.000n {vdd} 10.050n 0 10.500n 0 10.550n {vdd} 11.000n {vdd} 11.050n 0 12.500n 0 12.550n {vdd} 14.500n {vdd} 14.550n 0 15.500n 0 15.550n {vdd} 16.000n {vdd} 16.050n 0 17.500n 0 17.550n {vdd} 18.000n {vdd} 18.050n 0 18.500n 0 18.550n {vdd} 19.500n {vdd} 19.550n 0 20.500n 0 20.550n {vdd} 22.000n {vdd} 22.050n 0 22.500n 0 22.550n {vdd} 23.000n {vdd} 23.050n 0 23.500n 0 23.550n {vdd} 24.000n {vdd} 24.050n 0 25.000n 0 25.050n {vdd} 27.500n {vdd} 27.550n 0 28.000n 0 28.050n {vdd} 28.500n {vdd} 28.550n 0 30.500n 0 30.550n {vdd} 32.000n {vdd} 32.050n 0 33.500n 0 33.550n {vdd} 34.000n {vdd} 34.050n 0 35.000n 0 35.050n {vdd} 35.500n {vdd} 35.550n 0 36.500n 0 36.550n {vdd} 37.500n {vdd} 37.550n 0 38.000n 0 38.050n {vdd} 39.000n {vdd} 39.050n 0 39.500n 0 39.550n {vdd} 40.000n {vdd} 40.050n 0 40.500n 0 40.550n {vdd} 41.500n {vdd} 41.550n 0 42.000n 0 42.050n {vdd} 44.000n {vdd} 44.050n 0 44.500n 0 44.550n {vdd} 45.500n {vdd} 45.550n 0 47.000n 0 47.050n {vdd} 48.000n {vdd} 48.050n 0 48.500n 0 48.550n {vdd} 49.000n {vdd} 49.050n 0 50.000n 0 50.050n {vdd} 50.500n {vdd} 50.550n 0 51.000n 0 51.050n {vdd} 52.500n {vdd} 52.550n 0 53.000n 0 53.050n {vdd} 54.500n {vdd} 54.550n 0 55.500n 0 55.550n {vdd} 56.500n {vdd} 56.550n 0 57.500n 0 57.550n {vdd} 58.000n {vdd} 58.050n 0 58.500n 0 58.550n {vdd} 59.000n {vdd} 59.050n 0 59.500n 0 59.550n {vdd} 60.000n {vdd} 60.050n 0 60.500n 0 60.550n {vdd})
+Rdriver15 pattern15 pad15 50
+Cline15 pad15 0 9.3p
+Rskin15 pad15 skin15 284
+Cskin15 skin15 0 36.4p
+Rdielectric15 pad15 dielectric15 111
+Cdielectric15 dielectric15 0 6.25p
+Xterm15 vdd pad15 vss rppd w=10u l=1.65u m=1 b=0
+Vref15 vref_source15 0 0.9
+Rref15 vref_source15 vref15 2k
+Xcrefh15 vdd vref15 cap_cmim w=25u l=25u m=1
+Xcrefl15 vref15 vss cap_cmim w=25u l=25u m=1
+Ibias15 gate15 0 50u
+Xmirror15 gate15 gate15 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+Xsource15 iref_bench15 gate15 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+Viref15 iref_bench15 iref15 0
+X15 pad15 vref15 code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high en iref15 outp15 outn15 vdd_cell15 vdd_cell15 vss rx_eq
+Xslp15 outp15 vss cparasitic C=20f
+Xwp15 outp15 vss cparasitic C=10f
+Xsln15 outn15 vss cparasitic C=20f
+Xwn15 outn15 vss cparasitic C=10f
+
+.control
+set num_threads=1
+tran 25p 200n
+
+* Check the line levels
+meas tran pad_high max v(pad0) from=5n to=60n
+meas tran pad_low min v(pad0) from=5n to=60n
+echo pad_high_v = $&pad_high
+echo pad_low_v = $&pad_low
+
+* Measure the common mode and the supply current while running
+let cm_low = 10
+let cm_high = 0
+foreach n 0 8 15
+  let common$n = (v(outp$n) + v(outn$n)) / 2
+  meas tran cm$n avg common$n from=5n to=64n
+  meas tran run$n avg i(Vcell$n) from=5n to=64n
+  let cm = cm$n
+  let run = -run$n * 1e6
+  echo outcm_code{$n}_v = $&cm
+  echo supply_code{$n}_ua = $&run
+  if cm < cm_low
+    let cm_low = cm
+  end
+  if cm > cm_high
+    let cm_high = cm
+  end
+end
+echo outcm_min_v = $&cm_low
+echo outcm_max_v = $&cm_high
+
+* Measure the idle current of each cell and of its reference input once settled
+let worst_idle = 0
+foreach n 0 8 15
+  meas tran idle$n avg i(Vcell$n) from=140n to=150n
+  meas tran idleref$n avg i(Viref$n) from=140n to=150n
+  let idle = abs(idle$n) * 1e6
+  let idleref = abs(idleref$n) * 1e6
+  echo idle_supply_code{$n}_ua = $&idle
+  echo idle_iref_code{$n}_ua = $&idleref
+  if idle > worst_idle
+    let worst_idle = idle
+  end
+  if idleref > worst_idle
+    let worst_idle = idleref
+  end
+end
+echo idle_current_ua = $&worst_idle
+
+* Time the wake from the enable edge to the common mode within 10 mV of its final value
+let worst_wake = 0
+foreach n 0 8 15
+  meas tran final$n avg common$n from=190n to=200n
+  let threshold = final$n + 0.01
+  meas tran wake$n when common$n=$&threshold fall=last
+  let wake = (wake$n - 150.1e-9) * 1e9
+  echo wake_code{$n}_ns = $&wake
+  if wake > worst_wake
+    let worst_wake = wake
+  end
+end
+echo wake_ns = $&worst_wake
+
+* Resample on the 25 ps grid, 20 points a bit
+linearize
+
+* Mark the first point of each bit from 16 to 123, and read the bit sent at its middle
+let first = 320
+let last = 2479
+let point = vector(last - first + 1)
+let bit_start = (point - 20 * floor(point / 20)) eq 0
+
+* Search 1.5 UI of sampling phase for the widest vertical opening
+let best_code = -1
+let best_eye = -10
+foreach n 0 8 15
+  let diff = v(outp$n) - v(outn$n)
+  let sent = v(pattern$n)
+  let mid_low = first + 10
+  let mid_high = last + 10
+  let one = sent[$&mid_low, $&mid_high] gt 0.5
+  let one_mask = bit_start * one
+  let zero_mask = bit_start * (1 - one)
+  let best = -10
+  let best_phase = 0
+  let best_open = 0
+  let phase = 0
+  while phase < 30
+    let low = first + phase
+    let high = last + phase
+    let window = diff[$&low, $&high]
+    let one_low = vecmin(window + 10 * (1 - one_mask))
+    let one_high = vecmax(window - 10 * (1 - one_mask))
+    let zero_high = vecmax(window - 10 * (1 - zero_mask))
+    let zero_low = vecmin(window + 10 * (1 - zero_mask))
+    let height = one_low - zero_high
+    if height > best
+      let best = height
+      let best_phase = phase
+      let best_open = height / (one_high - zero_low)
+    end
+    let phase = phase + 1
+  end
+  if best > best_eye
+    let best_eye = best
+    let best_code = $n
+  end
+  let phase_ps = best_phase * 25
+  let best = best * 1000
+  echo eye_height_code{$n}_mv = $&best
+  echo eye_phase_code{$n}_ps = $&phase_ps
+  echo eye_open_code{$n} = $&best_open
+end
+let best_eye = best_eye * 1000
+echo eye_best_code = $&best_code
+echo eye_best_mv = $&best_eye
+.endc
+
+.end

@@ -1,0 +1,15 @@
+Transistor lane costs several CPU seconds a bit
+===============================================
+
+The first 20-bit lane (``make lane-cost``, typical, rounded up to three 8-bit
+words, 24 bits in all) took 7.35 CPU seconds a bit with ngspice's longest time
+step at 4 ps, against the one second a bit that the plan assumed. The lane
+holds about 1,500 MOS devices, a third of them in the three delay lines, and
+its clocks and data toggle on every 500 ps, so the step stays short.
+
+KLU would not find the operating point of the lane, so Sparse 1.3 stays. With
+the longest step raised to 10 ps the same run took 4.1 CPU seconds a bit, and
+the combiner output moved by 2.4 mV at most against the 4 ps run; 20 ps saved
+only 12% more. The lane bench therefore uses 10 ps, 100 bits of start-up and 24
+bits of margin for the pipeline's latency, so a corner simulates 264 bits and
+compares about 150.

@@ -1,0 +1,1 @@
+"""OTTRA lane model and benches"""
