@@ -40,7 +40,7 @@ Faults found in the plan
      - Bench ``retimer`` (four slicers, 1 to 300 mV): 13, 4 and 8 of 144 bits
        wrong or late at slow, typical and fast, all at inputs of 1 and 2 mV;
        every bit from 5 mV up is right. Open, listed in ``signoff/pending``.
-       Transistor lane at fast: run by CI, see the README.
+       Transistor lane at fast: 0 errors in 158 bits.
    * - 3
      - Binary codes glitch the clocks at carries.
      - high
@@ -57,9 +57,11 @@ Faults found in the plan
        with three sections, because two could not meet ripple at fast and
        settling at slow together); receive clocks wait for ``vref`` at wake.
      - Bench ``vref``: settles to 2 mV in 31.8, 37.9 and 25.8 ns and ripples
-       0.45, 0.24 and 0.87 mV at typical, slow and fast. Lane bench prints the
-       ``vref`` error at the first compared bit (README). Logic and model wake
-       cases: not yet run.
+       0.45, 0.24 and 0.87 mV at typical, slow and fast. Lane bench, from
+       power-up: ``vref`` is 13.2 mV below the clock's mean at the first
+       compared bit (70 ns) at typical, 14.1 at slow and 10.0 at fast, because
+       the equaliser's high-pass bias node charges from ``vref``; open. Logic
+       and model wake cases: not yet run.
    * - 5
      - The bank decoupling rings near 400 MHz with a Q of 10, so drivers in
        phase give up to 300 mV of droop.
@@ -75,8 +77,10 @@ Faults found in the plan
      - medium
      - Filter capacitors split between ``vddt`` and ``vss``; the equaliser's
        high-pass bias node likewise, through a ``vddt`` port on ``rx_eq``.
-     - Bench ``eq_supply``: see the README for the rejection with the split
-       bias node. Lane at slow with every aggressor in phase: not yet run.
+     - Bench ``eq_supply``: 26.8, 27.4 and 19.5 dB at typical, slow and fast
+       (row ``eq_supply_rejection``, at least 20 dB), so fast misses by 0.5 dB
+       and stays open. Lane at slow with every aggressor in phase: not yet
+       run.
    * - 7
      - The deskew range left too little room past one UI at fast.
      - medium
@@ -106,7 +110,12 @@ Faults found in the plan
      - The CPU cost of a transistor lane was unmeasured.
      - medium
      - Measure seconds a bit on a 20-bit lane first.
-     - ``make lane-cost``: see the README.
+     - ``make lane-cost`` (24 bits at typical): 7.35 CPU s a bit with a 4 ps
+       longest step, 4.1 to 4.9 s with 10 ps (the second figure with three
+       other lanes running beside it). The lane bench was sized from it: 140
+       bits of start-up, 136 compared and 24 of margin. The lane prints its
+       CPU seconds a bit at every corner; ``signoff run`` prints the time of
+       each check, not of each bench and corner.
    * - 12
      - Word alignment was never trained, and at wake the receiver can lose a
        clock cycle.

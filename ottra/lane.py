@@ -20,6 +20,10 @@ CODES = ROOT / "bench" / "lane_codes.toml"
 STEP = 4e-12
 LONGEST_STEP = 10e-12
 
+# The lane powers up from zero rather than from an operating point, which ngspice
+# could not find at the slow corner among the latches and dividers.
+RAMP = "pwl(0 0 0.2n 0 2.2n {vdd})"
+
 
 @dataclasses.dataclass
 class Plan:
@@ -106,12 +110,12 @@ def deck(plan, header, netlist):
         f".include {ROOT / 'build' / 'channel' / 'channel.spice'}",
         f".include {ROOT / 'bench' / 'package.spice'}",
         "",
-        "* board supplies and package",
-        "vtx_board vddtx_board 0 {vdd}",
+        "* board supplies and package, ramped up from zero",
+        f"vtx_board vddtx_board 0 {RAMP}",
         "xpkg_txvdd vddtx_board vddtx pkg_rail",
         "xpkg_txvss 0 vsstx pkg_rail",
-        "vrx_board vddrx 0 {vdd}",
-        "vt_board vddt_board 0 {vdd}",
+        f"vrx_board vddrx 0 {RAMP}",
+        f"vt_board vddt_board 0 {RAMP}",
         "xpkg_vddt vddt_board vddt pkg_rail",
         "",
         "* victim lane ammeters",
@@ -125,11 +129,11 @@ def deck(plan, header, netlist):
         *(f"xdecap_rx{index} vddt 0 decap" for index in range(17)),
         "",
         "* static levels",
-        "vhi hi 0 {vdd}",
+        f"vhi hi 0 {RAMP}",
         "vlo lo 0 0",
-        "ven en_src 0 {vdd}",
+        f"ven en_src 0 {RAMP}",
         "ren en_src en 1k",
-        f"vrst rstb_src 0 pwl(0 0 2n 0 {2e-9 + plan.edge:.4e} {{vdd}})",
+        f"vrst rstb_src 0 pwl(0 0 10n 0 {10e-9 + plan.edge:.4e} {{vdd}})",
         "rrst rstb_src rstb 1k",
         f"iref vddrx iref {codes['iref_ua']}u",
         "",
@@ -179,7 +183,7 @@ def deck(plan, header, netlist):
         f"xrx pad_data pad_clk {rx_codes} en rstb iref {rx_out} pd pairing rxclk vddrx_lane vddt_lane 0 rx_lane",
         *(f"cload_{name} {name} 0 5f" for name in rx_out.split() + ["pd", "pairing", "rxclk"]),
         "",
-        f".tran {STEP:.3e} {plan.stop:.4e} 0 {LONGEST_STEP:.3e}",
+        f".tran {STEP:.3e} {plan.stop:.4e} 0 {LONGEST_STEP:.3e} uic",
         ".control",
         "set num_threads=1",
         "run",
@@ -282,7 +286,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
     cost_only = "--cost" in sys.argv
-    plan = Plan(corner, float(os.environ["SIGNOFF_VDD"]), 0 if cost_only else 100, 20 if cost_only else 136,
+    plan = Plan(corner, float(os.environ["SIGNOFF_VDD"]), 0 if cost_only else 140, 20 if cost_only else 136,
                 corner_codes(corner), margin_bits=4 if cost_only else 24)
     print(f"lane: {corner}, {plan.startup_bits} start-up bits, {plan.compared_bits} compared, codes {plan.codes}", flush=True)
     text, sent = deck(plan, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])

@@ -91,14 +91,16 @@ def frame(streams, sent, offsets, slips=4):
 def eye(times, values, ui, start, bits, sent, latencies, threshold=0.0, phases=64):
     """Inner eye of a waveform carrying `bits` UIs from `start`, labelled by the bits sent.
 
-    The latency (in UIs) is the candidate that opens the eye most. Height is the widest opening
-    over the sampling phase (lowest 1 less highest 0). Width is the contiguous span of phases,
-    around that best phase, in which every 1 lies above the threshold and every 0 below it."""
+    The latency (in UIs) is the candidate that opens the eye most. Width is the contiguous span
+    of phases, around the widest opening, in which every 1 lies above the threshold and every 0
+    below it; the span may run into the neighbouring UIs, whose bits are those of the next
+    latencies. The eye's centre is the middle of that span, and its height the opening there
+    (lowest 1 less highest 0)."""
     steps = np.arange(phases) / phases
     grid = start + (np.arange(bits)[:, None] + steps[None, :]) * ui
     folded = sample(times, values, grid.ravel()).reshape(bits, phases)
     sent = np.asarray(sent, dtype=np.int8)
-    best = None
+    openings, clears = {}, {}
     for latency in latencies:
         if latency < 0 or latency + bits > sent.size:
             continue
@@ -107,23 +109,26 @@ def eye(times, values, ui, start, bits, sent, latencies, threshold=0.0, phases=6
             raise MeasurementError("the bits sent hold only one level")
         lowest_one = folded[labels == 1].min(axis=0)
         highest_zero = folded[labels == 0].max(axis=0)
-        opening = lowest_one - highest_zero
-        peak = int(np.argmax(opening))
-        if best is None or opening[peak] > best[0][best[1]]:
-            best = (opening, peak, latency, (lowest_one > threshold) & (highest_zero < threshold))
-    if best is None:
+        openings[latency] = lowest_one - highest_zero
+        clears[latency] = (lowest_one > threshold) & (highest_zero < threshold)
+    if not openings:
         raise MeasurementError("no candidate latency fits the bits sent")
-    opening, peak, latency, clear = best
-    width = 0
-    if opening[peak] > 0 and clear[peak]:
-        width = 1
-        while width < phases and clear[(peak + width) % phases]:
-            width += 1
-        back = 1
-        while width < phases and clear[(peak - back) % phases]:
-            width += 1
-            back += 1
-    return Eye(float(opening[peak]), width / phases, peak / phases, int(latency))
+    latency = max(openings, key=lambda key: openings[key].max())
+    peak = int(np.argmax(openings[latency]))
+    if not (openings[latency][peak] > 0 and clears[latency][peak]):
+        return Eye(float(openings[latency][peak]), 0.0, peak / phases, int(latency))
+
+    # Extend over the UIs either side, then centre the eye in its open span
+    closed = np.zeros(phases, dtype=bool)
+    clear = np.concatenate([clears.get(latency + 1, closed), clears[latency], clears.get(latency - 1, closed)])
+    opening = np.concatenate([openings.get(latency + 1, closed - 1.0), openings[latency], openings.get(latency - 1, closed - 1.0)])
+    first = last = peak + phases
+    while first > 0 and clear[first - 1] and last - first + 1 < phases:
+        first -= 1
+    while last < 3 * phases - 1 and clear[last + 1] and last - first + 1 < phases:
+        last += 1
+    centre = first + (last - first + 1) // 2
+    return Eye(float(opening[centre]), (last - first + 1) / phases, (centre % phases) / phases, int(latency))
 
 
 def energy(times, power, start, stop):

@@ -168,3 +168,13 @@ def test_window_outside_waveform_fails():
         measure.energy([0, 1, 2], [1, 1, 1], 1, 3)
     with pytest.raises(measure.MeasurementError):
         measure.sample([0, 1, 2], [1, 1, 1], [2.5])
+
+
+def test_eye_centre_is_the_middle_of_its_open_span():
+    ui = 500e-12
+    bits = prbs(7, 140)
+    times, values = nrz(bits, ui, 0.2, 20e-12)
+    late = np.interp(times - 150e-12, times, values, left=values[0])
+    found = measure.eye(times, late, ui, 5 * ui, 120, bits, range(3, 8))
+    assert found.phase_ui == pytest.approx(0.8, abs=0.04)
+    assert found.height == pytest.approx(0.4, abs=0.01)

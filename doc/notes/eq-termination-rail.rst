@@ -12,8 +12,8 @@ frequency, and the direct pair amplifies the difference.
 
 Returning one of the two ``hp_bias`` capacitors to ``vddt`` is the fix. The
 cell now has a ``vddt`` port between ``vdd`` and ``vss``, and C10 returns to
-it. The rejection is 23.9 dB at typical at both codes (eq_supply testbench,
-schematic). The bias resistor was raised from 10 kohm to 100 kohm, because the
-reference block has about 7.8 kohm of output resistance. Moving the
+it. The rejection is then 26.8, 27.4 and 19.5 dB at typical, slow and fast
+(eq_supply testbench, schematic, with the 10 kohm bias resistor of the note
+on the lane's reference), so fast still misses by 0.5 dB. Moving the
 capacitors from ``vdd`` to ``vss`` first took the gain from ``vdd`` to the
 output at code 15 from -20 dB to -42 dB.
