@@ -39,7 +39,6 @@ class Plan:
     source_ohm: float = 100.0
     data_delay: float = 200e-12
     clock_delay: float = 1e-9
-
     margin_bits: int = 24
 
     @property
@@ -103,10 +102,8 @@ def deck(plan, header, netlist):
     lines = [
         f"* OTTRA lane at {plan.corner}",
         f".include {header}",
-        *([f".include {os.environ['OTTRA_STANDINS']}"] if os.environ.get("OTTRA_STANDINS") else []),
         f".include {netlist}",
-        *(f".include {ROOT / 'spice' / (level + '.spice')}" for level in LEVELS
-          if (ROOT / 'spice' / (level + '.spice')).exists() or not os.environ.get("OTTRA_STANDINS")),
+        *(f".include {ROOT / 'spice' / (level + '.spice')}" for level in LEVELS),
         f".include {ROOT / 'build' / 'channel' / 'channel.spice'}",
         f".include {ROOT / 'bench' / 'package.spice'}",
         "",
