@@ -15,15 +15,15 @@ One data lane and its clock path are designed at transistor level. Leaf cells ar
 
 ## Results
 
-Every figure below comes from the schematic netlists of the cells, simulated in ngspice 45 with the kit's models by `signoff sim` in the bench named. Nothing is extracted yet, and no figure comes from the model, which is not built. A lane run proves no low error rate: it compares the bits stated and no more, after 140 bits of start-up from power-up, with ngspice's devices silent. The lane's codes come from block sweeps (`bench/lane_codes.toml`), not from training.
+Every figure below comes from the schematic netlists of the cells, simulated in ngspice 45 with the kit's models in the bench named. The lane figures and every row of the specification are those of `signoff run` in `make test`, run on a clean clone at this landing; the others come from `signoff sim` of the same bench. Nothing is extracted yet, and no figure comes from the model, which is not built. A lane run proves no low error rate: it compares the bits stated and no more, after 140 bits of start-up from power-up, with ngspice's devices silent. The lane's codes come from block sweeps (`bench/lane_codes.toml`), not from training.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | PRBS7 errors through the channel, aggressors switching | 0 in 160, 0 in 158 and 0 in 158 bits at typical, slow and fast | 0 in at least 127 | bench `lane` |
 | Energy per bit, lane and clock path | 9.21 pJ/bit at typical (7.81 at slow, 11.15 at fast) | at most 15 (stretch 10) | bench `lane` |
-| Eye at the combiner output | 283 mV and 0.50 UI at slow, 238 mV and 0.88 UI at typical, 229 mV and 0.83 UI at fast | at slow, extracted: 100 mV, 0.5 UI | bench `lane` |
+| Eye at the combiner output | 260 mV and 0.88 UI at slow, 238 mV and 0.88 UI at typical, 216 mV and 0.88 UI at fast | at slow, extracted: 100 mV, 0.5 UI | bench `lane` |
 | `vref` minus the clock's mean at the first compared bit | -13.2 mV at typical (-14.1 at slow, -10.0 at fast) | | bench `lane` |
-| CPU time of a transistor lane | 4.9 CPU s a bit | | `make lane-cost`, typical, 24 bits |
+| CPU time of a transistor lane | 4.9 CPU s a bit (5.4 to 5.7 in the full lane, eight jobs at once) | | `make lane-cost`, typical, 24 bits |
 | Peaking at 1 GHz, code 15 and code 0 | 8.35 and -0.29 dB, smallest step 0.42 dB | at least 6, at most 1, rising | bench `ctle_schematic`, slow |
 | Deskew range, largest step | 692 ps at fast, 15.8 ps at slow | at least 500, at most 20 | bench `deskew` |
 | Slicer resolution of 25 mV | 328 ps | at most 450 | bench `slicer`, slow |
@@ -35,7 +35,7 @@ Every figure below comes from the schematic netlists of the cells, simulated in 
 
 ![Combiner output of the transistor lane at typical, with the CKD sampling instants](doc/plots/lane_eye_typical.png)
 
-The eye rows of the specification hold the slow corner with the equaliser extracted. The equaliser is not drawn yet, so they are met on the schematic only. At slow the data clock sits 0.37 UI from the eye's centre and the DLL's phase detector reads 0 throughout, because the slow codes were estimated from block delays and not centred on a lane run. The `vref` error at the first compared bit is larger than the 2 mV that the reference filter reaches alone, because the equaliser's high-pass bias node is charged from `vref` at power-up.
+The eye rows of the specification hold the slow corner with the equaliser extracted. The equaliser is not drawn yet, so they are met on the schematic only. At slow and fast the data clock sits 0.21 and 0.26 UI from the eye's centre and the DLL's phase detector reads 0 almost throughout, because the codes of those corners were estimated from block delays and not centred on a lane run. The `vref` error at the first compared bit is larger than the 2 mV that the reference filter reaches alone, because the equaliser's high-pass bias node is charged from `vref` at power-up.
 
 `signoff run` holds every row of the specification and the project's own rows. What is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
