@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure
+from . import channel, measure
 from .prbs import prbs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -204,18 +204,14 @@ VECTORS = [
 
 
 def read_waves(path, names):
-    """The columns that wrdata wrote, by vector name; a missing or short file fails."""
-    if not path.is_file():
-        raise measure.MeasurementError(f"ngspice wrote no {path.name}")
-    with open(path) as stream:
-        heading = stream.readline().split()
-        table = np.loadtxt(stream, ndmin=2)
-    wanted = ["time", *names]
-    if [name.lower() for name in heading] != [name.lower() for name in wanted]:
-        raise measure.MeasurementError(f"{path.name} holds the columns {heading}, not {wanted}")
-    if table.shape[1] != len(wanted) or table.shape[0] < 100:
-        raise measure.MeasurementError(f"{path.name} holds a table of {table.shape}")
-    return {name: table[:, index] for index, name in enumerate(wanted)}
+    """The columns that wrdata wrote, by vector name; a missing, short or garbled file fails."""
+    try:
+        time, values = channel.read_table(path, names)
+    except channel.ChannelError as error:
+        raise measure.MeasurementError(str(error)) from None
+    if time.size < 100:
+        raise measure.MeasurementError(f"{Path(path).name} holds only {time.size} rows")
+    return {"time": time, **values}
 
 
 def sampled_streams(waves, vdd, first, last):

@@ -49,7 +49,10 @@ def test_read_waves_refuses_missing_short_and_garbled_files(tmp_path):
     with pytest.raises(measure.MeasurementError):
         lane.read_waves(tmp_path / "lane.txt", names)
     (tmp_path / "lane.txt").write_text("time v(a) v(b)\n0 1 2\n1 1\n")
-    with pytest.raises(ValueError):
+    with pytest.raises(measure.MeasurementError):
+        lane.read_waves(tmp_path / "lane.txt", names)
+    write_table(tmp_path / "lane.txt", names, [[index, 1, np.nan] for index in range(200)])
+    with pytest.raises(measure.MeasurementError):
         lane.read_waves(tmp_path / "lane.txt", names)
 
 
