@@ -1,6 +1,6 @@
 # OTTRA build
 
-LEAVES := tx_mux2 tx_sst decap rx_term rx_vref rx_clkrx rx_dly_stage rx_ckbuf rx_eq rx_slicer rx_div2 rx_dmx2
+LEAVES := tx_mux2 tx_sst decap rx_term rx_vref rx_bias rx_clkrx rx_dly_stage rx_ckbuf rx_eq rx_slicer rx_div2 rx_dmx2
 BUILD := build
 PYTHON := .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists channel setup test lane lane-cost signoff clean
+.PHONY: all netlists channel setup test lane lane-cost eq-codes demux-sweep logic-bench logic-model-test signoff clean
 
 all: netlists channel
 
@@ -38,17 +38,84 @@ setup: .venv
 	.venv/bin/pip install --quiet -r requirements.txt
 	touch .venv
 
-test: all
+test: all logic-bench logic-model-test
 	$(PYTHON) -m pytest -q tests
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep . | sed 's/^/    /'
 	signoff run $(CONFIG) -j $(JOBS)
 
-lane: all
+lane: all logic-bench
 	signoff sim $(CONFIG) lane --corner typical --out $(BUILD)/lane-typical
 
+# Benches outside CI, whose results the README records
+TARGETS := bench/targets.toml
+
 lane-cost: all
-	signoff sim $(CONFIG) lane_cost --corner typical --out $(BUILD)/lane-cost
+	signoff sim $(TARGETS) lane_cost --corner typical --out $(BUILD)/lane-cost
+
+eq-codes: netlists
+	for corner in typical slow fast; do \
+	    echo "eq-codes: $$corner"; \
+	    signoff sim $(TARGETS) eq_codes --corner $$corner --out $(BUILD)/eq-codes-$$corner || exit 1; \
+	done
+
+demux-sweep: netlists
+	for corner in typical slow fast; do \
+	    echo "demux-sweep: $$corner"; \
+	    signoff sim $(TARGETS) demux_sweep --corner $$corner --out $(BUILD)/demux-sweep-$$corner || exit 1; \
+	done
+
+# Logic bench in Verilator; the reset test is left out, because it runs in Icarus
+LOGIC_SOURCES := rtl/ottra_pkg.sv $(filter-out rtl/ottra_pkg.sv,$(wildcard rtl/*.sv))
+LOGIC_BENCH := rtl/bench/ottra_lane_model.sv rtl/bench/ottra_bench.sv
+LOGIC_FLAGS := --binary --timing -j 2 --timescale 1fs/1fs -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC -Wno-INITIALDLY -Wno-ZERODLY
+
+# Benches run in parallel and each asks for the binary, so one build at a time is taken under a
+# lock, and the binary is renamed into place so that a running copy is never overwritten.
+logic-bench:
+	@mkdir -p $(BUILD)/logic
+	flock $(BUILD)/logic/build.lock $(MAKE) --no-print-directory $(BUILD)/logic/Vottra_bench
+
+$(BUILD)/logic/Vottra_bench: $(LOGIC_SOURCES) $(LOGIC_BENCH) rtl/bench/ottra_bench_cases.svh
+	verilator $(LOGIC_FLAGS) --top-module ottra_bench -Irtl/bench -Mdir $(BUILD)/logic/obj -o Vottra_bench \
+	    $(LOGIC_SOURCES) $(LOGIC_BENCH)
+	cp $(BUILD)/logic/obj/Vottra_bench $@.new
+	mv $@.new $@
+
+logic-model-test: $(BUILD)/logic/Vlane_model_test
+	tclsh rtl/bench/logic_model_test.tcl
+
+$(BUILD)/logic/Vlane_model_test: rtl/bench/ottra_lane_model.sv rtl/bench/ottra_lane_model_test.sv
+	@mkdir -p $(BUILD)/logic
+	verilator $(LOGIC_FLAGS) --top-module ottra_lane_model_test -Mdir $(BUILD)/logic/model-obj -o Vlane_model_test $^
+	cp $(BUILD)/logic/model-obj/Vlane_model_test $@
+
+# Logic lint, cell count in the kit's standard cells, and reset test
+.PHONY: rtl-lint rtl-cells rtl-reset
+
+rtl-lint:
+	verilator --lint-only -Wall --top-module ottra_tx $(LOGIC_SOURCES)
+	verilator --lint-only -Wall --top-module ottra_rx $(LOGIC_SOURCES)
+
+rtl-cells:
+	OTTRA_BUILD=$(BUILD)/rtl TMPDIR=/tmp yosys -q -c rtl/cells.tcl
+
+rtl-reset:
+	tclsh rtl/bench/reset_test.tcl
+
+# Statistical model: bench model at typical, nominal tables, and its plots at slow
+.PHONY: model model-tables model-plots
+
+model: all logic-bench
+	signoff sim $(CONFIG) model --corner typical --out $(BUILD)/model-typical
+
+model-tables: | .venv
+	for corner in typical slow fast; do \
+	    $(PYTHON) -m ottra.model.tables --nominal $$corner $(BUILD)/model-tables/$$corner || exit 1; \
+	done
+
+model-plots: | .venv
+	$(PYTHON) -m ottra.model.plots --corner slow doc/plots
 
 clean:
 	rm -rf $(BUILD)

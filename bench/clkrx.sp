@@ -14,8 +14,8 @@ Xsource clk pad vss rppd w=4u l=5.9u m=8 b=0
 Xpad pad vss cparasitic c=200f
 
 * Terminate, filter and receive
-Xterm pad vddt rx_term
-Xvref pad vref vddt vss rx_vref
+Xterm pad vddt vss rx_term
+Xvref pad vref vref_eq vddt vss rx_vref
 Xrx pad vref en ck vdd_rx vss rx_clkrx
 
 * Drive the enable from a CMOS gate

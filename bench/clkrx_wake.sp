@@ -15,8 +15,8 @@ Xsource clk pad vss rppd w=4u l=5.9u m=8 b=0
 Xpad pad vss cparasitic c=200f
 
 * Terminate and filter
-Xterm pad vddt rx_term
-Xvref pad vref vddt vss rx_vref
+Xterm pad vddt vss rx_term
+Xvref pad vref vref_eq vddt vss rx_vref
 
 * Build a receiver with its enable gate and next stage
 .subckt receiver pad vref en_in ck vdd vss

@@ -87,7 +87,6 @@ compose prbs values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 
 
 * nominal run, streams change 50 to 200 ps after the falling edge of CKD
 set errlist = ( )
-set whenlist = ( )
 alterparam tbase = 550p
 alterparam tsep = 50p
   reset
@@ -176,7 +175,6 @@ alterparam tsep = 50p
   end
   let errors = best + bad
   set errlist = ( $errlist $&errors )
-  set whenlist = ( $whenlist $phase0v )
 
   * stream 1: sample each word mid-way between ck250 rising edges
   let rx = vector(28) * 0
@@ -231,7 +229,6 @@ alterparam tsep = 50p
   end
   let errors = best + bad
   set errlist = ( $errlist $&errors )
-  set whenlist = ( $whenlist $phase1v )
 
   * stream 2: sample each word mid-way between ck250 rising edges
   let rx = vector(28) * 0
@@ -286,7 +283,6 @@ alterparam tsep = 50p
   end
   let errors = best + bad
   set errlist = ( $errlist $&errors )
-  set whenlist = ( $whenlist $phase2v )
 
   * stream 3: sample each word mid-way between ck250 rising edges
   let rx = vector(28) * 0
@@ -341,7 +337,6 @@ alterparam tsep = 50p
   end
   let errors = best + bad
   set errlist = ( $errlist $&errors )
-  set whenlist = ( $whenlist $phase3v )
   echo progress: change $phase0v $phase1v $phase2v $phase3v ps, errors $&errors (stream 3)
 compose nominal values $errlist
 let total = length(nominal) * mean(nominal)
@@ -351,617 +346,11 @@ set delayv = $&lag
 let current = -1e6 * $idivv
 set currentv = $&current
 
-* coarse sweep over the bit, 50 ps steps
-alterparam tsep = 250p
-foreach tbv 0 50p 100p 150p 200p
-  alterparam tbase = $tbv
-  reset
-  save vdd ckd ck500 ck250 d0 d1 d2 d3 q00 q01 q02 q03 q10 q11 q12 q13 q20 q21 q22 q23 q30 q31 q32 q33 i(Vdiv)
-  tran 20p 40n
-
-  * find the reference edges and each stream's change time
-  let half = v(vdd)[0] / 2
-  meas tran tck when v(ckd)=half rise=10
-  meas tran t250 when v(ck250)=half rise=1 td=10n
-  meas tran t500 when v(ck500)=half rise=1 td=$&tck
-  meas tran idiv avg i(Vdiv) from=12n to=36n
-  meas tran tch0 when v(d0)=half cross=1 td=$&tck
-  meas tran tch1 when v(d1)=half cross=1 td=$&tck
-  meas tran tch2 when v(d2)=half cross=1 td=$&tck
-  meas tran tch3 when v(d3)=half cross=1 td=$&tck
-  let lag = t500 - tck
-  set ck500v = $&lag
-  set idivv = $&idiv
-  set t250v = $&t250
-  set halfv = $&half
-  let lag = tch0 - tck
-  let ph = 1e12 * (lag - 1n * floor(lag / 1n))
-  set phase0v = $&ph
-  let lag = tch1 - tck
-  let ph = 1e12 * (lag - 1n * floor(lag / 1n))
-  set phase1v = $&ph
-  let lag = tch2 - tck
-  let ph = 1e12 * (lag - 1n * floor(lag / 1n))
-  set phase2v = $&ph
-  let lag = tch3 - tck
-  let ph = 1e12 * (lag - 1n * floor(lag / 1n))
-  set phase3v = $&ph
-  linearize q00 q01 q02 q03 q10 q11 q12 q13 q20 q21 q22 q23 q30 q31 q32 q33
-
-  * stream 0: sample each word mid-way between ck250 rising edges
-  let rx = vector(28) * 0
-  let bad = 0
-  let word = 0
-  while word < 7
-    let ix = floor(($t250v + 2n + word * 4n) / 20p + 0.5)
-    let val = q00[ix]
-    let rx[4 * word + 0] = 1
-    if val < $halfv
-      let rx[4 * word + 0] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q01[ix]
-    let rx[4 * word + 1] = 1
-    if val < $halfv
-      let rx[4 * word + 1] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q02[ix]
-    let rx[4 * word + 2] = 1
-    if val < $halfv
-      let rx[4 * word + 2] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q03[ix]
-    let rx[4 * word + 3] = 1
-    if val < $halfv
-      let rx[4 * word + 3] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let word = word + 1
-  end
-
-  * best alignment against the pattern
-  let best = 28
-  let offset = 0
-  while offset < 127
-    let miss = 28 * mean(abs(rx - prbs[offset, offset + 27]))
-    if miss < best
-      let best = miss
-    end
-    let offset = offset + 1
-  end
-  let errors = best + bad
-  set errlist = ( $errlist $&errors )
-  set whenlist = ( $whenlist $phase0v )
-
-  * stream 1: sample each word mid-way between ck250 rising edges
-  let rx = vector(28) * 0
-  let bad = 0
-  let word = 0
-  while word < 7
-    let ix = floor(($t250v + 2n + word * 4n) / 20p + 0.5)
-    let val = q10[ix]
-    let rx[4 * word + 0] = 1
-    if val < $halfv
-      let rx[4 * word + 0] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q11[ix]
-    let rx[4 * word + 1] = 1
-    if val < $halfv
-      let rx[4 * word + 1] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q12[ix]
-    let rx[4 * word + 2] = 1
-    if val < $halfv
-      let rx[4 * word + 2] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q13[ix]
-    let rx[4 * word + 3] = 1
-    if val < $halfv
-      let rx[4 * word + 3] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let word = word + 1
-  end
-
-  * best alignment against the pattern
-  let best = 28
-  let offset = 0
-  while offset < 127
-    let miss = 28 * mean(abs(rx - prbs[offset, offset + 27]))
-    if miss < best
-      let best = miss
-    end
-    let offset = offset + 1
-  end
-  let errors = best + bad
-  set errlist = ( $errlist $&errors )
-  set whenlist = ( $whenlist $phase1v )
-
-  * stream 2: sample each word mid-way between ck250 rising edges
-  let rx = vector(28) * 0
-  let bad = 0
-  let word = 0
-  while word < 7
-    let ix = floor(($t250v + 2n + word * 4n) / 20p + 0.5)
-    let val = q20[ix]
-    let rx[4 * word + 0] = 1
-    if val < $halfv
-      let rx[4 * word + 0] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q21[ix]
-    let rx[4 * word + 1] = 1
-    if val < $halfv
-      let rx[4 * word + 1] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q22[ix]
-    let rx[4 * word + 2] = 1
-    if val < $halfv
-      let rx[4 * word + 2] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q23[ix]
-    let rx[4 * word + 3] = 1
-    if val < $halfv
-      let rx[4 * word + 3] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let word = word + 1
-  end
-
-  * best alignment against the pattern
-  let best = 28
-  let offset = 0
-  while offset < 127
-    let miss = 28 * mean(abs(rx - prbs[offset, offset + 27]))
-    if miss < best
-      let best = miss
-    end
-    let offset = offset + 1
-  end
-  let errors = best + bad
-  set errlist = ( $errlist $&errors )
-  set whenlist = ( $whenlist $phase2v )
-
-  * stream 3: sample each word mid-way between ck250 rising edges
-  let rx = vector(28) * 0
-  let bad = 0
-  let word = 0
-  while word < 7
-    let ix = floor(($t250v + 2n + word * 4n) / 20p + 0.5)
-    let val = q30[ix]
-    let rx[4 * word + 0] = 1
-    if val < $halfv
-      let rx[4 * word + 0] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q31[ix]
-    let rx[4 * word + 1] = 1
-    if val < $halfv
-      let rx[4 * word + 1] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q32[ix]
-    let rx[4 * word + 2] = 1
-    if val < $halfv
-      let rx[4 * word + 2] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q33[ix]
-    let rx[4 * word + 3] = 1
-    if val < $halfv
-      let rx[4 * word + 3] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let word = word + 1
-  end
-
-  * best alignment against the pattern
-  let best = 28
-  let offset = 0
-  while offset < 127
-    let miss = 28 * mean(abs(rx - prbs[offset, offset + 27]))
-    if miss < best
-      let best = miss
-    end
-    let offset = offset + 1
-  end
-  let errors = best + bad
-  set errlist = ( $errlist $&errors )
-  set whenlist = ( $whenlist $phase3v )
-  echo progress: change $phase0v $phase1v $phase2v $phase3v ps, errors $&errors (stream 3)
-end
-
-* centre of the failing region, or the clock estimate when none failed
-compose errs values $errlist
-compose when values $whenlist
-let centre = 0
-let nfail = 0
-let p = 0
-while p < length(errs)
-  if errs[p] > 0
-    let centre = centre + when[p]
-    let nfail = nfail + 1
-  end
-  let p = p + 1
-end
-if nfail > 0
-  let centre = centre / nfail
-else
-  let centre = $delayv + 40
-end
-echo progress: coarse failures $&nfail, fine sweep about $&centre ps
-let start = (centre - 50) * 1p
-if start < 0
-  let start = start + 1n
-end
-let fine1 = start
-let fine2 = start + 20p
-let fine3 = start + 40p
-let fine4 = start + 60p
-let fine5 = start + 80p
-set fine5v = $&fine5
-set fine1v = $&fine1
-set fine2v = $&fine2
-set fine3v = $&fine3
-set fine4v = $&fine4
-
-* fine sweep, 5 ps steps over 100 ps about the centre
-alterparam tsep = 5p
-foreach tbv $fine1v $fine2v $fine3v $fine4v $fine5v
-  alterparam tbase = $tbv
-  reset
-  save vdd ckd ck500 ck250 d0 d1 d2 d3 q00 q01 q02 q03 q10 q11 q12 q13 q20 q21 q22 q23 q30 q31 q32 q33 i(Vdiv)
-  tran 20p 40n
-
-  * find the reference edges and each stream's change time
-  let half = v(vdd)[0] / 2
-  meas tran tck when v(ckd)=half rise=10
-  meas tran t250 when v(ck250)=half rise=1 td=10n
-  meas tran t500 when v(ck500)=half rise=1 td=$&tck
-  meas tran idiv avg i(Vdiv) from=12n to=36n
-  meas tran tch0 when v(d0)=half cross=1 td=$&tck
-  meas tran tch1 when v(d1)=half cross=1 td=$&tck
-  meas tran tch2 when v(d2)=half cross=1 td=$&tck
-  meas tran tch3 when v(d3)=half cross=1 td=$&tck
-  let lag = t500 - tck
-  set ck500v = $&lag
-  set idivv = $&idiv
-  set t250v = $&t250
-  set halfv = $&half
-  let lag = tch0 - tck
-  let ph = 1e12 * (lag - 1n * floor(lag / 1n))
-  set phase0v = $&ph
-  let lag = tch1 - tck
-  let ph = 1e12 * (lag - 1n * floor(lag / 1n))
-  set phase1v = $&ph
-  let lag = tch2 - tck
-  let ph = 1e12 * (lag - 1n * floor(lag / 1n))
-  set phase2v = $&ph
-  let lag = tch3 - tck
-  let ph = 1e12 * (lag - 1n * floor(lag / 1n))
-  set phase3v = $&ph
-  linearize q00 q01 q02 q03 q10 q11 q12 q13 q20 q21 q22 q23 q30 q31 q32 q33
-
-  * stream 0: sample each word mid-way between ck250 rising edges
-  let rx = vector(28) * 0
-  let bad = 0
-  let word = 0
-  while word < 7
-    let ix = floor(($t250v + 2n + word * 4n) / 20p + 0.5)
-    let val = q00[ix]
-    let rx[4 * word + 0] = 1
-    if val < $halfv
-      let rx[4 * word + 0] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q01[ix]
-    let rx[4 * word + 1] = 1
-    if val < $halfv
-      let rx[4 * word + 1] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q02[ix]
-    let rx[4 * word + 2] = 1
-    if val < $halfv
-      let rx[4 * word + 2] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q03[ix]
-    let rx[4 * word + 3] = 1
-    if val < $halfv
-      let rx[4 * word + 3] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let word = word + 1
-  end
-
-  * best alignment against the pattern
-  let best = 28
-  let offset = 0
-  while offset < 127
-    let miss = 28 * mean(abs(rx - prbs[offset, offset + 27]))
-    if miss < best
-      let best = miss
-    end
-    let offset = offset + 1
-  end
-  let errors = best + bad
-  set errlist = ( $errlist $&errors )
-  set whenlist = ( $whenlist $phase0v )
-
-  * stream 1: sample each word mid-way between ck250 rising edges
-  let rx = vector(28) * 0
-  let bad = 0
-  let word = 0
-  while word < 7
-    let ix = floor(($t250v + 2n + word * 4n) / 20p + 0.5)
-    let val = q10[ix]
-    let rx[4 * word + 0] = 1
-    if val < $halfv
-      let rx[4 * word + 0] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q11[ix]
-    let rx[4 * word + 1] = 1
-    if val < $halfv
-      let rx[4 * word + 1] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q12[ix]
-    let rx[4 * word + 2] = 1
-    if val < $halfv
-      let rx[4 * word + 2] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q13[ix]
-    let rx[4 * word + 3] = 1
-    if val < $halfv
-      let rx[4 * word + 3] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let word = word + 1
-  end
-
-  * best alignment against the pattern
-  let best = 28
-  let offset = 0
-  while offset < 127
-    let miss = 28 * mean(abs(rx - prbs[offset, offset + 27]))
-    if miss < best
-      let best = miss
-    end
-    let offset = offset + 1
-  end
-  let errors = best + bad
-  set errlist = ( $errlist $&errors )
-  set whenlist = ( $whenlist $phase1v )
-
-  * stream 2: sample each word mid-way between ck250 rising edges
-  let rx = vector(28) * 0
-  let bad = 0
-  let word = 0
-  while word < 7
-    let ix = floor(($t250v + 2n + word * 4n) / 20p + 0.5)
-    let val = q20[ix]
-    let rx[4 * word + 0] = 1
-    if val < $halfv
-      let rx[4 * word + 0] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q21[ix]
-    let rx[4 * word + 1] = 1
-    if val < $halfv
-      let rx[4 * word + 1] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q22[ix]
-    let rx[4 * word + 2] = 1
-    if val < $halfv
-      let rx[4 * word + 2] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q23[ix]
-    let rx[4 * word + 3] = 1
-    if val < $halfv
-      let rx[4 * word + 3] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let word = word + 1
-  end
-
-  * best alignment against the pattern
-  let best = 28
-  let offset = 0
-  while offset < 127
-    let miss = 28 * mean(abs(rx - prbs[offset, offset + 27]))
-    if miss < best
-      let best = miss
-    end
-    let offset = offset + 1
-  end
-  let errors = best + bad
-  set errlist = ( $errlist $&errors )
-  set whenlist = ( $whenlist $phase2v )
-
-  * stream 3: sample each word mid-way between ck250 rising edges
-  let rx = vector(28) * 0
-  let bad = 0
-  let word = 0
-  while word < 7
-    let ix = floor(($t250v + 2n + word * 4n) / 20p + 0.5)
-    let val = q30[ix]
-    let rx[4 * word + 0] = 1
-    if val < $halfv
-      let rx[4 * word + 0] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q31[ix]
-    let rx[4 * word + 1] = 1
-    if val < $halfv
-      let rx[4 * word + 1] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q32[ix]
-    let rx[4 * word + 2] = 1
-    if val < $halfv
-      let rx[4 * word + 2] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let val = q33[ix]
-    let rx[4 * word + 3] = 1
-    if val < $halfv
-      let rx[4 * word + 3] = 0
-    end
-    if abs(val - $halfv) < 0.6 * $halfv
-      let bad = bad + 1
-    end
-    let word = word + 1
-  end
-
-  * best alignment against the pattern
-  let best = 28
-  let offset = 0
-  while offset < 127
-    let miss = 28 * mean(abs(rx - prbs[offset, offset + 27]))
-    if miss < best
-      let best = miss
-    end
-    let offset = offset + 1
-  end
-  let errors = best + bad
-  set errlist = ( $errlist $&errors )
-  set whenlist = ( $whenlist $phase3v )
-  echo progress: change $phase0v $phase1v $phase2v $phase3v ps, errors $&errors (stream 3)
-end
-* longest span of passing change times, cyclic over the bit
-compose errs values $errlist
-compose when values $whenlist
-let npts = length(errs)
-let demux_window_ps = 0
-let demux_window_start_ps = 0
-let p = 0
-while p < npts
-  if errs[p] = 0
-    let limit = 1000
-    let q = 0
-    while q < npts
-      let gap = when[q] - when[p]
-      let gap = gap - 1000 * floor(gap / 1000)
-      if errs[q] > 0
-        if gap < limit
-          let limit = gap
-        end
-      end
-      let q = q + 1
-    end
-    let span = 0
-    let q = 0
-    while q < npts
-      let gap = when[q] - when[p]
-      let gap = gap - 1000 * floor(gap / 1000)
-      if errs[q] = 0
-        if gap < limit
-          if gap > span
-            let span = gap
-          end
-        end
-      end
-      let q = q + 1
-    end
-    if span > demux_window_ps
-      let demux_window_ps = span
-      let demux_window_start_ps = when[p]
-    end
-  end
-  let p = p + 1
-end
-let demux_window_end_ps = demux_window_start_ps + demux_window_ps
-let demux_window_end_ps = demux_window_end_ps - 1000 * floor(demux_window_end_ps / 1000)
-let demux_sweep_points = npts
-let demux_sweep_failures = 0
-let p = 0
-while p < npts
-  if errs[p] > 0
-    let demux_sweep_failures = demux_sweep_failures + 1
-  end
-  let p = p + 1
-end
-echo change times (ps, after the CKD rising edge) and errors of every run
-print when errs
 let demux_errors = $nominalv
 let demux_bits = 112
 let demux_ck500_delay_ps = $delayv
 let demux_divider_current_ua = $currentv
-print demux_errors demux_bits demux_window_ps demux_window_start_ps demux_window_end_ps demux_sweep_points demux_sweep_failures demux_ck500_delay_ps demux_divider_current_ua
+print demux_errors demux_bits demux_ck500_delay_ps demux_divider_current_ua
 
 .endc
 .end

@@ -73,40 +73,7 @@ rterm_clk pad_clk vddt 3.125
 set num_threads=1
 run
 
-* peak-to-peak rail across the die, for each pattern
-let rail = v(vdd_die)-v(vss_die)
-meas tran step_high max rail from=3.00n to=30.00n
-meas tran step_low min rail from=3.00n to=30.00n
-let droop_step_mv = (step_high-step_low)*1000
-print droop_step_mv
-
-meas tran period5_high max rail from=32.00n to=60.00n
-meas tran period5_low min rail from=32.00n to=60.00n
-let droop_period5_mv = (period5_high-period5_low)*1000
-print droop_period5_mv
-
-meas tran period7_high max rail from=62.00n to=91.50n
-meas tran period7_low min rail from=62.00n to=91.50n
-let droop_period7_mv = (period7_high-period7_low)*1000
-print droop_period7_mv
-
-meas tran prbs_high max rail from=93.50n to=155.00n
-meas tran prbs_low min rail from=93.50n to=155.00n
-let droop_prbs_mv = (prbs_high-prbs_low)*1000
-print droop_prbs_mv
-
-* worst of the patterns
-let droop_mv = droop_step_mv
-if droop_period5_mv gt droop_mv
-  let droop_mv = droop_period5_mv
-end
-if droop_period7_mv gt droop_mv
-  let droop_mv = droop_period7_mv
-end
-if droop_prbs_mv gt droop_mv
-  let droop_mv = droop_prbs_mv
-end
-print droop_mv
+.include bench/droop_measure.inc
 
 * stop here, so batch mode does not run the transient again
 quit

@@ -3,89 +3,52 @@ OTTRA equaliser PRBS7 response and idle current at codes 0, 8 and 15
 * Supplies and static controls
 Vdd vdd 0 {vdd}
 Vss vss 0 0
-Vhigh code_high 0 {vdd}
-Vlow code_low 0 0
+Vhigh hi 0 {vdd}
+Vlow lo 0 0
 
 * Drop the enable at 66 ns for the idle check, and raise it again at 150 ns
 Ven en_source 0 PWL(0 {vdd} 66.0n {vdd} 66.1n 0 150n 0 150.1n {vdd})
 Ren en_source en 1k
 
-* Each code has its own cell supply, line, termination, reference and reference current.
+* PRBS7 at 2 Gb/s with 50 ps edges
+Vpattern pattern 0 PWL(0.000n {vdd} 0.500n {vdd} 0.550n 0 3.500n 0 3.550n {vdd} 4.000n {vdd} 4.050n 0 6.500n 0 6.550n {vdd} 7.500n {vdd} 7.550n 0 9.500n 0 9.550n {vdd} 10.000n {vdd} 10.050n 0 10.500n 0 10.550n {vdd} 11.000n {vdd} 11.050n 0 12.500n 0 12.550n {vdd} 14.500n {vdd} 14.550n 0 15.500n 0 15.550n {vdd} 16.000n {vdd} 16.050n 0 17.500n 0 17.550n {vdd} 18.000n {vdd} 18.050n 0 18.500n 0 18.550n {vdd} 19.500n {vdd} 19.550n 0 20.500n 0 20.550n {vdd} 22.000n {vdd} 22.050n 0 22.500n 0 22.550n {vdd} 23.000n {vdd} 23.050n 0 23.500n 0 23.550n {vdd} 24.000n {vdd} 24.050n 0 25.000n 0 25.050n {vdd} 27.500n {vdd} 27.550n 0 28.000n 0 28.050n {vdd} 28.500n {vdd} 28.550n 0 30.500n 0 30.550n {vdd} 32.000n {vdd} 32.050n 0 33.500n 0 33.550n {vdd} 34.000n {vdd} 34.050n 0 35.000n 0 35.050n {vdd} 35.500n {vdd} 35.550n 0 36.500n 0 36.550n {vdd} 37.500n {vdd} 37.550n 0 38.000n 0 38.050n {vdd} 39.000n {vdd} 39.050n 0 39.500n 0 39.550n {vdd} 40.000n {vdd} 40.050n 0 40.500n 0 40.550n {vdd} 41.500n {vdd} 41.550n 0 42.000n 0 42.050n {vdd} 44.000n {vdd} 44.050n 0 44.500n 0 44.550n {vdd} 45.500n {vdd} 45.550n 0 47.000n 0 47.050n {vdd} 48.000n {vdd} 48.050n 0 48.500n 0 48.550n {vdd} 49.000n {vdd} 49.050n 0 50.000n 0 50.050n {vdd} 50.500n {vdd} 50.550n 0 51.000n 0 51.050n {vdd} 52.500n {vdd} 52.550n 0 53.000n 0 53.050n {vdd} 54.500n {vdd} 54.550n 0 55.500n 0 55.550n {vdd} 56.500n {vdd} 56.550n 0 57.500n 0 57.550n {vdd} 58.000n {vdd} 58.050n 0 58.500n 0 58.550n {vdd} 59.000n {vdd} 59.050n 0 59.500n 0 59.550n {vdd} 60.000n {vdd} 60.050n 0 60.500n 0 60.550n {vdd})
+
+* One code: driver, line, termination, reference, bias and the slicers' load
 * The line is a 50 ohm driver into shunt RC branches fitted to 6 dB at 1 GHz
 * (3.6 dB at 500 MHz, 1.2 dB at 100 MHz), in place of the channel model.
-* The reference current comes from a PMOS mirror, so it loses compliance when the cell opens it.
+* The reference sits at the pad's mean behind 2 kohm, and the bias comes from a bench PMOS mirror.
+.subckt eq_case pattern en t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 outp outn pad vdd_cell vdd vss
+Rdriver pattern pad 50
+Cline pad 0 9.3p
+Rskin pad skin 284
+Cskin skin 0 36.4p
+Rdielectric pad dielectric 111
+Cdielectric dielectric 0 6.25p
+Xterm pad vdd vss rx_term
+Vref vref_source 0 {0.75*vdd}
+Rref vref_source vref 2k
+Xcrefh vdd vref cap_cmim w=25u l=25u m=1
+Xcrefl vref vss cap_cmim w=25u l=25u m=1
+Ibias mirror 0 50u
+Xmirror mirror mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+Xsource iref_bench mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+Viref iref_bench iref 0
+Xbias iref en iref_eq iref_clk vdd_cell vss rx_bias
+Xclock_input iref_clk iref_clk vss vss sg13_lv_nmos w=1u l=1u ng=1 m=2
+Xeq pad vref t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 iref_eq outp outn vdd_cell vdd_cell vss rx_eq
+Xslp outp vss cparasitic C=20f
+Xwp outp vss cparasitic C=10f
+Xsln outn vss cparasitic C=20f
+Xwn outn vss cparasitic C=10f
+.ends eq_case
 
-* Code 0
+* Codes 0, 8 and 15, each on its own cell supply
 Vcell0 vdd_cell0 0 {vdd}
-Vpattern0 pattern0 0 PWL(0.000n {vdd} 0.500n {vdd} 0.550n 0 3.500n 0 3.550n {vdd} 4.000n {vdd} 4.050n 0 6.500n 0 6.550n {vdd} 7.500n {vdd} 7.550n 0 9.500n 0 9.550n {vdd} 10.000n {vdd} 10.050n 0 10.500n 0 10.550n {vdd} 11.000n {vdd} 11.050n 0 12.500n 0 12.550n {vdd} 14.500n {vdd} 14.550n 0 15.500n 0 15.550n {vdd} 16.000n {vdd} 16.050n 0 17.500n 0 17.550n {vdd} 18.000n {vdd} 18.050n 0 18.500n 0 18.550n {vdd} 19.500n {vdd} 19.550n 0 20.500n 0 20.550n {vdd} 22.000n {vdd} 22.050n 0 22.500n 0 22.550n {vdd} 23.000n {vdd} 23.050n 0 23.500n 0 23.550n {vdd} 24.000n {vdd} 24.050n 0 25.000n 0 25.050n {vdd} 27.500n {vdd} 27.550n 0 28.000n 0 28.050n {vdd} 28.500n {vdd} 28.550n 0 30.500n 0 30.550n {vdd} 32.000n {vdd} 32.050n 0 33.500n 0 33.550n {vdd} 34.000n {vdd} 34.050n 0 35.000n 0 35.050n {vdd} 35.500n {vdd} 35.550n 0 36.500n 0 36.550n {vdd} 37.500n {vdd} 37.550n 0 38.000n 0 38.050n {vdd} 39.000n {vdd} 39.050n 0 39.500n 0 39.550n {vdd} 40.000n {vdd} 40.050n 0 40.500n 0 40.550n {vdd} 41.500n {vdd} 41.550n 0 42.000n 0 42.050n {vdd} 44.000n {vdd} 44.050n 0 44.500n 0 44.550n {vdd} 45.500n {vdd} 45.550n 0 47.000n 0 47.050n {vdd} 48.000n {vdd} 48.050n 0 48.500n 0 48.550n {vdd} 49.000n {vdd} 49.050n 0 50.000n 0 50.050n {vdd} 50.500n {vdd} 50.550n 0 51.000n 0 51.050n {vdd} 52.500n {vdd} 52.550n 0 53.000n 0 53.050n {vdd} 54.500n {vdd} 54.550n 0 55.500n 0 55.550n {vdd} 56.500n {vdd} 56.550n 0 57.500n 0 57.550n {vdd} 58.000n {vdd} 58.050n 0 58.500n 0 58.550n {vdd} 59.000n {vdd} 59.050n 0 59.500n 0 59.550n {vdd} 60.000n {vdd} 60.050n 0 60.500n 0 60.550n {vdd})
-Rdriver0 pattern0 pad0 50
-Cline0 pad0 0 9.3p
-Rskin0 pad0 skin0 284
-Cskin0 skin0 0 36.4p
-Rdielectric0 pad0 dielectric0 111
-Cdielectric0 dielectric0 0 6.25p
-Xterm0 vdd pad0 vss rppd w=10u l=1.65u m=1 b=0
-Vref0 vref_source0 0 0.9
-Rref0 vref_source0 vref0 2k
-Xcrefh0 vdd vref0 cap_cmim w=25u l=25u m=1
-Xcrefl0 vref0 vss cap_cmim w=25u l=25u m=1
-Ibias0 gate0 0 50u
-Xmirror0 gate0 gate0 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-Xsource0 iref_bench0 gate0 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-Viref0 iref_bench0 iref0 0
-X0 pad0 vref0 code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low en iref0 outp0 outn0 vdd_cell0 vdd_cell0 vss rx_eq
-Xslp0 outp0 vss cparasitic C=20f
-Xwp0 outp0 vss cparasitic C=10f
-Xsln0 outn0 vss cparasitic C=20f
-Xwn0 outn0 vss cparasitic C=10f
-
-* Code 8
+X0 pattern en lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo outp0 outn0 pad0 vdd_cell0 vdd vss eq_case
 Vcell8 vdd_cell8 0 {vdd}
-Vpattern8 pattern8 0 PWL(0.000n {vdd} 0.500n {vdd} 0.550n 0 3.500n 0 3.550n {vdd} 4.000n {vdd} 4.050n 0 6.500n 0 6.550n {vdd} 7.500n {vdd} 7.550n 0 9.500n 0 9.550n {vdd} 10.000n {vdd} 10.050n 0 10.500n 0 10.550n {vdd} 11.000n {vdd} 11.050n 0 12.500n 0 12.550n {vdd} 14.500n {vdd} 14.550n 0 15.500n 0 15.550n {vdd} 16.000n {vdd} 16.050n 0 17.500n 0 17.550n {vdd} 18.000n {vdd} 18.050n 0 18.500n 0 18.550n {vdd} 19.500n {vdd} 19.550n 0 20.500n 0 20.550n {vdd} 22.000n {vdd} 22.050n 0 22.500n 0 22.550n {vdd} 23.000n {vdd} 23.050n 0 23.500n 0 23.550n {vdd} 24.000n {vdd} 24.050n 0 25.000n 0 25.050n {vdd} 27.500n {vdd} 27.550n 0 28.000n 0 28.050n {vdd} 28.500n {vdd} 28.550n 0 30.500n 0 30.550n {vdd} 32.000n {vdd} 32.050n 0 33.500n 0 33.550n {vdd} 34.000n {vdd} 34.050n 0 35.000n 0 35.050n {vdd} 35.500n {vdd} 35.550n 0 36.500n 0 36.550n {vdd} 37.500n {vdd} 37.550n 0 38.000n 0 38.050n {vdd} 39.000n {vdd} 39.050n 0 39.500n 0 39.550n {vdd} 40.000n {vdd} 40.050n 0 40.500n 0 40.550n {vdd} 41.500n {vdd} 41.550n 0 42.000n 0 42.050n {vdd} 44.000n {vdd} 44.050n 0 44.500n 0 44.550n {vdd} 45.500n {vdd} 45.550n 0 47.000n 0 47.050n {vdd} 48.000n {vdd} 48.050n 0 48.500n 0 48.550n {vdd} 49.000n {vdd} 49.050n 0 50.000n 0 50.050n {vdd} 50.500n {vdd} 50.550n 0 51.000n 0 51.050n {vdd} 52.500n {vdd} 52.550n 0 53.000n 0 53.050n {vdd} 54.500n {vdd} 54.550n 0 55.500n 0 55.550n {vdd} 56.500n {vdd} 56.550n 0 57.500n 0 57.550n {vdd} 58.000n {vdd} 58.050n 0 58.500n 0 58.550n {vdd} 59.000n {vdd} 59.050n 0 59.500n 0 59.550n {vdd} 60.000n {vdd} 60.050n 0 60.500n 0 60.550n {vdd})
-Rdriver8 pattern8 pad8 50
-Cline8 pad8 0 9.3p
-Rskin8 pad8 skin8 284
-Cskin8 skin8 0 36.4p
-Rdielectric8 pad8 dielectric8 111
-Cdielectric8 dielectric8 0 6.25p
-Xterm8 vdd pad8 vss rppd w=10u l=1.65u m=1 b=0
-Vref8 vref_source8 0 0.9
-Rref8 vref_source8 vref8 2k
-Xcrefh8 vdd vref8 cap_cmim w=25u l=25u m=1
-Xcrefl8 vref8 vss cap_cmim w=25u l=25u m=1
-Ibias8 gate8 0 50u
-Xmirror8 gate8 gate8 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-Xsource8 iref_bench8 gate8 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-Viref8 iref_bench8 iref8 0
-X8 pad8 vref8 code_low code_low code_low code_low code_low code_low code_low code_high code_high code_high code_high code_high code_high code_high code_high en iref8 outp8 outn8 vdd_cell8 vdd_cell8 vss rx_eq
-Xslp8 outp8 vss cparasitic C=20f
-Xwp8 outp8 vss cparasitic C=10f
-Xsln8 outn8 vss cparasitic C=20f
-Xwn8 outn8 vss cparasitic C=10f
-
-* Code 15
+X8 pattern en lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi outp8 outn8 pad8 vdd_cell8 vdd vss eq_case
 Vcell15 vdd_cell15 0 {vdd}
-Vpattern15 pattern15 0 PWL(0.000n {vdd} 0.500n {vdd} 0.550n 0 3.500n 0 3.550n {vdd} 4.000n {vdd} 4.050n 0 6.500n 0 6.550n {vdd} 7.500n {vdd} 7.550n 0 9.500n 0 9.550n {vdd} 10.000n {vdd} 10.050n 0 10.500n 0 10.550n {vdd} 11.000n {vdd} 11.050n 0 12.500n 0 12.550n {vdd} 14.500n {vdd} 14.550n 0 15.500n 0 15.550n {vdd} 16.000n {vdd} 16.050n 0 17.500n 0 17.550n {vdd} 18.000n {vdd} 18.050n 0 18.500n 0 18.550n {vdd} 19.500n {vdd} 19.550n 0 20.500n 0 20.550n {vdd} 22.000n {vdd} 22.050n 0 22.500n 0 22.550n {vdd} 23.000n {vdd} 23.050n 0 23.500n 0 23.550n {vdd} 24.000n {vdd} 24.050n 0 25.000n 0 25.050n {vdd} 27.500n {vdd} 27.550n 0 28.000n 0 28.050n {vdd} 28.500n {vdd} 28.550n 0 30.500n 0 30.550n {vdd} 32.000n {vdd} 32.050n 0 33.500n 0 33.550n {vdd} 34.000n {vdd} 34.050n 0 35.000n 0 35.050n {vdd} 35.500n {vdd} 35.550n 0 36.500n 0 36.550n {vdd} 37.500n {vdd} 37.550n 0 38.000n 0 38.050n {vdd} 39.000n {vdd} 39.050n 0 39.500n 0 39.550n {vdd} 40.000n {vdd} 40.050n 0 40.500n 0 40.550n {vdd} 41.500n {vdd} 41.550n 0 42.000n 0 42.050n {vdd} 44.000n {vdd} 44.050n 0 44.500n 0 44.550n {vdd} 45.500n {vdd} 45.550n 0 47.000n 0 47.050n {vdd} 48.000n {vdd} 48.050n 0 48.500n 0 48.550n {vdd} 49.000n {vdd} 49.050n 0 50.000n 0 50.050n {vdd} 50.500n {vdd} 50.550n 0 51.000n 0 51.050n {vdd} 52.500n {vdd} 52.550n 0 53.000n 0 53.050n {vdd} 54.500n {vdd} 54.550n 0 55.500n 0 55.550n {vdd} 56.500n {vdd} 56.550n 0 57.500n 0 57.550n {vdd} 58.000n {vdd} 58.050n 0 58.500n 0 58.550n {vdd} 59.000n {vdd} 59.050n 0 59.500n 0 59.550n {vdd} 60.000n {vdd} 60.050n 0 60.500n 0 60.550n {vdd})
-Rdriver15 pattern15 pad15 50
-Cline15 pad15 0 9.3p
-Rskin15 pad15 skin15 284
-Cskin15 skin15 0 36.4p
-Rdielectric15 pad15 dielectric15 111
-Cdielectric15 dielectric15 0 6.25p
-Xterm15 vdd pad15 vss rppd w=10u l=1.65u m=1 b=0
-Vref15 vref_source15 0 0.9
-Rref15 vref_source15 vref15 2k
-Xcrefh15 vdd vref15 cap_cmim w=25u l=25u m=1
-Xcrefl15 vref15 vss cap_cmim w=25u l=25u m=1
-Ibias15 gate15 0 50u
-Xmirror15 gate15 gate15 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-Xsource15 iref_bench15 gate15 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-Viref15 iref_bench15 iref15 0
-X15 pad15 vref15 code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high code_high en iref15 outp15 outn15 vdd_cell15 vdd_cell15 vss rx_eq
-Xslp15 outp15 vss cparasitic C=20f
-Xwp15 outp15 vss cparasitic C=10f
-Xsln15 outn15 vss cparasitic C=20f
-Xwn15 outn15 vss cparasitic C=10f
+X15 pattern en hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi outp15 outn15 pad15 vdd_cell15 vdd vss eq_case
 
 .control
 set num_threads=1
@@ -122,7 +85,7 @@ echo outcm_max_v = $&cm_high
 let worst_idle = 0
 foreach n 0 8 15
   meas tran idle$n avg i(Vcell$n) from=140n to=150n
-  meas tran idleref$n avg i(Viref$n) from=140n to=150n
+  meas tran idleref$n avg i(v.x{$n}.viref) from=140n to=150n
   let idle = abs(idle$n) * 1e6
   let idleref = abs(idleref$n) * 1e6
   echo idle_supply_code{$n}_ua = $&idle
@@ -164,7 +127,7 @@ let best_code = -1
 let best_eye = -10
 foreach n 0 8 15
   let diff = v(outp$n) - v(outn$n)
-  let sent = v(pattern$n)
+  let sent = v(pattern)
   let mid_low = first + 10
   let mid_high = last + 10
   let one = sent[$&mid_low, $&mid_high] gt 0.5

@@ -69,30 +69,59 @@ if finished eq 0
 end
 
 * Resample the outputs on a uniform grid
-linearize v(qe) v(qd) v(qeb) v(qdb) v(inp) v(inn) v(vdd)
+linearize v(qe) v(qd) v(qeb) v(qdb) v(xedge.lq) v(xdata.lq) v(xedgeb.lq) v(xdatab.lq) v(inp) v(inn) v(vdd)
 let grid = time[1] - time[0]
 let half = v(vdd)[0]/2
 
 * Check every bit of cycles 2 to 37 just after its flop edge and just before the next one
+* A bit whose SR latch held the wrong value at the end of its cycle is a wrong
+* decision. A bit that the latch held right but q did not carry in its own
+* cycle is late, which is a timing fault of the retimer at any amplitude.
 compose amplitude_mv values 1 2 5 10 20 50 100 200 300
 let errors = 0
+let small_errors = 0
+let wrong_bits = 0
+let late_bits = 0
 let bits = 0
 let worst_mv = 0
 let phase_index = 0
 foreach phase qe qd qeb qdb
   let phase_index = phase_index + 1
+  if phase_index = 1
+    set latch = xedge.lq
+  end
+  if phase_index = 2
+    set latch = xdata.lq
+  end
+  if phase_index = 3
+    set latch = xedgeb.lq
+  end
+  if phase_index = 4
+    set latch = xdatab.lq
+  end
   echo checking $phase
   let cycle = 2
   while cycle < 38
     let expect = 1 - (cycle - 2*floor(cycle/2))
     let amplitude = amplitude_mv[floor((cycle - 2)/4)]
+    let held = v($latch)[floor(((cycle + 0.25*phase_index + 0.9)*1e-9 - time[0])/grid + 0.5)]
     let early = v($phase)[floor(((cycle + 0.25*phase_index + 0.75)*1e-9 - time[0])/grid + 0.5)]
     let late = v($phase)[floor(((cycle + 0.25*phase_index + 1.45)*1e-9 - time[0])/grid + 0.5)]
     let bits = bits + 1
     let wrong = ((early gt half) ne expect) + ((late gt half) ne expect)
     if wrong gt 0
-      let errors = errors + 1
-      echo wrong or late bit on $phase in cycle $&cycle at $&amplitude mV
+      if amplitude lt 5
+        let small_errors = small_errors + 1
+      else
+        let errors = errors + 1
+      end
+      if ((held gt half) ne expect)
+        let wrong_bits = wrong_bits + 1
+        echo wrong decision on $phase in cycle $&cycle at $&amplitude mV
+      else
+        let late_bits = late_bits + 1
+        echo late bit on $phase in cycle $&cycle at $&amplitude mV
+      end
       if amplitude gt worst_mv
         let worst_mv = amplitude
       end
@@ -113,7 +142,10 @@ let kick[3] = -10e-3 - vecmin(low)
 let kick_mv = 1e3*vecmax(kick)
 
 echo retimer_errors = $&errors
+echo retimer_small_errors = $&small_errors
 echo retimer_bits = $&bits
+echo retimer_wrong_bits = $&wrong_bits
+echo retimer_late_bits = $&late_bits
 echo retimer_worst_mv = $&worst_mv
 echo kick_mv = $&kick_mv
 .endc

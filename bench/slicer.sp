@@ -1,7 +1,8 @@
 Slicer resolution and offset
 
 .param vcm=0.85
-.param ramp_start=6.9n ramp_time=80n ramp_span=80m
+.param first=25m second=-25m third=25m fourth=-25m
+.csparam supply={vdd}
 
 * Feed the supplies, the slicer on its own rail for its power
 Vdd vdd 0 {vdd}
@@ -22,9 +23,9 @@ Xckb1n ckb_mid ckb_in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 Xckb2p ckb ckb_mid vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 m=1
 Xckb2n ckb ckb_mid vss vss sg13_lv_nmos w=3u l=0.13u ng=1 m=1
 
-* Drive +25, -25, +25 and -25 mV, hold -40 mV, then ramp to +40 mV at 1 mV a cycle
-Vdiff vd vss pwl(0 25m 0.9n 25m 0.91n -25m 1.9n -25m 1.91n 25m 2.9n 25m 2.91n -25m 3.9n -25m
-+ 3.91n -40m {ramp_start} -40m {ramp_start+ramp_time} 40m)
+* Drive one level a cycle, +25, -25, +25 and -25 mV for the resolution
+Vdiff vd vss pwl(0 {first} 0.9n {first} 0.91n {second} 1.9n {second} 1.91n {third} 2.9n {third}
++ 2.91n {fourth} 3.9n {fourth})
 Bp inp_src vss v={vcm}+0.5*v(vd)
 Bn inn_src vss v={vcm}-0.5*v(vd)
 
@@ -41,24 +42,30 @@ Xdut inp inn ck ckb q vdd_dut vss rx_slicer
 Xloadp q_load q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xloadn q_load q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
-.tran 2p {ramp_start+ramp_time+1n}
-
-* Time ck to the SR latch output on edges 3 (+25 mV) and 4 (-25 mV)
-.meas tran resolve_pos trig v(ck) val={vdd/2} rise=3 targ v(xdut.lq) val={vdd/2} td=2.2n rise=1
-.meas tran resolve_neg trig v(ck) val={vdd/2} rise=4 targ v(xdut.lq) val={vdd/2} td=3.2n fall=1
-.meas tran resolve_ps param='max(resolve_pos,resolve_neg)*1e12'
-
-* Find the first ramp edge that decides 1, less half a step
-.meas tran ramp_edge when v(ck)={vdd/2} rise=8
-.meas tran flip when v(xdut.lq)={vdd/2} rise=1 td=6n
-.meas tran offset_mv param='1e3*(-ramp_span/2+ramp_span*(ramp_edge+floor((flip-ramp_edge)/1n)*1n-ramp_start)/ramp_time)-0.5*1e3*ramp_span*1n/ramp_time'
-
-* Average the slicer power over the ramp
-.meas tran supply_current avg i(Vdut) from=7n to={ramp_start+ramp_time}
-.meas tran power_uw param='-supply_current*vdd*1e6'
-
 .control
 set num_threads=1
+
+* Time ck to the SR latch output on edges 3 (+25 mV) and 4 (-25 mV)
+echo slicer: resolving 25 mV of either sign
+tran 2p 4.2n
+let half = supply / 2
+let resolve_pos = -1
+let resolve_neg = -1
+meas tran resolve_pos trig v(ck) val=$&half rise=3 targ v(xdut.lq) val=$&half td=2.2n rise=1
+meas tran resolve_neg trig v(ck) val=$&half rise=4 targ v(xdut.lq) val=$&half td=3.2n fall=1
+if resolve_pos <= 0 | resolve_neg <= 0
+  echo slicer: 25 mV was not resolved within its cycle
+  quit 1
+end
+let resolve_ps = 1e12 * max(resolve_pos, resolve_neg)
+echo resolve_ps = $&resolve_ps
+
+* Average the slicer power over the four cycles
+meas tran supply_current avg i(Vdut) from=0.2n to=4.2n
+let power_uw = -supply_current * supply * 1e6
+echo power_uw = $&power_uw
+
+.include bench/slicer_offset.inc
 .endc
 
 .end

@@ -27,14 +27,14 @@ C {iopin.sym} -400 180 0 0 {name=p19 lab=vdd}
 C {iopin.sym} -400 200 0 0 {name=p20 lab=vss}
 T {The stage is two inverters of eight units each, so no node swings too slowly for a 1 GHz clock at the slow corner.} -200 -300 0 0 0.3 0.3 {}
 T {first inverter, even units} -200 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -60 0 0 {name=MP1 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {3u: twice the nmos for equal rise and fall} -160 -110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -60 0 0 {name=MP1 l=0.13u w=3.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {3.8u: rise and fall delays of the line stay within a few ps at every code at slow} -160 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} -180 -90 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -220 -60 0 0 {name=l2 lab=in}
 C {lab_pin.sym} -180 -30 0 0 {name=l3 lab=mid}
 C {lab_pin.sym} -180 -60 0 0 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -200 60 0 0 {name=MN1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {1.5u: about 5.4 ps a unit at fast, 13 ps at slow} -160 90 0 0 0.2 0.2 {}
+T {1.5u: about 5 ps a unit at fast, 12 ps at slow} -160 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} -180 30 0 0 {name=l5 lab=mid}
 C {lab_pin.sym} -220 60 0 0 {name=l6 lab=in}
 C {lab_pin.sym} -180 90 0 0 {name=l7 lab=vss}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 940 60 0 0 {name=l58 lab=vss}
 T {1.8 um square cmim, 5.1 fF: one code step} 100 -160 0 0 0.2 0.2 {}
 T {0.3u: unit RC well inside the edge at slow, small junction when off} 100 120 0 0 0.2 0.2 {}
 T {second inverter, odd units} 1100 -260 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -60 0 0 {name=MP2 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -60 0 0 {name=MP2 l=0.13u w=3.8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {same as the first} 1140 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -90 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 1080 -60 0 0 {name=l60 lab=mid}

@@ -27,19 +27,24 @@ Faults found in the plan
      - Quadrature by a DLL: CKD is CKE through the ``qd`` line, a replica on
        the same code and a phase detector against CKEB lock two quadrature
        delays to an odd number of half periods.
-     - Bench ``deskew_qd``: CKD sits 21.6, 32.2 and 17.4 ps past the ideal
-       point at typical, slow and fast (row ``dll_ckd_position``, within
-       ±50 ps); 22.3, 21.6 and 22.4 ps at -20, 27 and 105 °C at typical
-       process, run once by hand. Logic-bench and model cases: not yet run.
+     - Bench ``deskew_qd``, with the lane's loads and the lock found by the
+       phase detector with the codes held: CKD sits -2.2, -1.8 and -1.4 ps
+       from the ideal point at typical, slow and fast (row
+       ``dll_ckd_position``, within ±50 ps). The figures of 22.3, 21.6 and
+       22.4 ps at -20, 27 and 105 °C at typical process were taken by hand
+       before the replica was matched. Logic-bench and model cases: not yet
+       run.
    * - 2
      - Slicer outputs were sampled while still resolving, so a small-input
        bit is taken a cycle late.
      - high
      - Each slicer ends in a flop on the opposite phase of its own clock, and
        the demultiplexers take that flop's output.
-     - Bench ``retimer`` (four slicers, 1 to 300 mV): 13, 4 and 8 of 144 bits
-       wrong or late at slow, typical and fast, all at inputs of 1 and 2 mV;
-       every bit from 5 mV up is right. Open, listed in ``signoff/pending``.
+     - Bench ``retimer`` (four slicers, 1 to 300 mV): every bit from 5 mV up
+       is right at the three corners (row ``retimer_errors``). At 1 and 2 mV,
+       13, 4 and 8 of 144 bits are lost at slow, typical and fast, of which 8
+       at slow are late (row ``retimer_errors_small``, open, listed in
+       ``signoff/pending``).
        Transistor lane at fast: 0 errors in 158 bits.
    * - 3
      - Binary codes glitch the clocks at carries.
@@ -47,7 +52,7 @@ Faults found in the plan
      - Thermometer codes: one unit switches at each step, in the lines and in
        the equaliser's DAC.
      - Bench ``deskew`` steps the code one unit at a time with the clock
-       running: largest step 15.8 ps at slow. The dynamic bench with the skew
+       running: largest step 13.7 ps at slow. The dynamic bench with the skew
        between code bits swept, and an ``eq`` step during data: not yet run.
    * - 4
      - A single 40 ns pole leaves ``vref`` 82 mV off when the lane starts
@@ -60,8 +65,11 @@ Faults found in the plan
        0.45, 0.24 and 0.87 mV at typical, slow and fast. Lane bench, from
        power-up: ``vref`` is 13.2 mV below the clock's mean at the first
        compared bit (70 ns) at typical, 14.1 at slow and 10.0 at fast, because
-       the equaliser's high-pass bias node charges from ``vref``; open. Logic
-       and model wake cases: not yet run.
+       the equaliser's high-pass bias node charged from ``vref``. The lane now
+       starts its slow nodes from a characterisation of the front end: the
+       error is 4.3, 3.8 and 5.2 mV at typical, slow and fast (row
+       ``lane_vref_error``, within 5 mV). Logic bench, case ``wake``: passes;
+       bench ``model``, wake from idle: 30 word clocks at every corner.
    * - 5
      - The bank decoupling rings near 400 MHz with a Q of 10, so drivers in
        phase give up to 300 mV of droop.
@@ -86,8 +94,12 @@ Faults found in the plan
      - medium
      - Range target 800 ps at fast; training moves the lock by one UI near an
        end.
-     - Bench ``deskew``: 692 ps at fast, short of the 800 ps target but above
-       the specification's 500 ps. Logic-bench case: not yet run.
+     - Bench ``deskew``: 614 ps at fast, short of the 800 ps target but above
+       the specification's 500 ps; larger unit loads lose the clock or the
+       duty limit at slow (note deskew-range-fast). Logic bench, case
+       ``temperature``: passes on the slow tables (105 to -20 C), and on the
+       fast tables with skews over 1.2 UI four lanes end at a ``dsk`` rail.
+       Open.
    * - 8
      - Four slicers on one node kick each other by 13 to 25 mV.
      - medium
@@ -98,7 +110,10 @@ Faults found in the plan
      - Retraining after a repair pushes reset past 2,000 word clocks.
      - medium
      - All 17 lanes train at once; a repair only remaps and checks.
-     - Logic-bench repair case: not yet run, the logic is not built.
+     - Logic bench, case ``repair`` (lanes 0, 8 and 15): 718 to 785 word
+       clocks on the typical tables and passes on the slow tables; on the
+       fast tables with skews over 1.2 UI it fails with the deskew range of
+       fault 7.
    * - 10
      - The driver could not hold 50 ohm within ±15% untrimmed.
      - medium
@@ -124,7 +139,9 @@ Faults found in the plan
        before the receive clocks are enabled.
      - Bench ``clkrx_wake`` at typical, slow and fast: no lost cycle and no
        pulse under 486 ps for ``en`` rising at four phases, with ``en`` held
-       low across a 20 ns clock stop. Logic-bench framing case: not yet run.
+       low across a 20 ns clock stop. Logic bench, case ``wake`` (wakes that
+       drop one and two forwarded-clock cycles, random divider phases): user
+       words right after each wake, 30 word clocks at worst.
 
 Cases from a second reading of the plan
 ---------------------------------------
@@ -148,16 +165,18 @@ for the plan as written.
      - high
      - After DLL lock, a flop clocked by CKD samples CKE. It reads 1 for even
        and 0 for odd ``k``, with about 250 ps of margin.
-     - The flop is in ``rx_lane`` (output ``pairing``); the logic that uses it
-       is not built.
+     - The flop is in ``rx_lane`` (output ``pairing``). Logic bench, case
+       ``pairing``: locks at both parities of ``k`` with CKE near a bit
+       centre.
    * - 14
      - Wake enables the receive clock while it toggles, so a runt pulse or
        missed cycles rotate every word.
      - high
      - A clock gate in ``rx_clkrx`` synchronised to the received clock, and a
        new word alignment from a framing burst at each wake.
-     - The gate is built (bench ``clkrx_wake``, see fault 12). Realignment at
-       wake is part of the logic, which is not built.
+     - The gate is built (bench ``clkrx_wake``, see fault 12). The logic
+       realigns every lane from a framing burst at each wake, comparing all 16
+       positions (logic bench, case ``wake``).
    * - 15
      - Training, repair and idle state cannot cross between the two dies, so a
        repair on the receiving die leaves the transmitting die sending on the
@@ -165,11 +184,215 @@ for the plan as written.
      - high
      - A small two-way sideband for training step, repair map and idle
        requests; the logic bench runs two separately reset instances.
-     - Not built; the logic does not exist yet.
+     - Built as levels with a ``ready`` each way (``rtl/ports.md``). Logic
+       bench, cases ``core_reset`` and ``chiplet_reset``: pass.
    * - 16
      - Lanes are framed one by one, so the 16 lanes can deliver words from
        different cycles together.
      - high
      - A marker longer than the largest lane skew on every lane, and each
        FIFO's read pointer moved until the markers coincide.
-     - Not built; the logic does not exist yet.
+     - Logic bench, case ``alignment`` (random divider phases per lane): the
+       16 logical lanes deliver one word from one cycle.
+
+Second round: logic, model, benches, layout and flow
+----------------------------------------------------
+
+The plan's sections on the logic, training and wake, the model, the CPU budget
+of the benches, the layout and the flow were reviewed after the first lane, by
+reading and hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 17
+     - The logic could not fit its cell budget: 4,607 thermometer flops with
+       a next-state gate each already made about 12,500 cells.
+     - high
+     - Bank DLL, one ``qd`` for all 17 lines; each lane keeps ``dsk`` and
+       ``eq``.
+     - ``make rtl-cells`` (Yosys, typical standard cells): 1,890 cells in
+       ``ottra_tx`` and 50,163 in ``ottra_rx``, 52,053 in all, about four
+       times the plan's figure. The receive FIFOs, edge histories and the
+       per-lane ``dsk`` registers dominate. Open: the row and column ``dsk``
+       and smaller FIFOs come with the flow.
+   * - 18
+     - The DLL started at code 0 took the nearest lock point, which lies at
+       the unstable point at slow and below code 0 when hot at typical.
+     - high
+     - Sweep ``qd`` over its range, note every lock point, take the one
+       nearest mid-range and at least 28 units from an end, then track.
+     - Logic bench, training case on the typical tables: ``qd`` 70. Bench
+       ``model``: lock codes 70, 60 and 47 at typical, slow and fast (trained ``qd``). The
+       transistor lane's ``pd`` high fraction: 1.0, 0.99 and 1.0.
+   * - 19
+     - A core-die reset while the chiplet ran corrupted data silently.
+     - high
+     - A ``ready`` level each way, the repair map re-read after reset, a
+       stalled FIFO write pointer counts as a lost clock, and either loss
+       freezes the loops and retrains.
+     - Logic bench, cases ``core_reset`` and ``chiplet_reset`` (each die reset
+       alone for 1 us after a repair of lane 8): pass on the typical tables.
+   * - 20
+     - The CI budget left out the faults and the drawn block's configuration.
+     - medium
+     - A CPU table with every bench and fault, faults aimed at short benches.
+     - ``.ci/run`` prints the CPU minutes of the whole run: CI_MINUTES minutes
+       on the clean-clone run of this landing. The two faults rerun bench
+       ``driver`` (3 CPU s a corner) and bench ``reset`` (2 CPU s).
+   * - 21
+     - The transmit gearbox crossed from the word clock to the 250 MHz clock
+       with neither a FIFO nor a synchroniser.
+     - medium
+     - The core die's word clock is the 250 MHz clock divided by two inside
+       ``ottra_tx``, a generated clock, so the gearbox is a timed path.
+     - Built so in ``ottra_tx``. The flow bench that times it is not built
+       yet.
+   * - 22
+     - ``rx_eq``'s port list lacked ``vddt``.
+     - low
+     - ``vddt`` is a port of the cell.
+     - LVS of the drawn block: not yet run, the layout is not drawn.
+
+Review of the first lane
+------------------------
+
+After the first lane landed, its cells, levels, benches, measurements and
+sign-off configuration were read, and some cells were run alone at the corners
+and crossings named. Each finding below was checked with the shortest bench
+that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - 23
+     - Data moved ``vref``: the equaliser's high-pass current returned into it,
+       37 mV peak to peak at typical, 12 to 18 ps of clock jitter.
+     - high
+     - ``rx_vref`` holds two filters on the clock pad, ``vref`` for the clock
+       receiver alone and ``vref_eq`` for the equaliser; the equaliser's
+       high-pass bias comes from a unit current, not from the reference.
+     - Bench ``vref_data`` (front end behind the channel, every aggressor
+       switching): ``vref`` moves 8.2 mV peak to peak, of which 1.6 to 1.7 mV
+       is not half of ``vddt`` (row ``vref_data_rail``, met). The lane row
+       ``lane_vref_pp`` (at most 5 mV) gives 11.1 to 11.4 mV, open, because ``vref``
+       follows half of ``vddt`` by design, as the pads do (fault 6).
+   * - 24
+     - The clock receiver switches 10 to 13 mV below ``vref``, about 26 ps of
+       duty error with the channel's swing.
+     - high
+     - A second pair against the amplifier's own balance point, tails from
+       ``iref`` and a duty-cycle loop were built and withdrawn (note
+       rxclk-clkrx-threshold).
+     - With the repair: ``clkrx_swing_duty`` 0.4, 4.3 and -3.7 ps and 5.3 ps
+       sigma over 30 samples, but the shortest wake pulse fell to 378 ps at
+       slow, the clock stopped at ss and -20 C, and fast training saturated
+       ``dsk``. Open: ``clkrx_swing_duty`` stays listed.
+   * - 25
+     - The equaliser limited instead of equalising: its direct pair was
+       linear to about 100 mV.
+     - high
+     - Each of 19 units of 20 uA has its own direct and high-pass pair with
+       8 kohm in every source.
+     - Bench ``eq_linearity`` at slow: the full swing's response is 2.116,
+       2.018 and 1.992 times the half swing's at codes 0, 8 and 15, 7.5% at
+       worst (row, at most 10%). At ff with passives wcs, code 0 gives 23.6%
+       (crossed corners, listed).
+   * - 26
+     - The DLL's lock was set by two unmatched offsets, 30 to 70 ps and 31 to
+       63 ps.
+     - medium
+     - The replica's buffer carries a dummy of CKD's fan-out, and CKEB reaches
+       the detector through one unloaded stage.
+     - Bench ``deskew_qd`` with the lane's loads: CKD -2.2, -1.8 and -1.4 ps
+       from the ideal point; the replica is within 11.5 ps of the line. Lane:
+       ``ckd_from_eye_centre_ui`` -0.18, -0.27 and -0.14 UI and ``dll_pd_high_fraction``
+       1.0, 0.99 and 1.0 at typical, slow and fast.
+   * - 27
+     - Code-dependent duty error in the lines, 18.1 ps at slow.
+     - medium
+     - Bits interleaved so that the two inverters of a stage never differ by
+       more than one unit, and the stage's PMOS widened to 3.8 um.
+     - Row ``deskew_duty`` at every corner: 3.5, 6.2 and 2.9 ps. The
+       quadrature line with the lane's loads (row ``deskew_qd_duty``) gives
+       24.1 ps at slow, open.
+   * - 28
+     - The equaliser's enable switch left 59 mV of compliance on ``iref``.
+     - medium
+     - ``rx_bias`` gates the reference at its source; every bench feeds
+       ``iref`` through a PMOS mirror.
+     - ``rx_bias`` at ss, -20 C and 1.14 V: the pin at 0.56 V, the tail within
+       1.5% of an ideal 50 uA.
+   * - 29
+     - The SR latch passes a 0 through two gates and a 1 through one;
+       ``rx_term`` returned its rppd body to ``vddt``.
+     - low
+     - ``rx_term`` has a ``vss`` port. Retiming from a symmetric output was
+       tried in five forms and withdrawn (note slicer-retimer-symmetric).
+     - Every variant lost 22 to 86 bits at slow in bench ``retimer``. Open.
+   * - 30
+     - The eye rows counted as met from the schematic.
+     - high
+     - The lane prints ``eye_height_schematic_mv`` and
+       ``eye_width_schematic_ui``; own rows hold them at slow.
+     - The locked rows stand in ``signoff/pending``. Schematic eye at slow:
+       254 mV and 0.81 UI, 0 errors in 134 bits.
+   * - 31
+     - Benches without a row never ran in CI.
+     - high
+     - ``ctle_schematic`` has own rows at slow; ``demux_pd`` and ``tx_decap``
+       have rows; ``eq_codes`` and the demultiplexer sweep are make targets.
+     - ``ctle_schematic`` at slow: 8.74 dB at code 15, -2.41 dB at code 0,
+       smallest step 0.30 dB.
+   * - 32
+     - The reference bench left ``vref`` unloaded.
+     - high
+     - Bench ``vref`` loads both filters with their real loads.
+     - Ripple 1.20, 0.84 and 1.68 mV at typical, slow and fast, over the 1 mV
+       row at typical and fast, from the clock receiver's input pair. Open.
+   * - 33
+     - ``frame()`` never said which slips it used, and nothing showed that the
+       logic can take the odd streams at every divider phase.
+     - medium
+     - The lane prints the order and slips. ``rx_lane`` brings out ``rxclkx``,
+       the CKDB chain's clock.
+     - Bench ``demux_phase`` at every corner and phase: at least 1623 ps of
+       setup and 2164 ps of hold on the edge of the chain that drives each
+       bit. Against ``rxclk`` alone, one phase leaves 110 ps at slow. The logic
+       still takes every bit on ``rx_clk`` (listed).
+   * - 34
+     - Pending rows hid new failures at other corners; some rows ran at one
+       corner only.
+     - medium
+     - ``deskew_duty``, ``ckbuf_skew`` and the slicer's resolution run at
+       every corner; ``retimer_errors`` is split at 5 mV.
+     - Every bit from 5 mV up is right at every corner. A row of kind models
+       is one item over its corners, so a row that fails at one corner is
+       listed whole, with its corners named.
+   * - 35
+     - CI cost about 220 CPU minutes.
+     - high
+     - The lane starts its slow nodes from a characterisation of the front
+       end and compares after 60 bits; offset samples take an 8-step
+       bisection; the demultiplexer bench keeps its nominal run.
+     - Slicer offset sample 72 to 145 CPU s before, about 11 after. Lane
+       19.6, 15.9 and 20.5 CPU minutes a corner, training included. CI: CI_MINUTES CPU minutes.
+   * - 36
+     - ``lane.figures()`` and the decks' measurements had no tests.
+     - medium
+     - Known answers on synthetic waves, and stand-in decks in
+       ``tests/cases/`` for the slicer offset, droop, deskew range and step,
+       and ``vref`` settling.
+     - ``make test`` runs them with pytest.

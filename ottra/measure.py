@@ -14,6 +14,8 @@ class Comparison:
     errors: int
     bits: int
     offset: int
+    order: int = 0
+    slips: tuple = (0, 0)
 
 
 @dataclasses.dataclass
@@ -72,16 +74,22 @@ def interleave(first, second):
 
 def frame(streams, sent, offsets, slips=4):
     """The best framing of two half-rate streams against the bits sent, tried in both orders and
-    with either stream up to `slips` - 1 bits ahead, as the receive gearbox would slip them."""
+    with either stream up to `slips` - 1 bits ahead, as the receive gearbox would slip them.
+
+    The result's order is 0 when the first stream takes the even places and 1 when the second
+    does, and its slips are the bits dropped from the head of each stream, first stream first."""
     best = None
     shifts = [(slip, 0) for slip in range(slips)] + [(0, slip) for slip in range(1, slips)]
-    for first, second in ((streams[0], streams[1]), (streams[1], streams[0])):
-        for skip_first, skip_second in shifts:
-            merged = interleave(first[skip_first:], second[skip_second:])
+    for order in (0, 1):
+        leading, trailing = (streams[0], streams[1]) if order == 0 else (streams[1], streams[0])
+        for skip_leading, skip_trailing in shifts:
+            merged = interleave(leading[skip_leading:], trailing[skip_trailing:])
             if merged.size == 0:
                 continue
             found = compare(merged, sent, offsets)
             if best is None or found.errors < best.errors:
+                found.order = order
+                found.slips = (skip_leading, skip_trailing) if order == 0 else (skip_trailing, skip_leading)
                 best = found
     if best is None:
         raise MeasurementError("the streams hold too few bits to frame")

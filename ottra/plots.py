@@ -12,7 +12,7 @@ import numpy as np
 from . import lane, measure
 
 
-def eye_plot(folder, output, corner, start_bits=140):
+def eye_plot(folder, output, corner, start_bits=lane.STARTUP_BITS):
     """Fold the combiner output of a lane run over two UIs and save it as a small PNG."""
     waves = lane.read_waves(Path(folder) / "lane.txt", lane.VECTORS)
     time = waves["time"]

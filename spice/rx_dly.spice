@@ -12,30 +12,32 @@
 
 * Loaded stages
 * Bit j loads stage j mod 8, so consecutive codes walk along the line and every
-* stage holds either n or n+1 units.
+* stage holds either n or n+1 units. Odd stages take the first eight bits of each
+* group of 16 on their second inverter, so that the units on first and second
+* inverters never differ by more than one, which keeps rise and fall together.
 xstage0 in n1
 + t120 t112 t104 t96 t88 t80 t72 t64 t56 t48 t40 t32 t24 t16 t8 t0
 + vdd vss rx_dly_stage
 xstage1 n1 n2
-+ t121 t113 t105 t97 t89 t81 t73 t65 t57 t49 t41 t33 t25 t17 t9 t1
++ t113 t121 t97 t105 t81 t89 t65 t73 t49 t57 t33 t41 t17 t25 t1 t9
 + vdd vss rx_dly_stage
 xstage2 n2 n3
 + t122 t114 t106 t98 t90 t82 t74 t66 t58 t50 t42 t34 t26 t18 t10 t2
 + vdd vss rx_dly_stage
 xstage3 n3 n4
-+ t123 t115 t107 t99 t91 t83 t75 t67 t59 t51 t43 t35 t27 t19 t11 t3
++ t115 t123 t99 t107 t83 t91 t67 t75 t51 t59 t35 t43 t19 t27 t3 t11
 + vdd vss rx_dly_stage
 xstage4 n4 n5
 + t124 t116 t108 t100 t92 t84 t76 t68 t60 t52 t44 t36 t28 t20 t12 t4
 + vdd vss rx_dly_stage
 xstage5 n5 n6
-+ t125 t117 t109 t101 t93 t85 t77 t69 t61 t53 t45 t37 t29 t21 t13 t5
++ t117 t125 t101 t109 t85 t93 t69 t77 t53 t61 t37 t45 t21 t29 t5 t13
 + vdd vss rx_dly_stage
 xstage6 n6 n7
 + t126 t118 t110 t102 t94 t86 t78 t70 t62 t54 t46 t38 t30 t22 t14 t6
 + vdd vss rx_dly_stage
 xstage7 n7 n8
-+ t127 t119 t111 t103 t95 t87 t79 t71 t63 t55 t47 t39 t31 t23 t15 t7
++ t119 t127 t103 t111 t87 t95 t71 t79 t55 t63 t39 t47 t23 t31 t7 t15
 + vdd vss rx_dly_stage
 
 * Output buffer

@@ -63,6 +63,20 @@ def test_frame_finds_streams_in_either_order(swap, skip):
     assert found.bits >= 230
 
 
+@pytest.mark.parametrize("even_start, odd_start, order, slips", [
+    (10, 11, 0, (0, 0)),
+    (12, 11, 0, (0, 1)),
+    (10, 15, 0, (2, 0)),
+    (17, 10, 1, (0, 3)),
+])
+def test_frame_reports_the_order_and_slips_it_used(even_start, odd_start, order, slips):
+    sent = prbs(7, 400)
+    streams = (sent[even_start::2][:120], sent[odd_start::2][:120])
+    found = measure.frame(streams, sent, range(0, 127))
+    assert found.errors == 0
+    assert (found.order, found.slips) == (order, slips)
+
+
 def test_frame_gives_up_beyond_its_slips():
     sent = prbs(7, 400)
     even, odd = sent[10::2][:120], sent[21::2][:120]

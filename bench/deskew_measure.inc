@@ -1,0 +1,96 @@
+* Deskew line delay against code
+
+* Follow one rising and one falling edge through the line for each code.
+* Code k switches stage (k-1) mod 8 at warmup + k periods. The edge taken is
+* the first to reach that stage after the switch has settled, and it must clear
+* the next stage before the next switch, so it sees exactly code k everywhere.
+let half = vdd / 2
+let settle = 250p
+let margin = 100p
+let cross = vector(10)
+let rise = vector(129)
+let fall = vector(129)
+let code = 0
+while code <= 128
+  if code = 0
+    let stage = -1
+    let anchor = 0
+    let start = warmup - 1n
+  else
+    let stage = code - 1 - 8 * floor((code - 1) / 8)
+    let anchor = stage
+    let start = warmup + code * period
+  end
+  let polarity = 0
+  while polarity < 2
+    if polarity = 0
+      set edge = rise
+    else
+      set edge = fall
+    end
+    let found = -1
+    meas tran found when node$&anchor=$&half $edge=1 td=$&start+$&settle
+    if found < 0
+      echo deskew: no $edge edge at node $&anchor for code $&code
+      quit 1
+    end
+    let cross[anchor] = found
+    let node = anchor - 1
+    while node >= 0
+      let found = -1
+      let after = cross[node + 1] - 0.9n
+      meas tran found when node$&node=$&half $edge=1 td=$&after
+      if found < 0 | found > cross[node + 1]
+        echo deskew: lost the $edge edge at node $&node for code $&code
+        quit 1
+      end
+      let cross[node] = found
+      let node = node - 1
+    end
+    let node = anchor + 1
+    while node <= 9
+      let found = -1
+      let after = cross[node - 1]
+      meas tran found when node$&node=$&half $edge=1 td=$&after
+      if found < 0 | found > cross[node - 1] + 0.9n
+        echo deskew: lost the $edge edge at node $&node for code $&code
+        quit 1
+      end
+      let cross[node] = found
+      let node = node + 1
+    end
+    if code < 128 & stage < 7
+      if cross[stage + 2] + margin > warmup + (code + 1) * period
+        echo deskew: the $edge edge for code $&code is overtaken by the next step
+        quit 1
+      end
+    end
+    if polarity = 0
+      let rise[code] = cross[9] - cross[0]
+    else
+      let fall[code] = cross[9] - cross[0]
+    end
+    let polarity = polarity + 1
+  end
+  let code = code + 1
+end
+
+* Report the figures
+let delay = (rise + fall) / 2
+let steps = abs(delay[1,128] - delay[0,127])
+let delay0_ps = delay[0] * 1e12
+let delay128_ps = delay[128] * 1e12
+let range_ps = (delay[128] - delay[0]) * 1e12
+let max_step_ps = vecmax(steps) * 1e12
+let min_step_ps = vecmin(steps) * 1e12
+let max_duty_error_ps = vecmax(abs(fall - rise)) * 1e12
+print delay0_ps delay128_ps range_ps max_step_ps min_step_ps max_duty_error_ps
+
+* List the delay of every code
+let code = 0
+while code <= 128
+  let rise_ps = rise[code] * 1e12
+  let fall_ps = fall[code] * 1e12
+  echo deskew: code $&code rise $&rise_ps ps fall $&fall_ps ps
+  let code = code + 1
+end

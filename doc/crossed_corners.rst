@@ -1,0 +1,113 @@
+Crossed corners
+===============
+
+The locked corners pair slow devices with low supply, high temperature and
+slow passives, and fast devices with the opposite. The crossings below pull
+those apart. Each block's shortest benches were run once at each crossing with
+``signoff sim bench/crossed.toml BENCH --corner CROSSING``, on the schematic
+netlists, outside CI. A row that holds only at one locked corner (droop at
+slow) is still shown against its limit here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 22 22 22
+
+   * - Crossing
+     - ``slow_cold``
+     - ``fast_hot_low``
+     - ``slow_passive_fast``
+     - ``fast_passive_slow``
+   * - Process, supply, temperature, passives
+     - ss, 1.14 V, -20 C, wcs
+     - ff, 1.14 V, 105 C, bcs
+     - ss, 1.14 V, 105 C, bcs
+     - ff, 1.26 V, -20 C, wcs
+   * - ``driver``, pull-up and pull-down
+     - 56.6 and 55.0 ohm, met
+     - 46.6 and 48.9 ohm, met
+     - 50.9 and 50.4 ohm, met
+     - 52.2 and 53.0 ohm, met
+   * - ``tx_lane``
+     - 0 errors in 32 bits, met
+     - 0 in 32, met
+     - 0 in 32, met
+     - 0 in 32, met
+   * - ``droop`` (60 mV)
+     - 43.8 mV
+     - 51.5 mV
+     - 45.7 mV
+     - **63.8 mV**
+   * - ``demux`` and ``demux_div``
+     - met
+     - met
+     - met
+     - met
+   * - ``ckbuf`` skew (5 ps)
+     - 2.85 ps
+     - 2.37 ps
+     - 2.01 ps
+     - 0.91 ps
+   * - ``slicer`` resolution (450 ps)
+     - 326 ps
+     - 220 ps
+     - 324 ps
+     - 188 ps
+   * - ``deskew`` range, step, duty
+     - 1528, 13.4, 6.3 ps, met
+     - 773, 7.2, 3.8 ps, met
+     - 1278, 11.2, 4.5 ps, met
+     - 750, 7.2, 2.5 ps, met
+   * - ``retimer``, errors from 5 to 300 mV
+     - **3 late bits at 5 mV**
+     - 0
+     - **1 late bit at 5 mV**
+     - 0
+   * - ``deskew_qd``
+     - **no operating point**
+     - CKD -1.6 ps, duty 9.5 ps, met
+     - not run
+     - not run
+   * - ``ctle_schematic``, code 15, code 0, step
+     - 8.63, -2.49, 0.29 dB, met
+     - 8.33, -1.46, 0.22 dB, met
+     - 8.36, -1.54, 0.22 dB, met
+     - 8.59, -2.38, 0.29 dB, met
+   * - ``eq_linearity`` (10%)
+     - 5.3%
+     - **16.2%**
+     - 4.9%
+     - **23.6%**
+   * - ``eq_supply`` (20 dB)
+     - 23.2 dB
+     - 23.0 dB
+     - 22.7 dB
+     - 23.3 dB
+   * - ``eq_step``
+     - met
+     - met (idle 0.91 uA)
+     - met
+     - met
+   * - ``vref`` settling (40 ns), ripple (1 mV)
+     - 39.1 ns, **1.07 mV**
+     - 27.8 ns, **1.50 mV**
+     - 27.8 ns, **1.42 mV**
+     - **40.09 ns**, **1.20 mV**
+   * - ``clkrx`` duty (10 ps)
+     - **39.1 ps**
+     - **-25.9 ps**
+     - 2.5 ps
+     - **-10.4 ps**
+   * - ``clkrx_swing`` duty (10 ps)
+     - **51.4 ps**
+     - **-12.9 ps**
+     - **29.1 ps**
+     - 2.2 ps
+
+The first-cut clock receiver fails three of the four crossings, because its
+threshold moves with the diode voltage of its mirror (note
+rxclk-clkrx-threshold). The withdrawn repair in that note ran at three
+crossings but stopped the clock at ``slow_cold``. The equaliser's linearity
+misses where fast devices meet high temperature or slow passives, at code 0
+alone (note eq-linearity-fast-devices). Each miss stands in ``signoff/pending``
+under a ``crossed-`` key. ``clkrx_wake``, ``demux_phase``, the slicer's offset
+samples, the model and the transistor lane were not run at the crossings.

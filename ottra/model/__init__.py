@@ -1,0 +1,1 @@
+"""OTTRA statistical lane model"""

@@ -1,0 +1,217 @@
+"""Nominal banks from recorded values"""
+
+import argparse
+import sys
+
+import numpy as np
+import scipy.optimize
+
+from .. import channel
+from . import bank
+
+UI = 500e-12
+SAMPLES_PER_UI = 32
+SPAN_UI = 16
+EDGE = 30e-12
+POINTS = 64 * SAMPLES_PER_UI
+
+
+def paths(driver_ohm, zero, pole, delay, samples_per_ui=SAMPLES_PER_UI, span_ui=SPAN_UI):
+    """Responses at the combiner to a lone bit of 1 V open-circuit swing, through the channel
+    and a combiner pole, of the direct path and of a high-pass path with its zero at `zero`."""
+    step = UI / samples_per_ui
+    frequencies = np.fft.rfftfreq(POINTS, step)
+    through, _ = channel.transfer(np.maximum(frequencies, 1e3), source_resistance=driver_ohm,
+                                  load_resistance=channel.IMPEDANCE)
+    bit = channel.trapezoid_spectrum(frequencies, UI, EDGE, 0.0)
+    combiner = np.exp(-2j * np.pi * frequencies * delay) / (1 + 1j * frequencies / pole)
+    direct = np.fft.irfft(bit * through * combiner, POINTS) / step
+    high_pass = np.fft.irfft(bit * through * combiner * (1j * frequencies / zero)
+                             / (1 + 1j * frequencies / zero), POINTS) / step
+    count = samples_per_ui * span_ui
+    return direct[:count], high_pass[:count]
+
+
+def pulses(record):
+    """The 16 single-bit responses of a record: each code's weights on the two paths."""
+    direct, high_pass = paths(record["driver_ohm"], record["zero_hz"], record["pole_hz"], record["delay_s"])
+    return np.array([a * direct + b * high_pass for a, b in zip(record["direct"], record["high_pass"])])
+
+
+def fit(found):
+    """A record's pulse fields fitted to a characterisation: the zero, pole and delay common
+    to every code, and each code's two weights by least squares. Returns (fields, rms error)."""
+    measured = np.asarray(found.pulses)
+
+    def weights(zero, pole, delay):
+        direct, high_pass = paths(found.driver_ohm, zero, pole, delay)
+        basis = np.stack([direct, high_pass], axis=1)
+        solved, *_ = np.linalg.lstsq(basis, measured.T, rcond=None)
+        return solved, basis @ solved - measured.T
+
+    def residual(parameters):
+        zero, pole, delay = 10 ** parameters[0], 10 ** parameters[1], parameters[2] * 1e-12
+        return weights(zero, pole, delay)[1].ravel()
+
+    start = np.array([np.log10(800e6), np.log10(3e9), 100.0])
+    result = scipy.optimize.least_squares(residual, start, bounds=([7, 8, -200], [10.5, 11, 800]))
+    zero, pole, delay = 10 ** result.x[0], 10 ** result.x[1], result.x[2] * 1e-12
+    solved, error = weights(zero, pole, delay)
+    fields = {"zero_hz": zero, "pole_hz": pole, "delay_s": delay,
+              "direct": solved[0].tolist(), "high_pass": solved[1].tolist()}
+    return fields, float(np.sqrt(np.mean(error ** 2)))
+
+
+def record_of(found):
+    """Everything a nominal bank needs from a characterisation, as plain numbers. Codes at
+    which a line lost the clock are left out, and the lines then run straight through
+    the codes that remain."""
+    fields, error = fit(found)
+    noise = bank.supply_noise(found.pad_noise, found.pulses, found.pad_swing, SAMPLES_PER_UI)
+    delays = np.asarray(found.delays, dtype=float)
+    passed = np.all(np.isfinite(delays), axis=1)
+    if passed.sum() < 2:
+        raise ValueError("fewer than two codes passed the clock, so the lines cannot be recorded")
+    return {
+        "temp_c": found.temp_c, "driver_ohm": found.driver_ohm, **fields,
+        "bases": list(found.bases), "delay_codes": [code for code, kept in zip(found.delay_codes, passed) if kept],
+        "dsk": list(delays[passed, 0]), "qd": list(delays[passed, 1]), "replica": list(delays[passed, 2]),
+        "clock_arrival": found.clock_arrival, "flop_instant": found.flop_instant,
+        "detector_delay": found.detector_delay,
+        "slicer_instant": found.slicer_instant, "slicer_offset": found.slicer_offset,
+        "slicer_hysteresis": found.slicer_hysteresis,
+        "supply_noise": noise, "tempco_ppm_per_k": found.tempco_ppm_per_k,
+    }, error
+
+
+def from_record(corner, record):
+    return bank.Bank(
+        corner=corner, temp_c=record["temp_c"], samples_per_ui=SAMPLES_PER_UI,
+        bases=np.array(record["bases"]), pulses=pulses(record), driver_ohm=record["driver_ohm"],
+        dsk=bank.delay_table(record["delay_codes"], record["dsk"]),
+        qd=bank.delay_table(record["delay_codes"], record["qd"]),
+        replica=bank.delay_table(record["delay_codes"], np.array(record["replica"]) + record["flop_instant"]
+                                 - record["detector_delay"]),
+        clock_arrival=record["clock_arrival"], tempco_ppm_per_k=record["tempco_ppm_per_k"],
+        flop_instant=record["flop_instant"], slicer_instant=record["slicer_instant"],
+        slicer_hysteresis=record["slicer_hysteresis"],
+        lanes=bank.make_lanes(record["slicer_offset"], record["supply_noise"]))
+
+
+def tables(corner):
+    if corner not in RECORDS:
+        raise KeyError(f"no recorded values for the {corner} corner")
+    return from_record(corner, RECORDS[corner]).tables()
+
+
+def _format(record):
+    def number(value):
+        return f"{value:.6g}"
+
+    lines = ["{"]
+    for key, value in record.items():
+        if isinstance(value, list):
+            text = ", ".join(number(item) if isinstance(item, float) else str(item) for item in value)
+            lines.append(f"        {key!r}: [{text}],")
+        else:
+            lines.append(f"        {key!r}: {number(value) if isinstance(value, float) else value},")
+    lines.append("    }")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    from .characterise import Characterisation
+
+    parser = argparse.ArgumentParser(prog="python -m ottra.model.nominal",
+                                     description="Print a corner's record from a characterisation.")
+    parser.add_argument("characterisation", help="characterisation.json of a run of bench model")
+    arguments = parser.parse_args(argv)
+    found = Characterisation.load(arguments.characterisation)
+    print(f"nominal: fitting the {found.corner} pulses", file=sys.stderr)
+    record, error = record_of(found)
+    peak = float(np.max(np.abs(found.pulses)))
+    print(f"nominal: rms error of the fitted pulses {error * 1e3:.2f} mV against a largest "
+          f"sample of {peak * 1e3:.1f} mV", file=sys.stderr)
+    print(f"    {found.corner!r}: {_format(record)},")
+    return 0
+
+
+# Recorded values, printed by python -m ottra.model.nominal from the characterisation.json
+# of bench model at each corner, on the schematic netlists. At slow the lines lost
+# the clock above code 0 in the lane's clock path, so the slow dsk, qd and replica
+# above code 0 add the delay steps of rx_dly and rx_ckbuf driven from two inverters
+# (1003, 1755 and 2554 ps at codes 0, 64 and 128). The fast record comes from the
+# run before rx_clkrx took its tail current from rx_bias, because the delay sweep's
+# operating point is not found at fast since then.
+RECORDS = {
+    'typical': {
+        'temp_c': 27.0,
+        'driver_ohm': 50.8181,
+        'zero_hz': 1.26756e+09,
+        'pole_hz': 6.76235e+08,
+        'delay_s': 2.19619e-10,
+        'direct': [2.13666, 2.03692, 1.92194, 1.8032, 1.68387, 1.56475, 1.44642, 1.32981, 1.21299, 1.09694, 0.981664, 0.867134, 0.753214, 0.639511, 0.523732, 0.417917],
+        'high_pass': [2.10107, 2.13991, 2.19178, 2.25114, 2.31366, 2.37777, 2.44261, 2.50671, 2.57259, 2.63878, 2.70523, 2.77192, 2.83902, 2.90711, 2.97994, 3.04129],
+        'bases': [-0.467435, -0.440789, -0.414913, -0.389347, -0.363951, -0.338687, -0.313551, -0.288548, -0.263682, -0.23896, -0.214385, -0.189961, -0.165692, -0.141579, -0.117626, -0.0953054],
+        'delay_codes': [0, 64, 128],
+        'dsk': [1.31092e-09, 1.71391e-09, 2.21348e-09],
+        'qd': [7.56066e-10, 1.23101e-09, 1.74138e-09],
+        'replica': [7.65246e-10, 1.24076e-09, 1.75157e-09],
+        'clock_arrival': 4.95127e-10,
+        'flop_instant': 2.00587e-11,
+        'detector_delay': 7.46803e-11,
+        'slicer_instant': 5.96801e-11,
+        'slicer_offset': 0.0,
+        'slicer_hysteresis': -0.001,
+        'supply_noise': 0.00359064,
+        'tempco_ppm_per_k': 309.464,
+    },
+    'slow': {
+        'temp_c': 105.0,
+        'driver_ohm': 58.1017,
+        'zero_hz': 6.50267e+08,
+        'pole_hz': 8.58717e+08,
+        'delay_s': 2.91583e-10,
+        'direct': [2.06165, 1.9674, 1.85398, 1.73802, 1.62165, 1.50552, 1.38991, 1.27491, 1.16053, 1.04658, 0.932573, 0.816134, 0.709345, 0.60705, 0.503691, 0.400311],
+        'high_pass': [0.461506, 0.538833, 0.626881, 0.716246, 0.805896, 0.89552, 0.984982, 1.07424, 1.16335, 1.25255, 1.3425, 1.43647, 1.52024, 1.59925, 1.67942, 1.75992],
+        'bases': [-0.420416, -0.395108, -0.371015, -0.347593, -0.32455, -0.301758, -0.279164, -0.256748, -0.234504, -0.21243, -0.190526, -0.168794, -0.147235, -0.125852, -0.104645, -0.0851693],
+        'delay_codes': [0, 64, 128],
+        'dsk': [1.85822e-09, 2.61047e-09, 3.40943e-09],
+        'qd': [1.07396e-09, 1.82621e-09, 2.62517e-09],
+        'replica': [1.084e-09, 1.83626e-09, 2.63521e-09],
+        'clock_arrival': 5.83878e-10,
+        'flop_instant': 3.23039e-11,
+        'detector_delay': 1.06791e-10,
+        'slicer_instant': 5.16034e-11,
+        'slicer_offset': 0.0,
+        'slicer_hysteresis': 0.007,
+        'supply_noise': 0.00250836,
+        'tempco_ppm_per_k': 67.5105,
+    },
+    'fast': {
+        'temp_c': -20.0,
+        'driver_ohm': 45.0956,
+        'zero_hz': 7.80619e+08,
+        'pole_hz': 1.69588e+09,
+        'delay_s': 1.73806e-10,
+        'direct': [2.05001, 1.96229, 1.85297, 1.74016, 1.62647, 1.51276, 1.3994, 1.2866, 1.17448, 1.0631, 0.952522, 0.842752, 0.733789, 0.625594, 0.518049, 0.410522],
+        'high_pass': [0.0138673, 0.0584531, 0.129929, 0.20903, 0.291612, 0.376004, 0.461344, 0.547134, 0.633069, 0.718959, 0.804684, 0.890172, 0.975394, 1.06037, 1.14523, 1.23076],
+        'bases': [-0.483044, -0.456683, -0.4304, -0.404113, -0.37784, -0.351621, -0.325488, -0.299465, -0.273566, -0.247802, -0.222181, -0.196709, -0.171389, -0.146224, -0.121217, -0.0983484],
+        'delay_codes': [0, 64, 128],
+        'dsk': [8.34492e-10, 1.09884e-09, 1.40226e-09],
+        'qd': [5.52414e-10, 8.52322e-10, 1.17385e-09],
+        'replica': [5.53303e-10, 8.56252e-10, 1.17972e-09],
+        'clock_arrival': 4.32089e-10,
+        'flop_instant': 9.47003e-12,
+        'detector_delay': 5.48978e-11,
+        'slicer_instant': 4.65908e-11,
+        'slicer_offset': 0.0,
+        'slicer_hysteresis': -0.002,
+        'supply_noise': 0.00454594,
+        'tempco_ppm_per_k': 372.154,
+    },
+}
+
+
+if __name__ == "__main__":
+    sys.exit(main())

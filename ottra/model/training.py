@@ -1,0 +1,109 @@
+"""Training on the model's tables"""
+
+import dataclasses
+import re
+import subprocess
+
+from . import bank, characterise, tables
+from .spice import ROOT, SimulationError
+
+LOGIC_BENCH = ROOT / "build" / "logic" / "Vottra_bench"
+LOGIC_CASES = "training,wake"
+LOGIC_SEED = 1
+PASSED = ("reset_word_clocks", "wake_word_clocks", "wake_code_changes")
+
+
+def say(text):
+    print(f"model: {text}", flush=True)
+
+
+@dataclasses.dataclass
+class Trained:
+    """Codes that the logic bench's training case left on the bank."""
+
+    qd: int
+    dsk: list
+    eq: list
+
+
+def run_logic(folder, table_folder, cases=LOGIC_CASES, passed=PASSED):
+    """Run the logic bench's training and wake cases on the tables; returns its figures and
+    the trained codes."""
+    if not LOGIC_BENCH.is_file():
+        raise SimulationError(f"{LOGIC_BENCH.relative_to(ROOT)} is not built (make logic-bench), so "
+                              f"{', '.join(passed)} cannot be printed")
+    command = [str(LOGIC_BENCH), f"+tables={table_folder}", f"+cases={cases}", f"+seed={LOGIC_SEED}"]
+    say("running " + " ".join(command))
+    with open(folder / "logic.log", "w") as log:
+        done = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "logic.log").read_text(errors="replace")
+    if done.returncode != 0:
+        raise SimulationError(f"the logic bench exited {done.returncode}; see logic.log:\n"
+                              + "\n".join(text.splitlines()[-5:]))
+    figures = {}
+    for name in passed:
+        found = re.findall(rf"^{name} = (-?\d+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise SimulationError(f"the logic bench printed {name} {len(found)} times; see logic.log")
+        figures[name] = int(found[0])
+    return figures, trained_codes(text)
+
+
+def trained_codes(text):
+    """The shared qd and each lane's dsk and eq from the logic bench's log; a missing or
+    repeated lane fails."""
+    shared = re.findall(r"^trained qd = (\d+)\s*$", text, re.MULTILINE)
+    if len(shared) != 1:
+        raise SimulationError(f"the logic bench printed the trained qd {len(shared)} times")
+    lanes = re.findall(r"^trained lane = (\d+) dsk = (\d+) eq = (\d+)\s*$", text, re.MULTILINE)
+    indices = [int(lane) for lane, _, _ in lanes]
+    if sorted(indices) != list(range(tables.LANES)):
+        raise SimulationError("the logic bench did not print trained codes once for every lane")
+    by_lane = {int(lane): (int(dsk), int(eq)) for lane, dsk, eq in lanes}
+    return Trained(qd=int(shared[0]), dsk=[by_lane[lane][0] for lane in range(tables.LANES)],
+                   eq=[by_lane[lane][1] for lane in range(tables.LANES)])
+
+
+@dataclasses.dataclass
+class Training:
+    """A corner's characterisation, its bank, its tables and what the logic did on them."""
+
+    found: object
+    model: object
+    table_folder: object
+    figures: dict
+    trained: object
+    failure: str
+
+
+def train(folder, corner, vdd, temp_c, header, netlist, cases=LOGIC_CASES, passed=PASSED):
+    """Characterise the corner, build the bank, write its tables and run the logic's training and
+    wake cases on them. A simulation that fails raises; a part that can't run is named in
+    `failure`, with the figures and codes left empty."""
+    channel_spice = ROOT / "build" / "channel" / "channel.spice"
+    if not channel_spice.is_file():
+        raise SimulationError(f"no channel ladder at {channel_spice} (make channel)")
+
+    # Characterise the blocks
+    found = characterise.characterise(folder / "characterisation", corner, vdd, temp_c, header, netlist,
+                                      channel_spice, say)
+    found.save(folder / "characterisation.json")
+    say(f"characterisation took {sum(found.cpu_seconds.values()):.0f} CPU s")
+
+    # Build the bank and write its tables
+    model = bank.from_characterisation(found)
+    if found.delay_failures:
+        failure = ("a line passed no clock edge (" + "; ".join(found.delay_failures)
+                   + "), so no tables are written and the logic bench is not run")
+        return Training(found, model, None, {}, None, failure)
+    table_folder = tables.write(model.tables(), folder / "tables",
+                                [f"OTTRA tables, {corner} corner, characterised at transistor level"])
+    tables.read(table_folder)
+    say(f"wrote the tables in {table_folder}")
+
+    # Close the logic around the tables
+    try:
+        figures, trained = run_logic(folder, table_folder, cases, passed)
+    except SimulationError as error:
+        return Training(found, model, table_folder, {}, None, str(error))
+    return Training(found, model, table_folder, figures, trained, None)

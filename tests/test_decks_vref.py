@@ -1,0 +1,77 @@
+"""Known answers for the reference settling and ripple measurement"""
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "vref_rc.sp"
+
+
+def run_deck(text, folder, name):
+    """Run a deck from the project's root and return its exit code and output."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the path")
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    print(f"running {name}")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True,
+                            text=True, timeout=300)
+    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
+    return result.returncode, result.stdout
+
+
+def with_params(**values):
+    text = CASE.read_text()
+    line = ".param " + " ".join(f"{key}={value}" for key, value in values.items())
+    return re.sub(r"^\.param .*$", line, text, count=1, flags=re.MULTILINE)
+
+
+def figure(output, name):
+    found = re.findall(rf"^{name} = (\S+)$", output, re.MULTILINE)
+    assert len(found) == 1, f"{name} printed {len(found)} times"
+    return float(found[0])
+
+
+def settling(tau):
+    """Time for a single pole to come within 2 mV from 0.6 V away."""
+    return tau * math.log(0.6 / 2e-3) * 1e9
+
+
+def test_settling_of_a_known_pole(tmp_path):
+    code, output = run_deck(CASE.read_text(), tmp_path, "vref_rc")
+    assert code == 0
+    assert figure(output, "settle_ns") == pytest.approx(settling(5e-9), abs=0.2)
+    assert abs(figure(output, "ripple_mv")) < 0.01
+    assert abs(figure(output, "error_mv")) < 0.05
+
+
+@pytest.mark.parametrize("high, low", [("5n", "7n"), ("7n", "5n")])
+def test_slower_start_is_reported_in_either_order(high, low, tmp_path):
+    code, output = run_deck(with_params(tau_high=high, tau_low=low, ripple=0, leak="1e12"), tmp_path, f"vref_{high}_{low}")
+    assert code == 0
+    assert figure(output, "settle_ns") == pytest.approx(settling(7e-9), abs=0.2)
+
+
+def test_ripple_of_a_known_sine(tmp_path):
+    code, output = run_deck(with_params(tau_high="5n", tau_low="5n", ripple="10m", leak="1e12"), tmp_path, "vref_ripple")
+    assert code == 0
+    expected = 2 * 10 / math.hypot(1, 2 * math.pi * 1e9 * 5e-9)
+    assert figure(output, "ripple_mv") == pytest.approx(expected, rel=0.03)
+
+
+def test_error_keeps_its_sign(tmp_path):
+    code, output = run_deck(with_params(tau_high="5n", tau_low="5n", ripple=0, leak="99k"), tmp_path, "vref_leak")
+    assert code == 0
+    assert figure(output, "error_mv") == pytest.approx(-6.0, abs=0.1)
+
+
+def test_missing_output_fails(tmp_path):
+    text = CASE.read_text().replace("let output_low = v(vref_low)", "let output_low = v(vref_gone)")
+    code, output = run_deck(text, tmp_path, "vref_missing")
+    assert code != 0
+    assert "settle_ns =" not in output

@@ -1,0 +1,283 @@
+"""Characterisation measurement tests on synthetic waves"""
+
+import numpy as np
+import pytest
+
+from ottra.model import characterise, spice
+from ottra.model.spice import SimulationError
+
+VDD = 1.2
+STEP = 2.5e-12
+
+
+def square(times, period, first_rise, high=VDD, width=None, skip=()):
+    """A clock rising at first_rise + n*period, high for `width`, with some rising edges left out."""
+    width = period / 2 if width is None else width
+    phase = times - first_rise
+    cycle = np.floor(phase / period)
+    wave = np.where((phase >= 0) & (np.mod(phase, period) < width), high, 0.0)
+    for index in skip:
+        wave[(cycle == index) & (np.mod(phase, period) < width)] = 0.0
+    return wave
+
+
+def test_ports_join_continuation_lines(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cell a b t[1] t[0]\n+ vdd vss\n* cell\nm1 a b vss vss n w=1u\n.ends\n")
+    assert spice.ports(netlist, "cell") == ["a", "b", "t[1]", "t[0]", "vdd", "vss"]
+    nets = {"a": "in", "b": "out", "t[1]": "c1", "t[0]": "c0", "vdd": "vdd", "vss": "0", "iref": "spare"}
+    assert spice.instance("x1", "cell", netlist, nets) == "x1 in out c1 c0 vdd 0 cell"
+
+
+def test_a_new_port_fails_loudly(tmp_path):
+    print("spice: a port with no net fails instead of floating")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cell a b iref vdd vss\n.ends\n")
+    with pytest.raises(SimulationError, match="iref"):
+        spice.instance("x1", "cell", netlist, {"a": "in", "b": "out", "vdd": "vdd", "vss": "0"})
+    with pytest.raises(SimulationError):
+        spice.ports(netlist, "other")
+
+
+def test_copy_instances_renames_inner_nets(tmp_path):
+    level = tmp_path / "level.spice"
+    level.write_text(".subckt top p q vdd\nxa p inner vdd cella\nxb inner q vdd cellb\n"
+                     "xc q vdd cellc\n.ends top\n")
+    lines = spice.copy_instances(level, "top", ["cella", "cellb"], {"p": "pin", "q": "qout", "vdd": "vdd"}, "_k")
+    assert lines == ["xa_k pin inner_k vdd cella", "xb_k inner_k qout vdd cellb"]
+    with pytest.raises(SimulationError):
+        spice.copy_instances(level, "top", ["celld"], {"p": "pin", "q": "qout", "vdd": "vdd"}, "")
+    with pytest.raises(SimulationError):
+        spice.copy_instances(level, "top", ["cella"], {"p": "pin"}, "")
+
+
+def test_clock_wave_marker_holds_one_long_high():
+    wave, inverse = characterise.clock_wave(6e-9, marker=2.5e-9)
+    values = [float(word) for word in wave[4:-1].replace("{vdd}", "1").split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    rising = times[1:][(levels[1:] == 1) & (levels[:-1] == 0)]
+    falling = times[1:][(levels[1:] == 0) & (levels[:-1] == 1)]
+    highs = [after - rise for rise in rising for after in falling[falling > rise][:1]]
+    assert sum(high > 1.2e-9 for high in highs) == 1
+    assert "{vdd}" in inverse
+
+
+def synthetic_pulses():
+    """A run with a known response for each code, launched in its slot, on a quiet base."""
+    times = np.arange(0, characterise.SETTLE + characterise.CODES * characterise.SLOT, STEP)
+    launches = [characterise.SETTLE + code * characterise.SLOT + characterise.LAUNCH
+                for code in range(characterise.CODES)]
+    data = np.zeros_like(times)
+    victim = np.full_like(times, -0.2)
+    for code, launch in enumerate(launches):
+        rise = np.clip((times - launch) / 30e-12 + 0.5, 0, 1)
+        fall = np.clip((times - launch - characterise.UI) / 30e-12 + 0.5, 0, 1)
+        data += VDD * (rise - fall)
+        age = times - launch - 300e-12
+        shape = (0.1 + 0.01 * code) * np.exp(-((age / 150e-12) ** 2)) + 0.004 * np.exp(-np.clip(age, 0, None) / 2e-9) * (age > 0)
+        victim += shape
+    waves = {"v(cmbp)": victim / 2, "v(cmbn)": -victim / 2, "v(cmbp_q)": np.full_like(times, -0.1),
+             "v(cmbn_q)": np.full_like(times, 0.1), "v(data)": data}
+    return times, waves, launches
+
+
+def test_pulses_recover_each_code_and_its_tail():
+    print("characterise: responses of a synthetic run, tails of earlier bits removed")
+    times, waves, launches = synthetic_pulses()
+    bases, pulses = characterise.pulses_from(times, waves, launches, VDD)
+    grid = np.arange(pulses.shape[1]) * characterise.UI / characterise.SAMPLES_PER_UI
+    for code in (0, 7, 15):
+        age = grid - 300e-12
+        expected = (0.1 + 0.01 * code) * np.exp(-((age / 150e-12) ** 2)) + 0.004 * np.exp(-np.clip(age, 0, None) / 2e-9) * (age > 0)
+        assert pulses[code] == pytest.approx(expected, abs=2e-4)
+    assert bases == pytest.approx(np.full(16, -0.2))
+
+
+def test_pulses_refuse_a_launch_out_of_place():
+    times, waves, launches = synthetic_pulses()
+    shifted = [launch + 300e-12 for launch in launches]
+    with pytest.raises(SimulationError):
+        characterise.pulses_from(times, waves, shifted, VDD)
+
+
+def synthetic_delays(stages):
+    """Clocks through three stages whose delays step at each code window."""
+    stop = characterise.DELAY_SETTLE + (len(characterise.DELAY_CODES) - 1) * characterise.DELAY_WINDOW \
+        + characterise.DELAY_TAIL
+    times = np.arange(0, stop, STEP)
+    marker_cycle = int(round((characterise.MARKER - 0.6e-9) / 1e-9))
+    launch = square(times, 1e-9, 0.6e-9)
+    launch[(times >= characterise.MARKER + 0.1e-9) & (times < characterise.MARKER + 1.6e-9)] = VDD
+    waves = {"v(clock_launch)": launch}
+    edges = 0.6e-9 + 1e-9 * np.arange(int(stop / 1e-9) + 2)
+    edges = np.delete(edges, marker_cycle + 1)
+
+    def window_code(moment):
+        index = int(np.floor((moment - characterise.DELAY_SETTLE) / characterise.DELAY_WINDOW)) + 1
+        return min(max(index, 0), len(characterise.DELAY_CODES) - 1)
+
+    previous = edges + 0.5e-9
+    for name, delays in zip(["v(pad_clk)", "v(cke)", "v(ckd)", "v(replica)"], stages):
+        arrived = np.array([moment + delays[window_code(moment)] for moment in previous])
+        wave = np.zeros_like(times)
+        for index, rise in enumerate(arrived):
+            following = previous[index + 1] + delays[window_code(previous[index + 1])] if index + 1 < len(arrived) else np.inf
+            high = 1.5e-9 if index == marker_cycle else 0.5e-9
+            wave[(times >= rise) & (times < min(rise + high, following))] = 0.9 if name == "v(pad_clk)" else VDD
+        waves[name] = wave + (0.3 if name == "v(pad_clk)" else 0.0)
+        previous = arrived
+    return times, waves
+
+
+def test_delays_follow_each_stage_past_a_period():
+    print("characterise: stage delays past a period, found through the marker")
+    stages = [(0.49e-9, 0.49e-9, 0.49e-9), (1.1e-9, 1.6e-9, 2.1e-9), (0.75e-9, 1.3e-9, 1.85e-9),
+              (0.72e-9, 1.25e-9, 1.8e-9)]
+    times, waves = synthetic_delays(stages)
+    arrival, rows, lost = characterise.delays_from(times, waves, VDD)
+    assert lost == []
+    assert arrival == pytest.approx(0.49e-9 + 0.5e-9 - 0.5e-9 + 0.0, abs=5e-12) or arrival == pytest.approx(0.99e-9, abs=5e-12)
+    assert rows[:, 0] == pytest.approx([1.1e-9, 1.6e-9, 2.1e-9], abs=3e-12)
+    assert rows[:, 1] == pytest.approx([0.75e-9, 1.3e-9, 1.85e-9], abs=3e-12)
+    assert rows[:, 2] == pytest.approx([0.72e-9, 1.25e-9, 1.8e-9], abs=3e-12)
+
+
+def test_a_lost_edge_empties_that_code_and_the_later_ones():
+    stages = [(0.49e-9, 0.49e-9, 0.49e-9), (1.1e-9, 1.6e-9, 2.1e-9), (0.75e-9, 1.3e-9, 1.85e-9),
+              (0.72e-9, 1.25e-9, 1.8e-9)]
+    times, waves = synthetic_delays(stages)
+    silent = times > characterise.DELAY_SETTLE + characterise.DELAY_WINDOW
+    waves["v(cke)"] = np.where(silent, 0.0, waves["v(cke)"])
+    arrival, rows, lost = characterise.delays_from(times, waves, VDD)
+    assert np.isfinite(rows[:2]).all()
+    assert np.isnan(rows[2]).all()
+    assert lost and "code 128" in lost[0]
+
+
+def test_a_swallowed_pulse_keeps_the_delay():
+    stages = [(0.49e-9, 0.49e-9, 0.49e-9), (1.1e-9, 1.6e-9, 2.1e-9), (0.75e-9, 1.3e-9, 1.85e-9),
+              (0.72e-9, 1.25e-9, 1.8e-9)]
+    times, waves = synthetic_delays(stages)
+    rising = spice.crossings(times, waves["v(cke)"], VDD / 2, +1)
+    late = rising[rising > characterise.DELAY_SETTLE + characterise.DELAY_WINDOW + 1e-9][0]
+    waves["v(cke)"] = np.where((times > late - 0.1e-9) & (times < late + 0.8e-9), 0.0, waves["v(cke)"])
+    _, rows, lost = characterise.delays_from(times, waves, VDD)
+    assert not lost
+    assert rows[2, 0] == pytest.approx(2.1e-9, abs=5e-12)
+    assert rows[2, 1] == pytest.approx(1.85e-9, abs=5e-12)
+
+
+def test_stage_delay_follows_on_from_the_previous_code():
+    sources = np.arange(10) * 1e-9
+    targets = np.delete(sources + 2.3e-9, 4)
+    assert characterise.stage_delay(sources, targets, 0.0, 20e-9) is not None
+    assert characterise.stage_delay(sources, targets, 0.0, 20e-9, previous=1.5e-9) == pytest.approx(2.3e-9)
+    assert characterise.stage_delay(sources, targets, 0.0, 20e-9, previous=0.2e-9) == pytest.approx(0.3e-9)
+    assert characterise.stage_delay(sources, targets, 3e-9, 6e-9, previous=5e-9) is None
+
+
+def test_delays_fail_without_the_marker():
+    times = np.arange(0, 30e-9, STEP)
+    clock = square(times, 1e-9, 0.6e-9)
+    waves = {name: clock for name in characterise.DELAY_VECTORS}
+    with pytest.raises(SimulationError):
+        characterise.delays_from(times, waves, VDD)
+
+
+def levels_waves(low_flip, high_flip):
+    """Two slicers' outputs that read 1 for the levels from the given index up."""
+    count = len(characterise.OFFSET_LEVELS)
+    times = np.arange(0, characterise.offset_edge(count - 1) + 1.5e-9, STEP)
+    waves = {"v(ck)": square(times, 1e-9, 0.7e-9)}
+    for lead, flip in (("low", low_flip), ("high", high_flip)):
+        output = np.zeros_like(times)
+        for index in range(count):
+            edge = characterise.offset_edge(index) + 0.2e-9
+            held = (times >= edge + 0.5e-9) & (times < edge + 1.5e-9)
+            output[held] = VDD if index >= flip else 0.0
+        waves[f"v({lead}_q)"] = output
+    return times, waves
+
+
+def test_offset_is_the_mean_of_both_thresholds_and_hysteresis_their_gap():
+    print("characterise: offset midway between the thresholds after a low and a high lead")
+    levels = characterise.OFFSET_LEVELS
+    offset, hysteresis = characterise.offset_from_levels(*levels_waves(14, 7), VDD)
+    low = 0.5 * (levels[13] + levels[14])
+    high = 0.5 * (levels[6] + levels[7])
+    assert offset == pytest.approx(0.5 * (low + high))
+    assert hysteresis == pytest.approx(low - high)
+    swapped, reverse = characterise.offset_from_levels(*levels_waves(7, 14), VDD)
+    assert swapped == pytest.approx(offset)
+    assert reverse == pytest.approx(-hysteresis)
+    assert characterise.offset_from_levels(*levels_waves(5, 5), VDD)[0] < offset
+
+
+def test_offset_outside_the_sweep_or_scattered_fails():
+    for flips in ((0, 4), (4, len(characterise.OFFSET_LEVELS))):
+        with pytest.raises(SimulationError):
+            characterise.offset_from_levels(*levels_waves(*flips), VDD)
+    times, waves = levels_waves(10, 10)
+    edge = characterise.offset_edge(2) + 0.2e-9
+    waves["v(low_q)"][(times >= edge + 0.5e-9) & (times < edge + 1.5e-9)] = VDD
+    with pytest.raises(SimulationError):
+        characterise.offset_from_levels(times, waves, VDD)
+
+
+def test_sampling_instant_is_where_the_decision_flips():
+    print("characterise: sampling instant from steps about the clock edge")
+    times = np.arange(0, characterise.SAMPLER_STOP, STEP)
+    edge = 1.7e-9
+    waves = {"v(ck)": square(times, 1e-9, edge - 1e-9)}
+    steps = edge + np.arange(-60e-12, 61e-12, 20e-12)
+    instant = 25e-12
+    names_in, names_out = [], []
+    for index, moment in enumerate(steps):
+        waves[f"in{index}"] = np.where(times < moment, -0.025, 0.025)
+        waves[f"out{index}"] = np.full_like(times, VDD if moment - edge < instant else 0.0)
+        names_in.append(f"in{index}")
+        names_out.append(f"out{index}")
+    found = characterise.instant_from_steps(times, waves, VDD, names_in, names_out, 0.0, +1)
+    assert found == pytest.approx(30e-12, abs=1e-12)
+    late = {**waves, **{name: np.full_like(times, VDD) for name in names_out}}
+    with pytest.raises(SimulationError):
+        characterise.instant_from_steps(times, late, VDD, names_in, names_out, 0.0, +1)
+
+
+def test_rail_noise_is_the_worse_pad():
+    times = np.arange(0, 80e-9, 10e-12)
+    window = times > characterise.RAIL_START
+    one = np.full_like(times, 1.2)
+    zero = np.full_like(times, 0.6)
+    one[window] += 0.002 * np.sin(2 * np.pi * 4e8 * times[window])
+    zero[window] += 0.005 * np.sin(2 * np.pi * 4e8 * times[window])
+    rail = np.full_like(times, 1.14) - 0.02 * window
+    for first, second in ((one, zero), (zero, one)):
+        noise, droop = characterise.rail_noise_from(times, {"v(pad_one)": first, "v(pad_zero)": second,
+                                                            "v(vdd_die,vss_die)": rail})
+        assert noise == pytest.approx(0.005 / np.sqrt(2), rel=0.01)
+    assert droop == pytest.approx(0.0, abs=1e-9)
+
+
+def test_line_delay_counts_edges_past_a_period():
+    times = np.arange(0, 4e-9, STEP)
+    clock = square(times, 1e-9, 0.5e-9)
+    out = square(times, 1e-9, 0.5e-9 + 1.25e-9)
+    assert characterise.line_delay(times, {"v(ck)": clock, "v(out)": out}, VDD) == pytest.approx(1.25e-9, abs=3e-12)
+    with pytest.raises(SimulationError):
+        characterise.line_delay(times, {"v(ck)": clock, "v(out)": VDD - out}, VDD)
+
+
+def test_fit_tail_finds_an_exponential():
+    times = np.linspace(3e-9, 5e-9, 100)
+    amplitude, constant = characterise.fit_tail(times, 0.004 * np.exp(-(times - 3e-9) / 1.5e-9))
+    assert amplitude == pytest.approx(0.004, rel=1e-3)
+    assert constant == pytest.approx(1.5e-9, rel=1e-3)
+
+
+def test_missing_or_garbled_output_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        spice.read(tmp_path / "pulses.txt", ["v(a)"])
+    (tmp_path / "pulses.txt").write_text("time v(a)\n0 1\n1e-12 x\n")
+    with pytest.raises(SimulationError):
+        spice.read(tmp_path / "pulses.txt", ["v(a)"])

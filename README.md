@@ -2,7 +2,7 @@
 
 OTTRA is a die-to-die PHY slice in IHP SG13G2 (sg13_lv devices, 1.2 V ±5%, -20 to 105 °C). It carries 16 data lanes and a spare at 2 Gb/s each, single-ended NRZ, from the core die to the I/O chiplet of a switch ASIC over an organic package. A half-rate 1 GHz clock is forwarded beside the data and deskewed in every receiving lane, and a split-path equaliser, whose 4-bit constant-total DAC sets the ratio of a passive high-pass path to a direct path, opens the eye after a channel that loses 6 dB at 1 GHz.
 
-One data lane and its clock path are designed at transistor level. Leaf cells are xschem schematics, the levels above them are hand-written SPICE, and the channel and package are the project's own bench models.
+One data lane and its clock path are designed at transistor level. Leaf cells are xschem schematics, the levels above them are hand-written SPICE, and the channel and package are the project's own bench models. The logic of both dies is synthesisable SystemVerilog in `rtl/`, and the statistical model of the 17 lanes is a Python package in `ottra/model/`, fed by short transistor benches at the same corner. The logic trains on the model, and the transistor lane runs on the codes that it found.
 
 ```
  transmit die                                       package                 receive die (rx_lane)
@@ -10,45 +10,71 @@ One data lane and its clock path are designed at transistor level. Leaf cells ar
                                                   (2 neighbours)    |              ^ vref    ^ eq (15 units)             ^ CKD/CKDB (data), CKE/CKEB (edge)
  ck1g -----------> tx_mux2 (1, 0) -----> tx_sst ---- clock line ---+-> rx_term -> rx_clkrx -> rx_dly (dsk) -> rx_ckbuf = CKE -> rx_dly (qd) -> rx_ckbuf = CKD
                                                                      rx_vref <-+                                  replica rx_dly (qd) -> rx_dmx2 against CKEB = pd
- decap on every rail                                                                                  rx_div2 x 4 from CKD and CKDB: 500 and 250 MHz, rxclk
+ decap on every rail                                                                                  rx_div2 x 4 from CKD and CKDB: 500 and 250 MHz, rxclk, rxclkx
+
+ core die: ottra_tx                                                                  I/O chiplet: ottra_rx
+ user words 16 x 16b @125M -> patterns, repair mux -> 16:8 gearboxes -> tx_d x 17    rx_d, rx_e, pd, pairing x 17 -> gearboxes, FIFOs -> checker, repair demux, lane alignment -> user words
+ registers, ready                                                                    DLL (qd), deskew (dsk) and equaliser (eq) loops, sequencer, registers, ready
+                 <------------- sideband: ready, request, pattern, failed lane / ready, acknowledge, idle ------------->
 ```
 
 ## Results
 
-Every figure below comes from the schematic netlists of the cells, simulated in ngspice 45 with the kit's models in the bench named. The lane figures and every row of the specification are those of `signoff run` in `make test`, run on a clean clone at this landing; the others come from `signoff sim` of the same bench. Nothing is extracted yet, and no figure comes from the model, which is not built. A lane run proves no low error rate: it compares the bits stated and no more, after 140 bits of start-up from power-up, with ngspice's devices silent. The lane's codes come from block sweeps (`bench/lane_codes.toml`), not from training.
+Every transistor figure below comes from the schematic netlists of the cells, simulated in ngspice 45 with the kit's models, by `signoff sim` of the bench named on the sources of this landing. Nothing is extracted yet. Figures marked "model" come from the statistical model, and "logic" figures from the logic bench on the model's tables. A lane run proves no low error rate: it compares the bits stated and no more, after 60 bits of start-up, with ngspice's devices silent. The rails ramp up from zero, and the slow nodes of the front end start from the levels that a short characterisation of the front end alone gives (`ottra/lane.py`, `startup`).
+
+The lane takes its codes from training. Bench `lane` first characterises the blocks at its corner, builds the model's tables, and runs the logic bench's training case on them. The transistor lane then runs with the trained `qd` and with the `dsk` and `eq` of the physical lane whose package skew is least, because the transistor lane has none.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors through the channel, aggressors switching | 0 in 160, 0 in 158 and 0 in 158 bits at typical, slow and fast | 0 in at least 127 | bench `lane` |
-| Energy per bit, lane and clock path | 9.21 pJ/bit at typical (7.81 at slow, 11.15 at fast) | at most 15 (stretch 10) | bench `lane` |
-| Eye at the combiner output | 260 mV and 0.88 UI at slow, 238 mV and 0.88 UI at typical, 216 mV and 0.88 UI at fast | at slow, extracted: 100 mV, 0.5 UI | bench `lane` |
-| `vref` minus the clock's mean at the first compared bit | -13.2 mV at typical (-14.1 at slow, -10.0 at fast) | | bench `lane` |
-| CPU time of a transistor lane | 4.9 CPU s a bit (5.4 to 5.7 in the full lane, eight jobs at once) | | `make lane-cost`, typical, 24 bits |
-| Peaking at 1 GHz, code 15 and code 0 | 8.35 and -0.29 dB, smallest step 0.42 dB | at least 6, at most 1, rising | bench `ctle_schematic`, slow |
-| Deskew range, largest step | 692 ps at fast, 15.8 ps at slow | at least 500, at most 20 | bench `deskew` |
-| Slicer resolution of 25 mV | 328 ps | at most 450 | bench `slicer`, slow |
-| Slicer offset sigma, 30 mismatch samples | 5.61 mV | at most 8 | bench `slicer`, typical |
+| PRBS7 errors through the channel, aggressors switching, trained codes | 0 in 134 bits at typical, 0 in 134 at slow, 0 in 134 at fast | 0 in at least 127 | bench `lane` |
+| Trained codes `qd`, `dsk`, `eq` (logic on the model's tables) | 70, 63, 9 at typical; 60, 86, 8 at slow; 47, 55, 10 at fast | | bench `lane` |
+| Energy per bit, lane and clock path | 10.18 pJ/bit at typical (8.70 at slow, 11.68 at fast) | at most 15 (stretch 10) | bench `lane` |
+| Eye at the combiner output, schematic equaliser | 254 mV and 0.81 UI at slow; 233 mV and 0.83 UI at typical, 213 mV and 0.84 UI at fast | at slow, extracted: 100 mV, 0.5 UI | bench `lane` |
+| Model's eye at the combiner, noise off, same bits and code, against the transistors' | 346 mV, 48% over, at typical; 363 mV, 43% over at slow; 305 mV, 43% over at fast | at most 20% | bench `lane` |
+| CKD against the eye's centre, DLL phase detector's share of ones | -0.18 UI and 1.0 at typical, -0.27 UI and 0.99 at slow, -0.14 UI and 1.0 at fast | within 0.1 UI, 0.2 to 0.8 (own rows, open) | bench `lane` |
+| `vref` minus the clock's mean at the first compared bit | 4.3 mV at typical, 3.8 mV at slow, 5.2 mV at fast | within 5 (own rows, open at fast) | bench `lane` |
+| `vref` peak to peak over the compared bits | 11.3 mV at typical, 11.4 mV at slow, 11.1 mV at fast | at most 5 (own row, open) | bench `lane` |
+| CPU time of a lane corner | 19.6, 15.9 and 20.5 CPU minutes at typical, slow and fast; at typical 215 s of characterisation and training, 109 s of start-up characterisation and 4.3 s a bit for 200 bits | at most 25 | bench `lane` |
+| Reset to error-free, wake to error-free, codes changed by a wake (logic on the model) | 499, 30 and 0 at typical; 583, 30 and 0 at slow; 799, 30 and 0 at fast | at most 2,000, 32 and 0 | bench `model` |
+| Timing margin at 1e-12 (model estimate with 1.5 ps rms random jitter, 4 mV rms noise and the bank's supply noise) | 0.754 UI at typical, 0.754 UI at slow, 0.756 UI at fast | at least 0.3 (stretch) | bench `model` |
+| Logic bench failures and cases (nominal tables, lane skews over 1.2 UI) | 7 failed checks in 11 cases, all on the fast tables | 0 failures, at least 4 cases | bench `logic` |
+| Outputs unknown after reset, outputs checked | 0 of 3,053 | 0 | bench `reset` |
+| Peaking at 1 GHz, code 15 and code 0 | 8.74 and -2.41 dB, smallest step 0.30 dB | at least 6, at most 1, rising | bench `ctle_schematic`, slow |
+| Equaliser single-bit response, full swing against twice the half swing, codes 0, 8 and 15 | 7.5% at most (ratios 2.116, 2.018 and 1.992) | at most 10% (own row) | bench `eq_linearity`, slow |
+| Deskew range, largest step, duty error | 614 ps at fast, 13.7 ps at slow, 6.2 ps at worst | at least 500, at most 20, at most 10 | bench `deskew` |
+| DLL lock of the quadrature line with the lane's loads, CKD against the ideal point | -2.2, -1.8 and -1.4 ps at typical, slow and fast | within 50 (own row) | bench `deskew_qd` |
+| Slicer resolution of 25 mV | 328 ps at slow (241 at typical, 184 at fast) | at most 450 | bench `slicer` |
+| Slicer offset sigma, 30 mismatch samples | 5.56 mV | at most 8 | bench `slicer`, typical |
 | Rail droop, 16 drivers in phase through the package | 42.9 mV | at most 60 | bench `droop`, slow |
-| Driver impedance, pull-up and pull-down | 51.1 and 50.6 ohm (44.7 to 58.4 over corners) | | bench `driver` |
-| `vref` settling to 2 mV, ripple | 37.9 ns and 0.24 mV at slow, 0.87 mV at fast | | bench `vref` |
-| Equaliser rejection of `vddt` | 26.8, 27.4 and 19.5 dB at typical, slow and fast | at least 20 (own row, open at fast) | bench `eq_supply` |
+| Demultiplexer outputs, setup and hold to the falling edge of the clock that takes them, worst of the four divider chain phases | 1741 and 2223 ps at typical (1623 and 2329 at slow, 1812 and 2164 at fast) | at least 300 | bench `demux_phase` |
+| Demultiplexer timing window, data change after the CKD rising edge that gives no error | 936 ps at typical, 876 at slow, 961 at fast | | `make demux-sweep` |
+| Driver impedance, pull-up and pull-down | 51.1 and 50.6 ohm (44.7 to 58.4 over corners) | 42 to 65 (own rows) | bench `driver` |
+| Clock receiver duty error, 0.6 V swing and the channel's swing | -4.1, 1.8 and -9.8 ps; 11.5, 30.5 and 2.5 ps at typical, slow and fast | within 10 (own rows, the second open at slow) | benches `clkrx`, `clkrx_swing` |
+| `vref` settling to 2 mV and ripple, clock receiver and equaliser on it | 32.9 ns and 1.44 mV at typical, 39.8 ns and 1.06 mV at slow, 27.8 ns and 2.04 mV at fast; `vref_eq` ripples 0.41, 0.22 and 0.78 mV | at most 40 ns and 1 mV (own rows, ripple open) | bench `vref` |
+| `vref` peak to peak, PRBS7 on the data line, every aggressor switching | 8.0, 8.2 and 7.9 mV, and 1.8, 1.7 and 1.9 mV less half of `vddt`, at typical, slow and fast | at most 5 mV (own rows, the first open) | bench `vref_data` |
+| Equaliser rejection of `vddt` | 26.0, 22.5 and 22.0 dB at typical, slow and fast | at least 20 (own row) | bench `eq_supply` |
+| CPU time of the whole CI | CI_MINUTES CPU minutes | near 160 | `.ci/run` on a clean clone |
 
 ![Combiner output of the transistor lane at typical, with the CKD sampling instants](doc/plots/lane_eye_typical.png)
 
-The eye rows of the specification hold the slow corner with the equaliser extracted. The equaliser is not drawn yet, so they are met on the schematic only. At slow and fast the data clock sits 0.21 and 0.26 UI from the eye's centre and the DLL's phase detector reads 0 almost throughout, because the codes of those corners were estimated from block delays and not centred on a lane run. The `vref` error at the first compared bit is larger than the 2 mV that the reference filter reaches alone, because the equaliser's high-pass bias node is charged from `vref` at power-up.
+The eye rows of the specification hold the slow corner with the equaliser extracted. The equaliser is not drawn yet, so the lane prints its eye as `eye_height_schematic_mv` and `eye_width_schematic_ui`, own rows hold those at slow with the specification's limits, and the two rows of the specification stay open until the layout.
+
+The lane runs error-free on the trained codes, but the model and the transistors do not agree yet. The model's eye is 43 to 48% taller than the transistors', and CKD lands 0.14 to 0.27 UI early of the transistor eye's centre, while the logic centred it within 24 to 34 ps of the model's eye. The trained `qd` is 70 at typical, where bench `deskew_qd` locks at 66 to 67, so the phase detector reads 1 throughout the lane run instead of dithering. Each of these is open in `signoff/pending`.
+
+![Bathtub of the worst lane at slow, model estimate](doc/plots/model_bathtub_slow.png)
 
 `signoff run` holds every row of the specification and the project's own rows. What is not met or not built yet is listed, with its reason, in `signoff/pending`.
 
 ## Getting started
 
-On a fresh machine with the tools below, two commands set everything up and run. The first builds the netlists and the channel model and runs the transistor lane at the typical corner; the second runs the tests and the whole sign-off.
+On a fresh machine with the tools below, two commands set everything up and run. The first builds the netlists, the channel model and the logic bench, trains the logic on the typical corner's model and runs the transistor lane on the codes it found; the second runs the tests and the whole sign-off.
 
 ```
 make lane
 make test
 ```
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45, xschem, make, Python 3.11 with venv, and the IHP SG13G2 kit under `$PDK_ROOT`. `make setup` creates `.venv` from `requirements.txt` (NumPy, SciPy, scikit-rf, Matplotlib, pytest). `signoff run` prints its verdict on its last line, and only SIGNOFF PASS is signed off; while items stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45, xschem, Verilator 5, Icarus Verilog, tclsh, make, Python 3.11 with venv, and the IHP SG13G2 kit under `$PDK_ROOT`. Yosys with its built-in `read_slang` is needed only for `make rtl-cells`. `make setup` creates `.venv` from `requirements.txt` (NumPy, SciPy, scikit-rf, Matplotlib, pytest). `signoff run` prints its verdict on its last line, and only SIGNOFF PASS is signed off; while items stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 Other targets:
 
@@ -56,7 +82,17 @@ Other targets:
 |---|---|
 | `make netlists` | netlists each leaf schematic into `build/netlist/` |
 | `make channel` | writes the channel ladder to `build/channel/channel.spice` |
-| `make lane-cost` | runs a 24-bit lane at typical and prints CPU seconds a bit |
+| `make lane-cost` | runs a 24-bit lane at typical and prints CPU seconds a bit and the CPU seconds of the start-up characterisation |
+| `make eq-codes` | runs the equaliser's PRBS7 eye at every code at the three corners |
+| `make demux-sweep` | sweeps the data change of the demultiplexer over the bit at the three corners and prints the span that gives no error |
+| `make model` | runs bench `model` at typical: characterisation, the 17-lane model, its tables and the logic bench's training and wake cases |
+| `make model-tables` | writes the nominal tables of the three corners into `build/model-tables/` from recorded values, without simulation |
+| `make model-plots` | draws the model's bathtub and statistical eye at slow into `doc/plots/` |
+| `make logic-bench` | builds the logic bench in Verilator into `build/logic/Vottra_bench` |
+| `make logic-model-test` | builds and runs the known-answer tests of the logic bench's lane model |
+| `make rtl-lint` | lints both logic tops with Verilator |
+| `make rtl-cells` | synthesises both tops with Yosys onto the kit's standard cells and prints the cell counts |
+| `make rtl-reset` | runs the Icarus reset test of both tops |
 
 A single bench runs with `signoff sim signoff/ottra.toml BENCH --corner typical --out build/work/NAME`.
 
@@ -67,12 +103,13 @@ A single bench runs with `signoff sim signoff/ottra.toml BENCH --corner typical 
 | tx_mux2 | d0 d1 ck ckb q vdd vss | half-rate 2:1 multiplexer; d0 passes while ck is low, d1 (latched while ck is low) while ck is high |
 | tx_sst | d en pad vdd vss | pre-driver and four slices of about 200 ohm, about 80% of each slice in rppd; `en` low holds the pad at 1 |
 | decap | vdd vss | 200 pF of thin-oxide MOS behind 2 ohm of rppd |
-| rx_term | pad vddt | 50 ohm of rppd |
-| rx_vref | pad vref vddt vss | three rppd and cap_cmim sections, every capacitor split between `vddt` and `vss` |
+| rx_term | pad vddt vss | 50 ohm of rppd, body on `vss` |
+| rx_vref | pad vref vref_eq vddt vss | two filters of three rppd and cap_cmim sections on the clock pad, `vref` for the clock receiver and `vref_eq` for the equaliser, every capacitor split between `vddt` and `vss` |
+| rx_bias | iref en iref_eq iref_clk vdd vss | the lane's reference current, gated at its source switch by `en`, mirrored to 50 uA into `rx_eq`; its 20 uA output `iref_clk` is left open, because `rx_clkrx` still biases its own tail |
 | rx_clkrx | pad vref en ck vdd vss | NMOS pair against `vref`, CMOS stages, and a clock gate whose enable is synchronised to the received clock |
 | rx_dly_stage | in out t[15] ... t[0] vdd vss | two inverters, each with eight switched cap_cmim units |
 | rx_ckbuf | in ck ckb vdd vss | complementary outputs, crossing within 5 ps |
-| rx_eq | in vref t[14] ... t[0] en iref outp outn vdd vddt vss | split-path equaliser with a 15-unit constant-total DAC |
+| rx_eq | in vref t[14] ... t[0] iref outp outn vdd vddt vss | split-path equaliser, 19 units of 20 uA, each with its own degenerated direct and high-pass pair; 15 of them steered by the code |
 | rx_slicer | inp inn ck ckb q vdd vss | StrongARM with neutralised inputs, NAND SR latch, flop on `ckb` |
 | rx_div2 | ck rstb q qb vdd vss | static divide by two with asynchronous reset |
 | rx_dmx2 | d ck q0 q1 vdd vss | 1:2 demultiplexer; q0 takes the rising edge, q1 the falling edge, both change together |
@@ -83,16 +120,95 @@ A single bench runs with `signoff sim signoff/ottra.toml BENCH --corner typical 
 | tx_lane | d0 ... d7 ck250 ck250b ck500 ck500b ck1g ck1gb en pad_data pad_clk vdd vss |
 | rx_dly | in out t0 ... t127 vdd vss |
 | rx_dmx4 | d ck500 ck250 q0 q1 q2 q3 vdd vss |
-| rx_lane | pad_data pad_clk eqt0 ... eqt14 dsk0 ... dsk127 qd0 ... qd127 en rstb iref rxd0 ... rxd7 rxe0 ... rxe7 pd pairing rxclk vdd vddt vss |
+| rx_lane | pad_data pad_clk eqt0 ... eqt14 dsk0 ... dsk127 qd0 ... qd127 en rstb iref rxd0 ... rxd7 rxe0 ... rxe7 pd pairing rxclk rxclkx vdd vddt vss |
+
+## Logic
+
+The logic is split by die. `ottra_tx` on the core die sends user words or training patterns on 17 physical lanes through 16:8 gearboxes timed on its own 250 MHz clock, and its word clock is that clock divided by two. `ottra_rx` on the I/O chiplet takes each lane's demultiplexed data and edge bits, slips each divider stream on its own, crosses into the word clock through a four-entry FIFO, and runs the bank DLL on `qd`, the deskew loop on each lane's `dsk` and the equaliser loop on each lane's `eq`. Its sequencer trains all 17 lanes at once from reset, repairs a failed lane onto the spare, aligns the 16 logical lanes on a marker, and handles idle and wake with every code kept. The two dies meet only through the lanes and a sideband of levels, each taken through a two-flop synchroniser, and each has its own reset and a `ready` level. The ports, the sideband and the patterns are tabled in `rtl/ports.md`, and the lane model of the logic bench in `rtl/bench/README.md`.
+
+Every flop has an asynchronous reset. Both tops are lint-clean in Verilator (`make rtl-lint`). Yosys, reading them through `read_slang`, maps them to 1,890 cells (`ottra_tx`) and 50,163 cells (`ottra_rx`) of the kit's typical standard-cell library (`make rtl-cells`), about four times the plan's figure, mostly the receive FIFOs, the edge histories and the 17 `dsk` registers.
+
+Each die has its own register bus on its word clock. A write takes effect on the rising edge where `reg_write` is high, and `reg_rdata` follows `reg_addr` without a clock. Addresses that are not listed read 0. In the per-lane ranges of the chiplet, the low five address bits give the physical lane (0 to 16), and a higher lane number reads lane 0.
+
+### Core die (`ottra_tx`)
+
+| Address | Access | Bits | Field | Reset | Description |
+|---|---|---|---|---|---|
+| 0x00 | RW | 0 | `idle_request` | 0 | Requests idle. Clearing it wakes the link and restarts the forwarded clock at once |
+| 0x01 | RO | 4:0 | `failed_lane` | 31 | Repair map taken from the chiplet, 31 for none |
+| 0x01 | RO | 8:6 | `pattern` | 0 | Pattern being sent |
+| 0x01 | RO | 9 | `far_ready` | 0 | Chiplet ready, synchronised |
+| 0x01 | RO | 10 | `link_up` | 0 | User words are being sent |
+
+### I/O chiplet (`ottra_rx`)
+
+| Address | Access | Bits | Field | Reset | Description |
+|---|---|---|---|---|---|
+| 0x00 | W | 0 | `retrain` | 0 | Writing 1 restarts training from reset, with a new DLL sweep |
+| 0x00 | RW | 1 | `idle_request` | 0 | Requests idle from the chiplet side |
+| 0x00 | RW | 2 | `check_prbs15` | 0 | Checks with PRBS15 and adapts on PRBS7, instead of the reverse |
+| 0x00 | RW | 3 | `pairing_invert` | 0 | Inverts every lane's pairing reading |
+| 0x01 | RO | 0 | `link_up` | 0 | Training passed and user words are carried |
+| 0x01 | RO | 1 | `training_failed` | 0 | Training stopped on a failure that repair cannot cover |
+| 0x01 | RO | 2 | `dll_locked` | 0 | The bank DLL tracks a lock point |
+| 0x01 | RO | 3 | `dll_failed` | 0 | The sweep found no usable lock point |
+| 0x01 | RO | 12:8 | `step` | 0 | Training step, numbered as in the table below |
+| 0x02 | RO | 15:0 | `lane_failed` | 0 | Lanes 0 to 15 that failed a training step |
+| 0x03 | RO | 4:0 | `failed_lane` | 31 | Repair map sent to the core die, 31 for none |
+| 0x03 | RO | 14 | `lane_failed[16]` | 0 | The spare failed a training step |
+| 0x03 | RO | 15 | `reach_error[16]` | 0 | Reach error on the spare |
+| 0x04 | RO | 15:0 | `reach_error` | 0 | Lanes 0 to 15 that still had errors at `eq` code 15 |
+| 0x05 | RO | 7:0 | `qd` | 0 | Quadrature code |
+| 0x05 | RO | 9:8 | `lock_points` | 0 | Lock points seen in the last sweep, at most 3 |
+| 0x06 | RO | 7:0 | `first_lock` | 0 | Code of the first lock point in the last sweep |
+| 0x07 | RO | 7:0 | `ui_units` | 93 | Line units in one UI, from the spacing of two lock points, otherwise `ui_default` |
+| 0x08 | RW | 7:0 | `ui_default` | 93 | Line units in one UI when the sweep finds only one lock point |
+| 0x09 | RW | 4:0 | `bank_lane` | 8 | Lane whose `pd` sets the bank DLL and whose FIFO watches the clock |
+| 0x0A | RO | 3:0 | `timeouts` | 0 | Time-outs since reset, counted modulo 16 |
+| 0x20 + lane | RO | 7:0 | `dsk` | 64 | Deskew code |
+| 0x40 + lane | RO | 3:0 | `eq` | 8 | Equaliser code |
+| 0x60 + lane | RO | 7:0 | `errors` | 0 | Errors in the last framed check, saturating at 255 |
+| 0x80 + lane | RO | 4:0 | `slip_odd` | 4 | Slip of the CKDB streams, in bits of one stream |
+| 0x80 + lane | RO | 9:5 | `slip_even` | 4 | Slip of the CKD data stream |
+| 0x80 + lane | RO | 10 | `ckdb_odd` | 0 | The CKDB data stream carries the odd bits of a word |
+| 0x80 + lane | RO | 12:11 | `delay` | 0 | Lane alignment delay in words |
+| 0x80 + lane | RO | 15 | `pairing` | 0 | Edge and data pairing taken after DLL lock |
+| 0xA0 + lane | RO | 0 | `deskew_locked` | 0 | Deskew loop locked, away from either end |
+| 0xA0 + lane | RO | 1 | `eq_settled` | 0 | Equaliser loop settled |
+| 0xA0 + lane | RO | 2 | `framed` | 0 | Word alignment found |
+| 0xA0 + lane | RO | 3 | `arrived` | 0 | Marker seen since the last alignment started |
+| 0xA0 + lane | RO | 4 | `stalled` | 0 | Write pointer unchanged for 8 word clocks |
+
+| `step` | Training step |
+|---|---|
+| 0 | waiting for the core die's `ready` |
+| 1 | bias and `vref` settling |
+| 2 | DLL sweep and lock |
+| 3 | pairing |
+| 4 | deskew lock |
+| 5 | word alignment |
+| 6 | lane alignment |
+| 7 | equaliser adaptation |
+| 8 | framed PRBS check |
+| 9 | repair |
+| 10 | start of user words |
+| 11 | link up |
+| 12 | idle |
+| 13 | wake |
+| 14 | lost far die or clock |
+| 15 | failed |
+| 16 | equaliser raised to code 15 on the lanes with errors, before a second check |
 
 ## Where the design departs from the plan
 
 - `rx_vref` has three sections, because two could not hold 1 mV of ripple at fast and settle within 40 ns at slow together.
 - `rx_dly_stage` is two inverters of eight units each, because 16 units on one node stopped the clock at slow.
 - The decoupling resistor is 2 ohm, the low end of the damping range, which gave the least droop.
-- `rx_eq` has a `vddt` port, so that its high-pass bias node is split between `vddt` and `vss` like `vref`.
+- `rx_eq` has a `vddt` port, so that the capacitor of its matched high-pass network is split between `vddt` and `vss` like `vref`.
+- `rx_vref` holds a second filter for the equaliser, so that the data pattern cannot reach the clock receiver's reference, and `rx_bias` gates the reference current at its source, because a switch in the equaliser's input ran out of compliance at ss and -20 C.
 - `rx_lane` has four dividers. The stream that its slicer retimes on the CKD edge, and both edge streams (retimed once more on CKD), are demultiplexed from dividers on CKDB, so every stream is taken half a period away from where it changes, at any quadrature lock.
 - `rx_lane` has a reset input `rstb` for its dividers, and an output `pairing`, CKE sampled by CKD, from which the logic chooses the edge and data pairing after DLL lock.
+- `rx_lane` brings out the clock of its CKDB divider chain as `rxclkx`. The two chains start in any of four relative phases, and in one of them the odd streams change 230 ps before the falling edge of `rxclk` at typical and 110 ps before it at slow. You take `rxd0`, `rxd2`, `rxd4` and `rxd6` on the falling edge of `rxclk` and the other twelve bits on the falling edge of `rxclkx`, which leaves at least 300 ps of setup and hold in every phase (bench `demux_phase`).
 
 ## Files
 
@@ -100,8 +216,9 @@ A single bench runs with `signoff sim signoff/ottra.toml BENCH --corner typical 
 |---|---|
 | `cells/` | xschem schematics of the leaf cells |
 | `spice/` | hand-written SPICE levels |
-| `bench/` | ngspice block benches, the package model and the lane codes |
-| `ottra/` | the channel model, the lane bench and its measurements |
-| `tests/` | pytest tests of the channel model and the measurements |
+| `bench/` | ngspice block benches, the package model, and the configurations of the make targets and the crossed corners |
+| `ottra/` | the channel model, the statistical model (`ottra/model/`), the lane bench and its measurements |
+| `rtl/` | the logic of both dies, its bench (`rtl/bench/`) and the reset test |
+| `tests/` | pytest tests of the channel model, the statistical model and the measurements, stand-in decks in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
-| `doc/` | the review table, notes on design failures, and plots |
+| `doc/` | the review table, the crossed corners, notes on design failures, and plots |
