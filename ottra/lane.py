@@ -12,6 +12,7 @@ import numpy as np
 from . import channel, measure
 from .model import bank, training
 from .model.spice import SimulationError
+from .model.spice import bit_source as bit_wave
 from .prbs import prbs
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -81,21 +82,6 @@ def thermometer(name, code, size):
     if not 0 <= code <= size:
         raise ValueError(f"{name} code {code} is outside 0 to {size}")
     return " ".join("hi" if index < code else "lo" for index in range(size))
-
-
-def pwl(times_values):
-    return "pwl(" + " ".join(f"{time:.4e} {value}" for time, value in times_values) + ")"
-
-
-def bit_wave(bits, start, period, edge, high, low="0"):
-    """PWL points of a bit stream: levels held for a period, with linear edges of `edge`."""
-    points = [(0.0, high if bits[0] else low)]
-    for index in range(1, len(bits)):
-        if bits[index] != bits[index - 1]:
-            moment = start + index * period
-            points.append((moment - edge / 2, high if bits[index - 1] else low))
-            points.append((moment + edge / 2, high if bits[index] else low))
-    return pwl(points)
 
 
 def clock(name, node, frequency, delay, plan, invert=False):

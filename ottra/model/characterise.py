@@ -259,17 +259,7 @@ def eq_codes_deck(header, netlist, channel_spice):
         "vforce_down pad_down 0 {vdd/2}",
         "",
         ".options klu",
-        f".tran 5p {stop:.4e} 0 {LONGEST_STEP:.0e}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "linearize",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "wrdata pulses.txt " + " ".join(PULSE_VECTORS),
-        ".endc",
-        ".end",
+        *spice.transient("5p", f"{stop:.4e}", f"{LONGEST_STEP:.0e}", "pulses.txt", PULSE_VECTORS),
     ]
     return "\n".join(lines) + "\n", launches
 
@@ -373,17 +363,8 @@ def delay_deck(header, netlist, channel_spice, reference=None):
         "",
         "* KLU finds this operating point several times faster than the default solver",
         ".options klu",
-        f".tran 5p {stop:.4e} 0 {LONGEST_STEP:.0e}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "linearize",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "wrdata delays.txt " + " ".join(DELAY_VECTORS + [f"v({detector_input(copied)})"]),
-        ".endc",
-        ".end",
+        *spice.transient("5p", f"{stop:.4e}", f"{LONGEST_STEP:.0e}", "delays.txt",
+                         DELAY_VECTORS + [f"v({detector_input(copied)})"]),
     ]
     return "\n".join(lines) + "\n"
 
@@ -563,17 +544,7 @@ def offset_deck(header, netlist):
     lines += [
         "",
         ".options klu",
-        f".tran 2p {stop:.4e} 0 20p",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "linearize",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "wrdata offset.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
+        *spice.transient("2p", f"{stop:.4e}", "20p", "offset.txt", vectors),
     ]
     return "\n".join(lines) + "\n", vectors
 
@@ -624,17 +595,7 @@ def sampler_deck(header, netlist):
     lines += [
         "",
         ".options klu",
-        f".tran 2p {SAMPLER_STOP:.4e} 0 10p",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "linearize",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "wrdata sampler.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
+        *spice.transient("2p", f"{SAMPLER_STOP:.4e}", "10p", "sampler.txt", vectors),
     ]
     return "\n".join(lines) + "\n", vectors
 
@@ -833,17 +794,8 @@ def rails_deck(header, netlist):
         ]
     lines += [
         "",
-        f".tran 5p {stop:.4e} 0 {LONGEST_STEP:.0e}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "linearize",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=9",
-        "wrdata rails.txt v(pad_one) v(pad_zero) v(vdd_die,vss_die)",
-        ".endc",
-        ".end",
+        *spice.transient("5p", f"{stop:.4e}", f"{LONGEST_STEP:.0e}", "rails.txt",
+                         ["v(pad_one)", "v(pad_zero)", "v(vdd_die,vss_die)"]),
     ]
     return "\n".join(lines) + "\n"
 

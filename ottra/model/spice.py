@@ -220,3 +220,11 @@ def inner_nets(netlist, cell):
                 if net not in outer and net not in found and net != "0":
                     found.append(net)
     return found
+
+
+def transient(step, stop, longest, output, vectors):
+    """The tail of a characterisation deck: one thread, a transient, and the vectors written
+    on a single time scale to `output`."""
+    return [f".tran {step} {stop} 0 {longest}", ".control", "set num_threads=1", "run", "linearize",
+            "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+            f"wrdata {output} " + " ".join(vectors), ".endc", ".end"]

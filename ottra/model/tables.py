@@ -100,12 +100,12 @@ def _write(path, comments, rows):
     path.write_text("\n".join([*comments, *rows]) + "\n")
 
 
-def _rows(path):
-    """Data rows of a table as lists of integers; comments only before the data."""
+def _data_lines(path):
+    """Line numbers and words of a table's data lines; comments only before the data."""
     path = Path(path)
     if not path.is_file():
         raise TableError(f"no table {path}")
-    rows, started = [], False
+    lines, started = [], False
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if line.startswith("#"):
             if started:
@@ -114,12 +114,21 @@ def _rows(path):
         if not line.strip():
             continue
         started = True
+        lines.append((number, line.split()))
+    if not lines:
+        raise TableError(f"{path.name} holds no data")
+    return path, lines
+
+
+def _rows(path):
+    """Data rows of a table as lists of integers."""
+    path, lines = _data_lines(path)
+    rows = []
+    for number, words in lines:
         try:
-            rows.append([int(word) for word in line.split()])
+            rows.append([int(word) for word in words])
         except ValueError:
             raise TableError(f"{path.name}:{number}: a value that is not an integer") from None
-    if not rows:
-        raise TableError(f"{path.name} holds no data")
     return rows
 
 
@@ -192,27 +201,15 @@ def read(folder):
 
 
 def _clock_rows(path):
-    path = Path(path)
-    if not path.is_file():
-        raise TableError(f"no table {path}")
-    rows, started = [], False
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if line.startswith("#"):
-            if started:
-                raise TableError(f"{path.name}:{number}: a comment after the data")
-            continue
-        if not line.strip():
-            continue
-        started = True
-        words = line.split()
+    path, lines = _data_lines(path)
+    rows = []
+    for number, words in lines:
         if len(words) != 2:
             raise TableError(f"{path.name}:{number}: expected a key and a value")
         try:
             rows.append((words[0], int(words[1])))
         except ValueError:
             raise TableError(f"{path.name}:{number}: a value that is not an integer") from None
-    if not rows:
-        raise TableError(f"{path.name} holds no data")
     return rows
 
 
