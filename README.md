@@ -49,11 +49,11 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 | Demultiplexer outputs, setup and hold to the falling edge of the clock that takes them, worst of the four divider chain phases | 1741 and 2223 ps at typical (1623 and 2329 at slow, 1812 and 2164 at fast) | at least 300 | bench `demux_phase` |
 | Demultiplexer timing window, data change after the CKD rising edge that gives no error | 936 ps at typical, 876 at slow, 961 at fast | | `make demux-sweep` |
 | Driver impedance, pull-up and pull-down | 51.1 and 50.6 ohm (44.7 to 58.4 over corners) | 42 to 65 (own rows) | bench `driver` |
-| Clock receiver duty error, 0.6 V swing and the channel's swing | -4.1, 1.8 and -9.8 ps; 11.5, 30.5 and 2.5 ps at typical, slow and fast | within 10 (own rows, the second open at slow) | benches `clkrx`, `clkrx_swing` |
+| Clock receiver duty error, 0.6 V swing and the channel's swing | -4.1, 1.8 and -9.8 ps; 11.5, 30.5 and 2.5 ps at typical, slow and fast | within 10 (own rows, the second open at typical and slow) | benches `clkrx`, `clkrx_swing` |
 | `vref` settling to 2 mV and ripple, clock receiver and equaliser on it | 32.9 ns and 1.44 mV at typical, 39.8 ns and 1.06 mV at slow, 27.8 ns and 2.04 mV at fast; `vref_eq` ripples 0.41, 0.22 and 0.78 mV | at most 40 ns and 1 mV (own rows, ripple open) | bench `vref` |
 | `vref` peak to peak, PRBS7 on the data line, every aggressor switching | 8.0, 8.2 and 7.9 mV, and 1.8, 1.7 and 1.9 mV less half of `vddt`, at typical, slow and fast | at most 5 mV (own rows, the first open) | bench `vref_data` |
 | Equaliser rejection of `vddt` | 26.0, 22.5 and 22.0 dB at typical, slow and fast | at least 20 (own row) | bench `eq_supply` |
-| CPU time of the whole CI | CI_MINUTES CPU minutes | near 160 | `.ci/run` on a clean clone |
+| CPU time of the whole CI | 143.8 CPU minutes, 28 minutes on eight cores | near 160 | `.ci/run` on a clean clone |
 
 ![Combiner output of the transistor lane at typical, with the CKD sampling instants](doc/plots/lane_eye_typical.png)
 
@@ -208,6 +208,9 @@ Each die has its own register bus on its word clock. A write takes effect on the
 - `rx_vref` holds a second filter for the equaliser, so that the data pattern cannot reach the clock receiver's reference, and `rx_bias` gates the reference current at its source, because a switch in the equaliser's input ran out of compliance at ss and -20 C.
 - `rx_lane` has four dividers. The stream that its slicer retimes on the CKD edge, and both edge streams (retimed once more on CKD), are demultiplexed from dividers on CKDB, so every stream is taken half a period away from where it changes, at any quadrature lock.
 - `rx_lane` has a reset input `rstb` for its dividers, and an output `pairing`, CKE sampled by CKD, from which the logic chooses the edge and data pairing after DLL lock.
+- The logic keeps one `qd` for the bank (a bank DLL on one lane's replica), so that its registers fit, and each lane keeps its own `dsk` and `eq`.
+- The deskew line spans 614 ps at fast, short of the plan's 800 ps. Larger unit loads lose the clock or the duty limit at slow, so the line stays as drawn, and training cannot keep a lock point 150 ps from both ends for every skew at fast.
+- The transistor lane takes the `dsk` and `eq` that training gave the physical lane of least package skew, because the lane bench has no skew of its own.
 - `rx_lane` brings out the clock of its CKDB divider chain as `rxclkx`. The two chains start in any of four relative phases, and in one of them the odd streams change 230 ps before the falling edge of `rxclk` at typical and 110 ps before it at slow. You take `rxd0`, `rxd2`, `rxd4` and `rxd6` on the falling edge of `rxclk` and the other twelve bits on the falling edge of `rxclkx`, which leaves at least 300 ps of setup and hold in every phase (bench `demux_phase`).
 
 ## Files
