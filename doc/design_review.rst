@@ -243,7 +243,7 @@ reading and hand calculation.
      - The CI budget left out the faults and the drawn block's configuration.
      - medium
      - A CPU table with every bench and fault, faults aimed at short benches.
-     - ``.ci/run`` prints the CPU minutes of the whole run: 143.8 minutes
+     - ``.ci/run`` prints the CPU minutes of the whole run: 135.8 minutes
        on the clean-clone run of this landing. The two faults rerun bench
        ``driver`` (3 CPU s a corner) and bench ``reset`` (2 CPU s).
    * - 21
@@ -388,7 +388,7 @@ that shows it.
        end and compares after 60 bits; offset samples take an 8-step
        bisection; the demultiplexer bench keeps its nominal run.
      - Slicer offset sample 72 to 145 CPU s before, about 11 after. Lane
-       19.6, 15.9 and 20.5 CPU minutes a corner, training included. CI: 143.8 CPU minutes.
+       19.6, 15.9 and 20.5 CPU minutes a corner, training included. CI: 135.8 CPU minutes.
    * - 36
      - ``lane.figures()`` and the decks' measurements had no tests.
      - medium

@@ -53,7 +53,7 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 | `vref` settling to 2 mV and ripple, clock receiver and equaliser on it | 32.9 ns and 1.44 mV at typical, 39.8 ns and 1.06 mV at slow, 27.8 ns and 2.04 mV at fast; `vref_eq` ripples 0.41, 0.22 and 0.78 mV | at most 40 ns and 1 mV (own rows, ripple open) | bench `vref` |
 | `vref` peak to peak, PRBS7 on the data line, every aggressor switching | 8.0, 8.2 and 7.9 mV, and 1.8, 1.7 and 1.9 mV less half of `vddt`, at typical, slow and fast | at most 5 mV (own rows, the first open) | bench `vref_data` |
 | Equaliser rejection of `vddt` | 26.0, 22.5 and 22.0 dB at typical, slow and fast | at least 20 (own row) | bench `eq_supply` |
-| CPU time of the whole CI | 143.8 CPU minutes, 28 minutes on eight cores | near 160 | `.ci/run` on a clean clone |
+| CPU time of the whole CI | 135.8 CPU minutes, 26 minutes on eight cores | near 160 | `.ci/run` on a clean clone |
 
 ![Combiner output of the transistor lane at typical, with the CKD sampling instants](doc/plots/lane_eye_typical.png)
 
