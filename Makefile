@@ -103,6 +103,12 @@ rtl-cells:
 rtl-reset:
 	tclsh rtl/bench/reset_test.tcl
 
+# Training trace of the logic bench at the three corners
+.PHONY: training-trace
+
+training-trace: logic-bench | .venv
+	$(PYTHON) -m ottra.training_trace --folder $(BUILD)/training-trace --out doc/plots/training_trace.png
+
 # Statistical model: bench model at typical, nominal tables, and its plots at slow
 .PHONY: model model-tables model-plots
 

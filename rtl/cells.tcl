@@ -4,7 +4,7 @@
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set build $::env(OTTRA_BUILD)
 set sources {
-    rtl/ottra_pkg.sv rtl/ottra_sync.sv rtl/ottra_reset_sync.sv rtl/ottra_thermometer.sv
+    rtl/ottra_pkg.sv rtl/ottra_sync.sv rtl/ottra_reset_sync.sv rtl/ottra_thermometer.sv rtl/ottra_prbs.sv
     rtl/ottra_rx_fifo.sv rtl/ottra_rx_lane.sv rtl/ottra_dll.sv rtl/ottra_rx_sequencer.sv
     rtl/ottra_rx.sv rtl/ottra_tx.sv
 }

@@ -32,32 +32,5 @@ package ottra_pkg;
     // Words of framing sent before user words
     localparam int PREAMBLE_WORDS = 12;
 
-    localparam logic [6:0] PRBS7_SEED = 7'h7F;
-    localparam logic [14:0] PRBS15_SEED = 15'h7FFF;
-
-    // Advance PRBS7 (x^7 + x^6 + 1) by one word, oldest bit in bit 0
-    function automatic logic [22:0] prbs7_step(input logic [6:0] state);
-        logic [6:0] next;
-        logic [15:0] word;
-        next = state;
-        for (int i = 0; i < 16; i++) begin
-            word[i] = next[6];
-            next = {next[5:0], next[6] ^ next[5]};
-        end
-        return {next, word};
-    endfunction
-
-    // Advance PRBS15 (x^15 + x^14 + 1) by one word, oldest bit in bit 0
-    function automatic logic [30:0] prbs15_step(input logic [14:0] state);
-        logic [14:0] next;
-        logic [15:0] word;
-        next = state;
-        for (int i = 0; i < 16; i++) begin
-            word[i] = next[14];
-            next = {next[13:0], next[14] ^ next[13]};
-        end
-        return {next, word};
-    endfunction
-
 endpackage
 /* verilator lint_on UNUSEDPARAM */

@@ -7,6 +7,7 @@ module ottra_rx
     input  logic              reset_n,
 
     input  logic [16:0]       rx_clk,
+    input  logic [16:0]       rx_clkx,
     input  logic [17*8-1:0]   rx_d,
     input  logic [17*8-1:0]   rx_e,
     input  logic [16:0]       pd,
@@ -148,7 +149,7 @@ module ottra_rx
     // Physical lanes
     for (genvar p = 0; p < LANES; p++) begin : lane
         ottra_rx_lane #(.LANE(p)) logic_lane (
-            .rx_clk(rx_clk[p]), .reset_n(reset_n),
+            .rx_clk(rx_clk[p]), .rx_clkx(rx_clkx[p]), .reset_n(reset_n),
             .rx_d(rx_d[8*p +: 8]), .rx_e(rx_e[8*p +: 8]), .pairing(pairing[p]),
             .word_clk(word_clk), .word_reset_n(word_reset_n),
             .fifo_run(fifo_run),

@@ -6,6 +6,7 @@ module ottra_rx_lane
     parameter int LANE = 0
 ) (
     input  logic         rx_clk,
+    input  logic         rx_clkx,
     input  logic         reset_n,
     input  logic [7:0]   rx_d,
     input  logic [7:0]   rx_e,
@@ -61,7 +62,7 @@ module ottra_rx_lane
     logic [31:0] history [2];
 
     ottra_rx_fifo fifo (
-        .rx_clk(rx_clk), .reset_n(reset_n), .rx_d(rx_d), .rx_e(rx_e),
+        .rx_clk(rx_clk), .rx_clkx(rx_clkx), .reset_n(reset_n), .rx_d(rx_d), .rx_e(rx_e),
         .word_clk(word_clk), .word_reset_n(word_reset_n), .run(fifo_run),
         .word(fifo_word), .valid(fifo_valid), .stalled(stalled));
 

@@ -140,6 +140,7 @@ module ottra_rx_sequencer
     // Apply in the same clock as the last arrival, so that every lane gives its
     // first payload word two clocks later.
     logic all_arrived;
+    logic [2:0] align_limit;
 
     logic       listening;
     logic       arrived_before;
@@ -154,7 +155,10 @@ module ottra_rx_sequencer
     // Start user words one clock after the last arrival, and after a wake on the
     // phase noted then, so a FIFO restart one word off leaves the latency as it was
     assign phase_due = state == START ? arrived_before : state == WAKE ? phase == start_phase : 1'b1;
-    assign align_apply = (all_arrived && phase_due) || (listening && align_started && align_count == 3'd7);
+    // Time out three words after the first marker while training, because a later apply would wrap
+    // the two-bit delays and shift every lane against the payload start
+    assign align_limit = (state == ALIGNMENT || state == CHECK) ? 3'd3 : 3'd7;
+    assign align_apply = (all_arrived && phase_due) || (listening && align_started && align_count == align_limit);
     assign align_latest = align_count;
 
     always_ff @(posedge word_clk or negedge word_reset_n) begin
@@ -193,27 +197,13 @@ module ottra_rx_sequencer
     end
 
     // Expected PRBS words, from the seed at the first payload word
-    logic [6:0]  prbs7_state;
-    logic [14:0] prbs15_state;
-    logic [22:0] prbs7_next;
-    logic [30:0] prbs15_next;
+    logic [15:0] prbs7_word;
+    logic [15:0] prbs15_word;
 
-    assign prbs7_next = prbs7_step(prbs7_state);
-    assign prbs15_next = prbs15_step(prbs15_state);
-    assign expected = check_prbs15 ? prbs15_next[15:0] : prbs7_next[15:0];
+    ottra_prbs prbs (.clk(word_clk), .reset_n(word_reset_n), .run(payload),
+                     .prbs7_word(prbs7_word), .prbs15_word(prbs15_word));
 
-    always_ff @(posedge word_clk or negedge word_reset_n) begin
-        if (!word_reset_n) begin
-            prbs7_state <= PRBS7_SEED;
-            prbs15_state <= PRBS15_SEED;
-        end else if (!payload) begin
-            prbs7_state <= PRBS7_SEED;
-            prbs15_state <= PRBS15_SEED;
-        end else begin
-            prbs7_state <= prbs7_next[22:16];
-            prbs15_state <= prbs15_next[30:16];
-        end
-    end
+    assign expected = check_prbs15 ? prbs15_word : prbs7_word;
 
     assign check_run = state == CHECK && payload && checked < CHECK_WORDS;
     assign user_valid = state == UP && payload;

@@ -137,26 +137,11 @@ module ottra_tx
     assign sb_out = {idle_request, acknowledge, ready};
 
     // PRBS generators, restarted behind each marker
-    logic [6:0]  prbs7_state;
-    logic [14:0] prbs15_state;
-    logic [22:0] prbs7_next;
-    logic [30:0] prbs15_next;
+    logic [15:0] prbs7_word;
+    logic [15:0] prbs15_word;
 
-    assign prbs7_next = prbs7_step(prbs7_state);
-    assign prbs15_next = prbs15_step(prbs15_state);
-
-    always_ff @(posedge word_clk or negedge word_reset_n) begin
-        if (!word_reset_n) begin
-            prbs7_state <= PRBS7_SEED;
-            prbs15_state <= PRBS15_SEED;
-        end else if (!payload) begin
-            prbs7_state <= PRBS7_SEED;
-            prbs15_state <= PRBS15_SEED;
-        end else begin
-            prbs7_state <= prbs7_next[22:16];
-            prbs15_state <= prbs15_next[30:16];
-        end
-    end
+    ottra_prbs prbs (.clk(word_clk), .reset_n(word_reset_n), .run(payload),
+                     .prbs7_word(prbs7_word), .prbs15_word(prbs15_word));
 
     // Choose the word common to every lane
     logic [15:0] common_word;
@@ -169,8 +154,8 @@ module ottra_tx
             PATTERN_CLOCK: common_word = CLOCK_WORD;
             PATTERN_FRAMING: common_word = FRAMING_WORD;
             PATTERN_ALIGNMENT: common_word = (frame_count == 0) ? MARKER_WORD : FRAMING_WORD;
-            PATTERN_PRBS7: common_word = payload ? prbs7_next[15:0] : MARKER_WORD;
-            PATTERN_PRBS15: common_word = payload ? prbs15_next[15:0] : MARKER_WORD;
+            PATTERN_PRBS7: common_word = payload ? prbs7_word : MARKER_WORD;
+            PATTERN_PRBS15: common_word = payload ? prbs15_word : MARKER_WORD;
             PATTERN_USER: begin
                 // Send the marker on a fixed phase of the frame count, so the chiplet can
                 // tell a word of latency lost in a wake from its FIFO restart

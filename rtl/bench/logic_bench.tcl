@@ -5,6 +5,10 @@
 set skews {0 310000 75000 520000 150000 600000 225000 455000 40000 380000 265000 560000 110000 190000 490000 340000 20000}
 set seed 1
 
+# Demultiplexer outputs change this long after their own chain's clock rises, in ps (bench
+# demux_phase, the CKDB chain's lag past 0.5 ns added to the late end)
+set windows {typical 236,283 slow 343,405 fast 169,200}
+
 proc fail {message} {
     puts "logic: $message"
     exit 1
@@ -70,9 +74,10 @@ proc run_bench {label arguments} {
 # Run every case on the typical tables, and repair on the slow and fast ones
 set runs [list \
     "typical tables, every case" [list +tables=$folder/tables/typical +fast_tables=$folder/tables/fast \
-                                       +slow_tables=$folder/tables/slow] \
-    "slow tables, repair" [list +tables=$folder/tables/slow +cases=repair] \
-    "fast tables, repair" [list +tables=$folder/tables/fast +cases=repair] \
+                                       +slow_tables=$folder/tables/slow \
+                                       +output_window_ps=[dict get $windows typical]] \
+    "slow tables, repair" [list +tables=$folder/tables/slow +cases=repair +output_window_ps=[dict get $windows slow]] \
+    "fast tables, repair" [list +tables=$folder/tables/fast +cases=repair +output_window_ps=[dict get $windows fast]] \
 ]
 set failures 0
 set cases 0

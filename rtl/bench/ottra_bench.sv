@@ -65,7 +65,7 @@ module ottra_bench;
 
     ottra_rx chiplet (
         .word_clk(rx_word_clk), .reset_n(rx_reset_n),
-        .rx_clk(rx_clk), .rx_d(rx_d), .rx_e(rx_e), .pd(pd), .pairing(pairing),
+        .rx_clk(rx_clk), .rx_clkx(rx_clkx), .rx_d(rx_d), .rx_e(rx_e), .pd(pd), .pairing(pairing),
         .eq(eq_units), .dsk(dsk_units), .qd(qd_units), .en(lane_en), .rstb(lane_rstb),
         .user_data(user_data_rx), .user_valid(user_valid),
         .sb_in(sideband_to_rx), .sb_out(sideband_to_tx),
@@ -276,6 +276,31 @@ module ottra_bench;
         return units;
     endfunction
 
+    // Code trace, one line a code change, in word clocks since the chiplet's release
+    bit     trace_on;
+    string  case_name = "none";
+    longint chiplet_released_fs = 0;
+    int     traced_dsk [LANES] = '{default: -1};
+    int     traced_eq [LANES] = '{default: -1};
+    int     traced_qd = -1;
+
+    always @(posedge rx_word_clk) begin
+        if (trace_on && rx_reset_n) begin
+            longint clocks;
+            clocks = ($time - chiplet_released_fs) / (16 * ui_fs);
+            if (model.qd_code != traced_qd) $display("trace %0s %0d qd 0 %0d", case_name, clocks, model.qd_code);
+            traced_qd = model.qd_code;
+            for (int p = 0; p < LANES; p++) begin
+                if (model.dsk_code[p] != traced_dsk[p])
+                    $display("trace %0s %0d dsk %0d %0d", case_name, clocks, p, model.dsk_code[p]);
+                if (model.eq_code[p] != traced_eq[p])
+                    $display("trace %0s %0d eq %0d %0d", case_name, clocks, p, model.eq_code[p]);
+                traced_dsk[p] = model.dsk_code[p];
+                traced_eq[p] = model.eq_code[p];
+            end
+        end
+    end
+
     // Case bookkeeping
 
     task automatic check(input bit condition, input string reason);
@@ -290,6 +315,7 @@ module ottra_bench;
     task automatic begin_case(input string name);
         case_passed = 1;
         case_reason = "";
+        case_name = name;
         cases_run++;
         $display("case %0s starts at %0d ns", name, $time / 1_000_000);
     endtask
@@ -313,8 +339,10 @@ module ottra_bench;
             word_clocks(lead);
             @(negedge rx_word_clk);
             rx_reset_n = 1;
+            chiplet_released_fs = $time;
         end else begin
             rx_reset_n = 1;
+            chiplet_released_fs = $time;
             word_clocks(-lead);
             @(negedge rx_word_clk);
             tx_reset_n = 1;
@@ -507,6 +535,8 @@ module ottra_bench;
         if (!$value$plusargs("fast_tables=%0s", fast_tables)) fast_tables = "";
         if (!$value$plusargs("slow_tables=%0s", slow_tables)) slow_tables = "";
         skews_given = $value$plusargs("lane_skews=%0s", skew_list);
+        if ($value$plusargs("output_window_ps=%0s", text)) model.override_window(text);
+        trace_on = $test$plusargs("trace");
         known = '{"training", "reach", "repair", "wake", "pairing", "alignment", "temperature",
                   "core_reset", "chiplet_reset"};
         if (!$value$plusargs("cases=%0s", case_list)) begin

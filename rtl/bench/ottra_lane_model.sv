@@ -28,9 +28,11 @@ module ottra_lane_model (
     // The serialiser launches bit 0 of a word this long after the ck250 edge that takes it.
     localparam longint SERIALISER_FS = 3_610_000;
 
-    // Divider and demultiplexer clock to output
+    // Divider clock to output
     localparam longint DIVIDER_FS = 80_000;
-    localparam longint DEMUX_FS = 150_000;
+
+    // Setup and hold that the logic must leave around a demultiplexer output change
+    localparam longint SETUP_HOLD_FS = 300_000;
 
     // Tables
     int     codes, samples_per_ui, span_ui;
@@ -46,6 +48,10 @@ module ottra_lane_model (
     int     offset_uv [LANES][4];
     real    lane_noise_uv [LANES];
     bit     loaded;
+
+    // Demultiplexer outputs change this long after their own chain's clock rises
+    longint output_early_fs;
+    longint output_late_fs;
 
     // Bench controls
     real    temp_c;
@@ -322,6 +328,21 @@ module ottra_lane_model (
             if (!parse_integer(words[p], value)) $fatal(1, "lane model: +lane_skews has a bad value %s", words[p]);
             skew_fs[p] = value;
         end
+    endtask
+
+    // Set the demultiplexer output window from two integers in ps
+    task automatic override_window(input string list);
+        string words[$];
+        string text;
+        longint early, late;
+        text = list;
+        for (int i = 0; i < text.len(); i++) if (text.getc(i) == ",") text.putc(i, " ");
+        void'(split_words(text, words));
+        if (words.size() != 2 || !parse_integer(words[0], early) || !parse_integer(words[1], late) || early < 0
+            || late < early)
+            $fatal(1, "lane model: +output_window_ps needs two times in ps, the earlier first: %s", list);
+        output_early_fs = early * 1000;
+        output_late_fs = late * 1000;
     endtask
 
     // A lane beyond the equaliser's reach sees its channel through a further pole of four UI.
@@ -622,6 +643,25 @@ module ottra_lane_model (
         end
     endtask
 
+    // Drive a chain's outputs, inverted while a flop would take them with too little setup or hold
+    task automatic drive_even(int p, bit [3:0] value, longint clock_fs);
+        longint start;
+        start = clock_fs + output_early_fs - SETUP_HOLD_FS;
+        if (start > $time) #(start - $time);
+        rxd_even[p] = ~value;
+        #(clock_fs + output_late_fs + SETUP_HOLD_FS - $time);
+        rxd_even[p] = value;
+    endtask
+
+    task automatic drive_odd(int p, bit [11:0] value, longint clock_fs);
+        longint start;
+        start = clock_fs + output_early_fs - SETUP_HOLD_FS;
+        if (start > $time) #(start - $time);
+        {rxe_odd[p], rxe_even[p], rxd_odd[p]} = ~value;
+        #(clock_fs + output_late_fs + SETUP_HOLD_FS - $time);
+        {rxe_odd[p], rxe_even[p], rxd_odd[p]} = value;
+    endtask
+
     task automatic run_lane(int p);
         longint cycle, t, quadrature, replica;
         real scale;
@@ -642,30 +682,30 @@ module ottra_lane_model (
             data_edge(p, cycle, t, quadrature, replica);
 
             // Divider and demultiplexer outputs after their clock-to-output delays
+            if (even_due[p]) begin
+                fork
+                    drive_even(p, even_next[p], t + DIVIDER_FS);
+                join_none
+                even_due[p] = 0;
+            end
             if (clock_due[p] >= 0) begin
                 #(DIVIDER_FS);
                 rxclk_q[p] = clock_due[p][0];
                 clock_due[p] = -1;
             end
-            if (even_due[p]) begin
-                if (t + DEMUX_FS > $time) #(t + DEMUX_FS - $time);
-                rxd_even[p] = even_next[p];
-                even_due[p] = 0;
-            end
 
             if (t + ui_fs > $time) #(t + ui_fs - $time);
             cross_edge(p, cycle, t + ui_fs, quadrature);
+            if (odd_due[p]) begin
+                fork
+                    drive_odd(p, {edge_odd_next[p], edge_even_next[p], odd_next[p]}, t + ui_fs + DIVIDER_FS);
+                join_none
+                odd_due[p] = 0;
+            end
             if (cross_clock_due[p] >= 0) begin
                 #(DIVIDER_FS);
                 rxclkx_q[p] = cross_clock_due[p][0];
                 cross_clock_due[p] = -1;
-            end
-            if (odd_due[p]) begin
-                if (t + ui_fs + DEMUX_FS > $time) #(t + ui_fs + DEMUX_FS - $time);
-                rxd_odd[p] = odd_next[p];
-                rxe_even[p] = edge_even_next[p];
-                rxe_odd[p] = edge_odd_next[p];
-                odd_due[p] = 0;
             end
             cycle++;
         end
@@ -678,6 +718,8 @@ module ottra_lane_model (
         random_start = 1;
         qd_extra_fs = 0;
         temp_c = 27.0;
+        output_early_fs = 236_000;
+        output_late_fs = 283_000;
         for (int p = 0; p < LANES; p++) begin
             beyond_reach[p] = 0;
             wake_drop[p] = 0;

@@ -28,8 +28,11 @@ module ottra_lane_model_test;
     int    sent_count;
     logic [6:0] prbs;
 
-    // Streams as the logic would take them, four units at each lane clock
-    bit streams [LANES][4][$];
+    // Streams as the logic takes them, four units at each lane clock, and two taken on the wrong edge
+    bit even_stream [LANES][$];
+    bit cross_streams [LANES][3][$];
+    bit even_on_rise [LANES][$];
+    bit odd_on_fall [LANES][$];
 
     // Send PRBS7 on every lane, the oldest bit first
     always @(posedge tx_clk) begin
@@ -43,13 +46,23 @@ module ottra_lane_model_test;
     end
 
     for (genvar p = 0; p < LANES; p++) begin : g_take
-        always @(posedge rx_clk[p]) begin
+        always @(negedge rx_clk[p]) begin
             for (int i = 0; i < 4; i++) begin
-                streams[p][0].push_back(rx_d[8*p + 2*i]);
-                streams[p][1].push_back(rx_d[8*p + 2*i + 1]);
-                streams[p][2].push_back(rx_e[8*p + 2*i]);
-                streams[p][3].push_back(rx_e[8*p + 2*i + 1]);
+                even_stream[p].push_back(rx_d[8*p + 2*i]);
+                odd_on_fall[p].push_back(rx_d[8*p + 2*i + 1]);
             end
+        end
+
+        always @(negedge rx_clkx[p]) begin
+            for (int i = 0; i < 4; i++) begin
+                cross_streams[p][0].push_back(rx_d[8*p + 2*i + 1]);
+                cross_streams[p][1].push_back(rx_e[8*p + 2*i]);
+                cross_streams[p][2].push_back(rx_e[8*p + 2*i + 1]);
+            end
+        end
+
+        always @(posedge rx_clk[p]) begin
+            for (int i = 0; i < 4; i++) even_on_rise[p].push_back(rx_d[8*p + 2*i]);
         end
     end
 
@@ -96,18 +109,18 @@ module ottra_lane_model_test;
         return (128'(1) << code) - 128'(1);
     endfunction
 
-    // Bit errors of a stream against the sent bits at its best offset
-    function automatic int errors(int p, int stream, int from, output int offset);
+    // Bit errors of a taken stream against the sent bits at its best offset
+    function automatic int stream_errors(input bit taken[$], input int parity, input int from, output int offset);
         int best;
         best = 1 << 30;
         offset = 0;
         for (int shift = -300; shift < 300; shift++) begin
             int count;
             count = 0;
-            for (int j = from + 16; j < streams[p][stream].size() - 4; j++) begin
+            for (int j = from + 16; j < taken.size() - 4; j++) begin
                 int n;
-                n = 2 * (j + shift) + stream % 2;
-                if (n < 0 || n >= sent_count || streams[p][stream][j] != sent[n]) count++;
+                n = 2 * (j + shift) + parity;
+                if (n < 0 || n >= sent_count || taken[j] != sent[n]) count++;
             end
             if (count < best) begin
                 best = count;
@@ -117,12 +130,22 @@ module ottra_lane_model_test;
         return best;
     endfunction
 
+    function automatic int errors(int p, int stream, int from, output int offset);
+        if (stream == 0) return stream_errors(even_stream[p], 0, from, offset);
+        return stream_errors(cross_streams[p][stream - 1], stream % 2, from, offset);
+    endfunction
+
     task automatic restart(input int qd_code, input int dsk_code);
         rstb = '0;
         qd = units(qd_code);
         for (int p = 0; p < LANES; p++) dsk[128*p +: 128] = units(dsk_code);
         #(20 * UI);
-        for (int p = 0; p < LANES; p++) for (int s = 0; s < 4; s++) streams[p][s].delete();
+        for (int p = 0; p < LANES; p++) begin
+            even_stream[p].delete();
+            for (int s = 0; s < 3; s++) cross_streams[p][s].delete();
+            even_on_rise[p].delete();
+            odd_on_fall[p].delete();
+        end
         rstb = '1;
     endtask
 
@@ -165,6 +188,18 @@ module ottra_lane_model_test;
                 error_count = errors(start % LANES, s, 0, offset);
                 check(error_count == 0, $sformatf("start %0d: stream %0d has %0d errors", start, s, error_count));
             end
+
+            // Check that the wrong edges fail: the even bits change 236 to 283 ps after rx_clk
+            // rises, and the odd bits within 300 ps of its fall only where rx_clkx lags by 1.5 ns.
+            error_count = stream_errors(even_on_rise[start % LANES], 0, 0, offset);
+            check(error_count > 100, $sformatf("start %0d: the CKD stream on the rising edge of rx_clk has %0d errors",
+                                               start, error_count));
+            error_count = stream_errors(odd_on_fall[start % LANES], 1, 0, offset);
+            if ((start / 4 - start % 4 + 4) % 4 == 1)
+                check(error_count > 100, $sformatf("start %0d: rx_clkx 1.5 ns late, the CKDB stream on the falling edge of rx_clk has %0d errors", start, error_count));
+            else
+                check(error_count == 0, $sformatf("start %0d: the CKDB stream on the falling edge of rx_clk has %0d errors",
+                                                  start, error_count));
         end
 
         // Phase detector and pairing against the hand-worked lock points of the test lines:
@@ -229,7 +264,7 @@ module ottra_lane_model_test;
             @(posedge tx_clk);
             clk_en = 1;
             #(80 * UI);
-            resumed = streams[5][0].size();
+            resumed = even_stream[5].size();
             #(600 * UI);
             error_count = errors(5, 0, resumed, offset);
             check(error_count == 0, $sformatf("%0d errors after a wake losing %0d cycles", error_count, lost));

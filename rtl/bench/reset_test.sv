@@ -11,6 +11,7 @@ module reset_test;
     logic tx_clk = 1'b0;
     logic word_clk = 1'b0;
     logic [16:0] rx_clk = '0;
+    logic [16:0] rx_clkx = '0;
     logic tx_reset_n = 1'b1;
     logic rx_reset_n = 1'b1;
 
@@ -49,7 +50,7 @@ module reset_test;
     // Lanes idle at 1, as the pads are while the receivers are off
     ottra_rx chiplet (
         .word_clk(word_clk), .reset_n(rx_reset_n),
-        .rx_clk(rx_clk), .rx_d({17*8{1'b1}}), .rx_e({17*8{1'b1}}), .pd(17'd0), .pairing(17'd0),
+        .rx_clk(rx_clk), .rx_clkx(rx_clkx), .rx_d({17*8{1'b1}}), .rx_e({17*8{1'b1}}), .pd(17'd0), .pairing(17'd0),
         .eq(eq), .dsk(dsk), .qd(qd), .en(en), .rstb(rstb),
         .user_data(user_data_out), .user_valid(user_valid),
         .sb_in(to_rx), .sb_out(to_tx),
@@ -68,6 +69,12 @@ module reset_test;
         initial begin
             #(300 + 230 * p);
             forever #2000 rx_clk[p] = !rx_clk[p];
+        end
+
+        // Start the CKDB chain's clock 0.5 to 3.5 ns later, as the dividers do
+        initial begin
+            #(300 + 230 * p + 500 + 1000 * (p % 4));
+            forever #2000 rx_clkx[p] = !rx_clkx[p];
         end
     end
 

@@ -2,7 +2,7 @@
 # OTTRA reset test run
 
 set sources {
-    rtl/ottra_pkg.sv rtl/ottra_sync.sv rtl/ottra_reset_sync.sv rtl/ottra_thermometer.sv
+    rtl/ottra_pkg.sv rtl/ottra_sync.sv rtl/ottra_reset_sync.sv rtl/ottra_thermometer.sv rtl/ottra_prbs.sv
     rtl/ottra_rx_fifo.sv rtl/ottra_rx_lane.sv rtl/ottra_dll.sv rtl/ottra_rx_sequencer.sv
     rtl/ottra_rx.sv rtl/ottra_tx.sv rtl/bench/reset_test.sv
 }

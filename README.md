@@ -93,6 +93,7 @@ Other targets:
 | `make rtl-lint` | lints both logic tops with Verilator |
 | `make rtl-cells` | synthesises both tops with Yosys onto the kit's standard cells and prints the cell counts |
 | `make rtl-reset` | runs the Icarus reset test of both tops |
+| `make training-trace` | plots the codes of case `training` at the three corners into `doc/plots/training_trace.png` |
 
 A single bench runs with `signoff sim signoff/ottra.toml BENCH --corner typical --out build/work/NAME`.
 
@@ -126,7 +127,11 @@ A single bench runs with `signoff sim signoff/ottra.toml BENCH --corner typical 
 
 The logic is split by die. `ottra_tx` on the core die sends user words or training patterns on 17 physical lanes through 16:8 gearboxes timed on its own 250 MHz clock, and its word clock is that clock divided by two. `ottra_rx` on the I/O chiplet takes each lane's demultiplexed data and edge bits, slips each divider stream on its own, crosses into the word clock through a four-entry FIFO, and runs the bank DLL on `qd`, the deskew loop on each lane's `dsk` and the equaliser loop on each lane's `eq`. Its sequencer trains all 17 lanes at once from reset, repairs a failed lane onto the spare, aligns the 16 logical lanes on a marker, and handles idle and wake with every code kept. The two dies meet only through the lanes and a sideband of levels, each taken through a two-flop synchroniser, and each has its own reset and a `ready` level. The ports, the sideband and the patterns are tabled in `rtl/ports.md`, and the lane model of the logic bench in `rtl/bench/README.md`.
 
-Every flop has an asynchronous reset. Both tops are lint-clean in Verilator (`make rtl-lint`). Yosys, reading them through `read_slang`, maps them to 1,890 cells (`ottra_tx`) and 50,163 cells (`ottra_rx`) of the kit's typical standard-cell library (`make rtl-cells`), about four times the plan's figure, mostly the receive FIFOs, the edge histories and the 17 `dsk` registers.
+Every flop has an asynchronous reset. Both tops are lint-clean in Verilator (`make rtl-lint`). Yosys, reading them through `read_slang`, maps them to 1,882 cells (`ottra_tx`) and 55,908 cells (`ottra_rx`) of the kit's typical standard-cell library (`make rtl-cells`), about four times the plan's figure, mostly the receive FIFOs, the edge histories and the 17 `dsk` registers.
+
+![Training of qd, dsk and eq on three lanes, logic bench on the nominal tables](doc/plots/training_trace.png)
+
+The plot comes from `make training-trace`, which runs case `training` of the logic bench with `+trace` on the nominal tables of the typical, slow and fast corners, with the tables' own lane skews. The dashed line marks the first word of the good run.
 
 Each die has its own register bus on its word clock. A write takes effect on the rising edge where `reg_write` is high, and `reg_rdata` follows `reg_addr` without a clock. Addresses that are not listed read 0. In the per-lane ranges of the chiplet, the low five address bits give the physical lane (0 to 16), and a higher lane number reads lane 0.
 
@@ -211,7 +216,7 @@ Each die has its own register bus on its word clock. A write takes effect on the
 - The logic keeps one `qd` for the bank (a bank DLL on one lane's replica), so that its registers fit, and each lane keeps its own `dsk` and `eq`.
 - The deskew line spans 614 ps at fast, short of the plan's 800 ps. Larger unit loads lose the clock or the duty limit at slow, so the line stays as drawn, and training cannot keep a lock point 150 ps from both ends for every skew at fast.
 - The transistor lane takes the `dsk` and `eq` that training gave the physical lane of least package skew, because the lane bench has no skew of its own.
-- `rx_lane` brings out the clock of its CKDB divider chain as `rxclkx`. The two chains start in any of four relative phases, and in one of them the odd streams change 230 ps before the falling edge of `rxclk` at typical and 110 ps before it at slow. You take `rxd0`, `rxd2`, `rxd4` and `rxd6` on the falling edge of `rxclk` and the other twelve bits on the falling edge of `rxclkx`, which leaves at least 300 ps of setup and hold in every phase (bench `demux_phase`).
+- `rx_lane` brings out the clock of its CKDB divider chain as `rxclkx`. The two chains start in any of four relative phases, and in one of them the odd streams change 230 ps before the falling edge of `rxclk` at typical and 110 ps before it at slow. You take `rxd0`, `rxd2`, `rxd4` and `rxd6` on the falling edge of `rxclk` and the other twelve bits on the falling edge of `rxclkx`, which leaves at least 300 ps of setup and hold in every phase (bench `demux_phase`), and `ottra_rx` carries the twelve bits into `rxclk` through a FIFO of their own.
 
 ## Files
 

@@ -27,9 +27,10 @@ Both tops are plain SystemVerilog modules without parameters. Every vector is pa
 |---|---|---|---|---|
 | `word_clk` | in | 1 | | 125 MHz word clock, same frequency as the core die, any phase |
 | `reset_n` | in | 1 | async | reset of the chiplet, active low |
-| `rx_clk` | in | 17 | | `rxclk` of each `rx_lane`, 250 MHz |
-| `rx_d` | in | 17 x 8 | `rx_clk[p]` | `rxd[7:0]` of physical lane p at `[8*p +: 8]` |
-| `rx_e` | in | 17 x 8 | `rx_clk[p]` | `rxe[7:0]` of physical lane p at `[8*p +: 8]` |
+| `rx_clk` | in | 17 | | `rxclk` of each `rx_lane`, 250 MHz, the clock of the CKD divider chain |
+| `rx_clkx` | in | 17 | | `rxclkx` of each `rx_lane`, 250 MHz, the clock of the CKDB divider chain |
+| `rx_d` | in | 17 x 8 | falling `rx_clk[p]`, `rx_clkx[p]` | `rxd[7:0]` of physical lane p at `[8*p +: 8]` |
+| `rx_e` | in | 17 x 8 | falling `rx_clkx[p]` | `rxe[7:0]` of physical lane p at `[8*p +: 8]` |
 | `pd` | in | 17 | async | DLL phase detector of each lane; the bank lane's is used |
 | `pairing` | in | 17 | async | CKE sampled by CKD in each lane |
 | `eq` | out | 17 x 15 | `word_clk` | equaliser thermometer of lane p at `[15*p +: 15]`, bit j to `eqt`j of `rx_lane` |
@@ -49,6 +50,8 @@ Both tops are plain SystemVerilog modules without parameters. Every vector is pa
 | `link_error` | out | 1 | `word_clk` | training failed, or a lane has a reach error (also when a repair covers it) |
 
 A thermometer code n has its bits 0 to n-1 set. The units of `rx_d` and `rx_e` follow `rx_lane`: bits 0, 2, 4 and 6 of `rx_d` are the CKD stream in time order, and bits 1, 3, 5 and 7 of `rx_d` and every bit of `rx_e` come from the CKDB divider chain.
+
+Each bit changes 169 to 405 ps after the rising edge of its own chain's clock, over the three corners (bench `demux_phase`). The chiplet therefore takes the CKD stream on the falling edge of `rx_clk` and the other twelve bits on the falling edge of `rx_clkx`, which leaves at least 1.6 ns of setup and hold. The two chains start in one of four relative phases, with `rx_clkx` rising 0.5, 1.5, 2.5 or 3.5 ns after `rx_clk`, so the twelve bits reach the `rx_clk` domain through a four-entry FIFO of their own, whose write pointer is taken through a two-flop synchroniser.
 
 ## Sideband
 

@@ -19,7 +19,17 @@ The received wave of a lane is the all-zeros level plus the single-bit responses
 
 Every line delay is scaled by the table's temperature coefficient from the table's temperature to the bench's. `pd` is CKEB at CKD plus the replica delay, and `pairing` is CKE at CKD.
 
-Each slicer output is retimed on the opposite phase of its clock, and the edge streams once more on CKD. The CKD chain divides CKD by four into `rx_clk` and demultiplexes the CKD data stream into `rx_d` bits 0, 2, 4 and 6. The CKDB chain does the same for the CKDB data stream (`rx_d` bits 1, 3, 5 and 7) and both edge streams (`rx_e`), and its clock is the model's `rx_clkx` output. Each chain comes out of `rstb` after skipping 0 to 3 of its own clock edges, which gives the four relative phases of the transistor lane. Outputs change 80 ps (clock) and 150 ps (data) after their edge.
+Each slicer output is retimed on the opposite phase of its clock, and the edge streams once more on CKD. The CKD chain divides CKD by four into `rx_clk` and demultiplexes the CKD data stream into `rx_d` bits 0, 2, 4 and 6. The CKDB chain does the same for the CKDB data stream (`rx_d` bits 1, 3, 5 and 7) and both edge streams (`rx_e`), and its clock is the model's `rx_clkx` output. Each chain comes out of `rstb` after skipping 0 to 3 of its own clock edges, which gives the four relative phases of the transistor lane. The clocks rise 80 ps after their CKD or CKDB edge.
+
+The data outputs follow the timing of bench `demux_phase`. Each output changes within a window after the rising edge of its own chain's clock, and it is driven inverted from 300 ps before the window to 300 ps after it, so a flop that leaves less setup or hold than that takes every bit that does not change as wrong. The logic bench script gives each corner its own window:
+
+| Corner | Window after the clock |
+|---|---|
+| typical (the default) | 236 to 283 ps |
+| slow | 343 to 405 ps |
+| fast | 169 to 200 ps |
+
+The late end includes the CKDB chain's lag past its nominal 0.5 ns phase, because the model's chains have none.
 
 The clock receiver's gate passes a cycle when `en` has been high for two received cycles. The bench can set a number of cycles for each lane that the receiver loses when the forwarded clock resumes after a stop, as at a wake with a slow `vref`. A lane can also be put beyond the equaliser's reach, which passes its single-bit responses through a further pole of 4 UI and closes its eye at every code.
 
@@ -42,6 +52,8 @@ build/logic/Vottra_bench +tables=DIR
 | `+lane_skews=LIST` | from `lanes.tab` | 17 skews in fs that replace the table's |
 | `+fast_tables=DIR` | `+tables` | tables for the ramp up in case `temperature` |
 | `+slow_tables=DIR` | `+tables` | tables for the ramp down in case `temperature` |
+| `+output_window_ps=EARLY,LATE` | 236,283 | window of the demultiplexer output changes after their own clock |
+| `+trace` | off | prints `trace CASE CLOCK CODE LANE VALUE` at every change of `qd` (lane 0), `dsk` or `eq`, in word clocks since the chiplet's last reset release |
 
 A missing table, a short line or a value that is not an integer stops the bench with a message and a non-zero exit.
 
@@ -71,13 +83,14 @@ At the end the bench prints its figures:
 
 ## Command bench
 
-Bench `logic` (`signoff/benches/logic.toml`) runs `rtl/bench/logic_bench.tcl`. The script builds the bench and writes the model's nominal tables for the typical, slow and fast corners into the run folder. It then runs every case on the typical tables, with the fast and slow tables for the ramps, and case `repair` again on the slow and on the fast tables, each with seed 1 and lane skews spread over 1.2 UI. It prints the figures of the typical run and the totals `failures` and `cases` of all three, and keeps each run's whole output in `logic-typical.log`, `logic-slow.log` and `logic-fast.log`. It fails when the bench does not build, a table cannot be written, or a run stops before it prints its totals.
+Bench `logic` (`signoff/benches/logic.toml`) runs `rtl/bench/logic_bench.tcl`. The script builds the bench and writes the model's nominal tables for the typical, slow and fast corners into the run folder. It then runs every case on the typical tables, with the fast and slow tables for the ramps, and case `repair` again on the slow and on the fast tables, each with seed 1, lane skews spread over 1.2 UI and the corner's output window. It prints the figures of the typical run and the totals `failures` and `cases` of all three, and keeps each run's whole output in `logic-typical.log`, `logic-slow.log` and `logic-fast.log`. It fails when the bench does not build, a table cannot be written, or a run stops before it prints its totals.
 
 ## Lane model test
 
 `make logic-model-test` checks the lane model alone against hand-worked answers on tables that the test writes itself:
 
-- every stream carries the sent bits at each of the 16 divider starts;
+- every stream, taken as the chiplet takes it, carries the sent bits at each of the 16 divider starts;
+- the CKD stream taken on the rising edge of `rx_clk` has errors at every start, and the CKDB data stream taken on the falling edge of `rx_clk` has errors exactly where `rx_clkx` lags by 1.5 ns;
 - `pd` and `pairing` on either side of the lock points of the test's lines, and at 37, 47, 77 and -23 C;
 - the eye centre of a triangular pulse, and the direction in which a skew moves CKD;
 - the move of the CKD stream after a stop of the forwarded clock, with 0 and 2 cycles lost at wake;
