@@ -168,15 +168,28 @@
         end_case("alignment");
     endtask
 
+    function automatic int distance(int a, int b);
+        return a > b ? a - b : b - a;
+    endfunction
+
     // Ramp the temperature over the whole range after training, checking the lines each word clock
     task automatic ramp(input real from, input real to, input int steps, input int clocks_a_step);
         longint errors_before;
         int low_dsk, high_dsk, low_qd, high_qd;
+        int first_dsk [LANES];
+        int lane_low [LANES];
+        int lane_high [LANES];
+        int drift_lane, span_lane;
         errors_before = word_errors;
         low_dsk = 128;
         high_dsk = 0;
         low_qd = 128;
         high_qd = 0;
+        for (int p = 0; p < LANES; p++) begin
+            first_dsk[p] = model.dsk_code[p];
+            lane_low[p] = model.dsk_code[p];
+            lane_high[p] = model.dsk_code[p];
+        end
         for (int step = 0; step <= steps; step++) begin
             model.temp_c = from + (to - from) * step / steps;
             for (int c = 0; c < clocks_a_step; c++) begin
@@ -185,6 +198,8 @@
                     if (p == failed_lane()) continue;
                     if (model.dsk_code[p] < low_dsk) low_dsk = model.dsk_code[p];
                     if (model.dsk_code[p] > high_dsk) high_dsk = model.dsk_code[p];
+                    if (model.dsk_code[p] < lane_low[p]) lane_low[p] = model.dsk_code[p];
+                    if (model.dsk_code[p] > lane_high[p]) lane_high[p] = model.dsk_code[p];
                 end
                 if (model.qd_code < low_qd) low_qd = model.qd_code;
                 if (model.qd_code > high_qd) high_qd = model.qd_code;
@@ -192,6 +207,23 @@
             if (step % 25 == 0) check_centre($sformatf("at %0.0f C", model.temp_c));
         end
         $display("  ramp %0.0f to %0.0f C: dsk %0d to %0d, qd %0d to %0d", from, to, low_dsk, high_dsk, low_qd, high_qd);
+
+        // Report the largest drift of one lane's dsk, end against start and over the whole ramp
+        drift_lane = -1;
+        span_lane = -1;
+        for (int p = 0; p < LANES; p++) begin
+            if (p == failed_lane()) continue;
+            if (drift_lane < 0 || distance(model.dsk_code[p], first_dsk[p])
+                                  > distance(model.dsk_code[drift_lane], first_dsk[drift_lane]))
+                drift_lane = p;
+            if (span_lane < 0 || lane_high[p] - lane_low[p] > lane_high[span_lane] - lane_low[span_lane]) span_lane = p;
+        end
+        if (drift_lane >= 0) begin
+            $display("  ramp %0.0f to %0.0f C: dsk of lane %0d moved %0d to %0d (%0d ps in the table), lane %0d spanned %0d to %0d",
+                     from, to, drift_lane, first_dsk[drift_lane], model.dsk_code[drift_lane],
+                     (model.dsk_fs[model.dsk_code[drift_lane]] - model.dsk_fs[first_dsk[drift_lane]]) / 1000,
+                     span_lane, lane_low[span_lane], lane_high[span_lane]);
+        end
         check(low_dsk > 0 && high_dsk < 128, $sformatf("dsk reached %0d to %0d in the ramp", low_dsk, high_dsk));
         check(low_qd > 0 && high_qd < 128, $sformatf("qd reached %0d to %0d in the ramp", low_qd, high_qd));
         check(word_errors == errors_before, $sformatf("%0d word errors in the ramp", word_errors - errors_before));
