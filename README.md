@@ -35,7 +35,7 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 | `vref` minus the clock's mean at the first compared bit | 4.3 mV at typical, 3.8 mV at slow, 5.2 mV at fast | within 5 (own rows, open at fast) | bench `lane` |
 | `vref` peak to peak over the compared bits | 11.3 mV at typical, 11.4 mV at slow, 11.1 mV at fast | at most 5 (own row, open) | bench `lane` |
 | CPU time of a lane corner | 19.6, 15.9 and 20.5 CPU minutes at typical, slow and fast; at typical 215 s of characterisation and training, 109 s of start-up characterisation and 4.3 s a bit for 200 bits | at most 25 | bench `lane` |
-| Reset to error-free, wake to error-free, codes changed by a wake (logic on the model) | 499, 30 and 0 at typical; 583, 30 and 0 at slow; 799, 30 and 0 at fast | at most 2,000, 32 and 0 | bench `model` |
+| Reset to error-free, wake to error-free, codes changed by a wake (logic on the model) | 504, 30 and 0 at typical; 648, 30 and 0 at slow; 768, 30 and 0 at fast | at most 2,000, 32 and 0 | bench `model` |
 | Timing margin at 1e-12 (model estimate with 1.5 ps rms random jitter, 4 mV rms noise and the bank's supply noise) | 0.754 UI at typical, 0.754 UI at slow, 0.756 UI at fast | at least 0.3 (stretch) | bench `model` |
 | Logic bench failures and cases (nominal tables, lane skews over 1.2 UI) | 7 failed checks in 11 cases, all on the fast tables | 0 failures, at least 4 cases | bench `logic` |
 | Outputs unknown after reset, outputs checked | 0 of 3,053 | 0 | bench `reset` |

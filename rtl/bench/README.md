@@ -29,7 +29,7 @@ The data outputs follow the timing of bench `demux_phase`. Each output changes w
 | slow | 343 to 405 ps |
 | fast | 169 to 200 ps |
 
-The late end includes the CKDB chain's lag past its nominal 0.5 ns phase, because the model's chains have none.
+The late end includes the CKDB chain's lag past its nominal 0.5 ns phase, because the model's chains have none. The inverted drive starts no earlier than the CKD or CKDB edge that clocks the chain, which cuts it short by 51 ps at fast, still 80 ps ahead of the chain's clock.
 
 The clock receiver's gate passes a cycle when `en` has been high for two received cycles. The bench can set a number of cycles for each lane that the receiver loses when the forwarded clock resumes after a stop, as at a wake with a slow `vref`. A lane can also be put beyond the equaliser's reach, which passes its single-bit responses through a further pole of 4 UI and closes its eye at every code.
 
