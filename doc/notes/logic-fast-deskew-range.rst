@@ -14,3 +14,16 @@ other, the same cases pass.
 The plan sets the line's range at 800 ps at fast, which leaves a lock point
 150 ps from either end for every skew. Until the line reaches it, the fast
 rows of the logic bench stay open.
+
+The temperature ramps give the drift that the end margin must hold. With the
+tables' own skews and seeds 1 to 3, one lane's ``dsk`` moved at most 12 units
+(46 to 51 ps) down from its lock at -20 C as the fast tables were ramped to
+105 C, and at most 4 units (36 to 49 ps) up from its lock at 105 C as the slow
+tables were ramped to -20 C. Counting the loop's dither, no lane spanned more
+than 12 units (about 50 ps) at fast or 5 units (about 60 ps) at slow. With
+skews over 1.2 UI the slow ramp gives the same figures, and the fast ramp
+does not run because training fails at -20 C. Training can take place at
+either end of the range, so a lock point can drift about 60 ps towards either
+end of the line. The drift alone would call for one UI plus about 120 ps
+(620 ps), and the 150 ps margin of the training, which holds the drift about
+two and a half times over, calls for the plan's 800 ps.
