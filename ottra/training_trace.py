@@ -5,15 +5,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+from ottra.model.training import output_window
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "build" / "logic" / "Vottra_bench"
 CORNERS = ("typical", "slow", "fast")
 LANES = (0, 6, 12)
 CODES = ("qd", "dsk", "eq")
 SEED = 1
-
-# Demultiplexer output windows in ps, as the logic bench script gives them
-WINDOWS = {"typical": "236,283", "slow": "343,405", "fast": "169,200"}
 
 
 class TraceError(Exception):
@@ -58,7 +57,7 @@ def run_corner(corner, folder):
         raise TraceError(f"there is no {BENCH}; run make logic-bench")
     print(f"training_trace: case training on the {corner} tables", flush=True)
     done = subprocess.run([str(BENCH), f"+tables={tables}", "+cases=training", f"+seed={SEED}",
-                           f"+output_window_ps={WINDOWS[corner]}", "+trace"],
+                           f"+output_window_ps={output_window(corner)}", "+trace"],
                           cwd=ROOT, capture_output=True, text=True)
     (folder / f"trace-{corner}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:

@@ -11,6 +11,23 @@ LOGIC_BENCH = ROOT / "build" / "logic" / "Vottra_bench"
 LOGIC_CASES = "training,wake"
 LOGIC_SEED = 1
 PASSED = ("reset_word_clocks", "wake_word_clocks", "wake_code_changes")
+OUTPUT_WINDOWS = ROOT / "rtl" / "bench" / "output_windows.tab"
+
+
+def output_window(corner, path=OUTPUT_WINDOWS):
+    """The demultiplexer outputs' window after their clock at the corner, as the logic bench's
+    +output_window_ps argument; a corner with no recorded window fails."""
+    windows = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if len(words) != 3 or not all(re.fullmatch(r"\d+", word) for word in words[1:]):
+            raise SimulationError(f"{path.name}:{number}: expected a corner and two integers")
+        windows[words[0]] = f"{words[1]},{words[2]}"
+    if corner not in windows:
+        raise SimulationError(f"{path.name} has no demultiplexer window for corner {corner}")
+    return windows[corner]
 
 
 def say(text):
@@ -26,13 +43,14 @@ class Trained:
     eq: list
 
 
-def run_logic(folder, table_folder, cases=LOGIC_CASES, passed=PASSED):
+def run_logic(folder, table_folder, window, cases=LOGIC_CASES, passed=PASSED):
     """Run the logic bench's training and wake cases on the tables; returns its figures and
     the trained codes."""
     if not LOGIC_BENCH.is_file():
         raise SimulationError(f"{LOGIC_BENCH.relative_to(ROOT)} is not built (make logic-bench), so "
                               f"{', '.join(passed)} cannot be printed")
-    command = [str(LOGIC_BENCH), f"+tables={table_folder}", f"+cases={cases}", f"+seed={LOGIC_SEED}"]
+    command = [str(LOGIC_BENCH), f"+tables={table_folder}", f"+cases={cases}", f"+seed={LOGIC_SEED}",
+               f"+output_window_ps={window}"]
     say("running " + " ".join(command))
     with open(folder / "logic.log", "w") as log:
         done = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
@@ -103,7 +121,7 @@ def train(folder, corner, vdd, temp_c, header, netlist, cases=LOGIC_CASES, passe
 
     # Close the logic around the tables
     try:
-        figures, trained = run_logic(folder, table_folder, cases, passed)
+        figures, trained = run_logic(folder, table_folder, output_window(corner), cases, passed)
     except SimulationError as error:
         return Training(found, model, table_folder, {}, None, str(error))
     return Training(found, model, table_folder, figures, trained, None)

@@ -5,9 +5,18 @@
 set skews {0 310000 75000 520000 150000 600000 225000 455000 40000 380000 265000 560000 110000 190000 490000 340000 20000}
 set seed 1
 
-# Demultiplexer outputs change this long after their own chain's clock rises, in ps (bench
-# demux_phase, the CKDB chain's lag past 0.5 ns added to the late end)
-set windows {typical 236,283 slow 343,405 fast 169,200}
+# Read the demultiplexer output windows of each corner
+set windows {}
+set table [open [file join [file dirname [info script]] output_windows.tab]]
+foreach line [split [read $table] "\n"] {
+    if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+    if {[llength $line] != 3 || ![string is integer [lindex $line 1]] || ![string is integer [lindex $line 2]]} {
+        puts "logic: output_windows.tab: cannot read \"$line\""
+        exit 1
+    }
+    dict set windows [lindex $line 0] "[lindex $line 1],[lindex $line 2]"
+}
+close $table
 
 proc fail {message} {
     puts "logic: $message"
