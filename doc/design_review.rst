@@ -370,8 +370,11 @@ that shows it.
        the CKDB chain's clock.
      - Bench ``demux_phase`` at every corner and phase: at least 1623 ps of
        setup and 2164 ps of hold on the edge of the chain that drives each
-       bit. Against ``rxclk`` alone, one phase leaves 110 ps at slow. The logic
-       still takes every bit on ``rx_clk`` (listed).
+       bit. Against ``rxclk`` alone, one phase leaves 110 ps at slow.
+       ``ottra_rx`` now takes the odd streams on ``rx_clkx`` into a FIFO of
+       their own, and the logic bench's lane model changes each output within
+       its measured window, so a wrong edge fails case ``training`` at every
+       corner (note rtl-rxclkx-capture).
    * - 34
      - Pending rows hid new failures at other corners; some rows ran at one
        corner only.
