@@ -73,7 +73,7 @@ linearize v(qe) v(qd) v(qeb) v(qdb) v(xedge.lq) v(xdata.lq) v(xedgeb.lq) v(xdata
 let grid = time[1] - time[0]
 let half = v(vdd)[0]/2
 
-* Check every bit of cycles 2 to 37 just after its flop edge and just before the next one
+* Check every bit of cycles 2 to 37 just after its retiming latch opens and just before it opens again
 * A bit whose SR latch held the wrong value at the end of its cycle is a wrong
 * decision. A bit that the latch held right but q did not carry in its own
 * cycle is late, which is a timing fault of the retimer at any amplitude.

@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {Slicer with SR latch and retiming flop} -400 -700 0 0 0.5 0.5 {}
+T {Slicer with SR latch and retiming latch} -400 -700 0 0 0.5 0.5 {}
 T {StrongARM} 0 -200 0 0 0.4 0.4 {}
 T {Dummies M12 and M13 couple each input to the opposite pair drain, which cancels the kick of a decision.} 700 400 0 0 0.2 0.2 {}
 T {NAND SR latch} 1300 -200 0 0 0.4 0.4 {}
-T {Flop on the rising edge of ckb, so q holds a settled decision for a whole period} 2200 -200 0 0 0.4 0.4 {}
+T {Latch open while ck is low, so a decision that settles in precharge still reaches q} 2200 -200 0 0 0.4 0.4 {}
 T {Estimated wire loads} 0 900 0 0 0.4 0.4 {}
 C {ipin.sym} -400 -600 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -580 0 0 {name=p2 lab=inn}
@@ -150,113 +150,53 @@ C {lab_pin.sym} 1720 530 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 1720 500 0 0 {name=l95 lab=vss}
 T {as M16} 1740 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 250 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2220 220 0 0 {name=l96 lab=lq}
-C {lab_pin.sym} 2180 250 0 0 {name=l97 lab=ck}
-C {lab_pin.sym} 2220 280 0 0 {name=l98 lab=master}
+C {lab_pin.sym} 2220 220 0 0 {name=l96 lab=lqb}
+C {lab_pin.sym} 2180 250 0 0 {name=l97 lab=ckb}
+C {lab_pin.sym} 2220 280 0 0 {name=l98 lab=latch}
 C {lab_pin.sym} 2220 250 0 0 {name=l99 lab=vss}
 T {1u pass gates, for clock to q under 150 ps at slow} 2240 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 0 0 0 {name=M23 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2220 -30 0 0 {name=l100 lab=lq}
-C {lab_pin.sym} 2180 0 0 0 {name=l101 lab=ckb}
-C {lab_pin.sym} 2220 30 0 0 {name=l102 lab=master}
+C {lab_pin.sym} 2220 -30 0 0 {name=l100 lab=lqb}
+C {lab_pin.sym} 2180 0 0 0 {name=l101 lab=ck}
+C {lab_pin.sym} 2220 30 0 0 {name=l102 lab=latch}
 C {lab_pin.sym} 2220 0 0 0 {name=l103 lab=vdd}
 T {as M22} 2240 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=M24 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2620 -30 0 0 {name=l104 lab=vdd}
-C {lab_pin.sym} 2580 0 0 0 {name=l105 lab=master}
-C {lab_pin.sym} 2620 30 0 0 {name=l106 lab=master_b}
+C {lab_pin.sym} 2580 0 0 0 {name=l105 lab=latch}
+C {lab_pin.sym} 2620 30 0 0 {name=l106 lab=q}
 C {lab_pin.sym} 2620 0 0 0 {name=l107 lab=vdd}
-T {drives the slave and its output inverter} 2640 -70 0 0 0.2 0.2 {}
+T {drives the demultiplexer flop and 30 um of wire} 2640 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 250 0 0 {name=M25 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2620 220 0 0 {name=l108 lab=master_b}
-C {lab_pin.sym} 2580 250 0 0 {name=l109 lab=master}
+C {lab_pin.sym} 2620 220 0 0 {name=l108 lab=q}
+C {lab_pin.sym} 2580 250 0 0 {name=l109 lab=latch}
 C {lab_pin.sym} 2620 280 0 0 {name=l110 lab=vss}
 C {lab_pin.sym} 2620 250 0 0 {name=l111 lab=vss}
 T {half the pmos for equal edges} 2640 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 0 0 0 {name=M26 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3020 -30 0 0 {name=l112 lab=vdd}
-C {lab_pin.sym} 2980 0 0 0 {name=l113 lab=master_b}
-C {lab_pin.sym} 3020 30 0 0 {name=l114 lab=master_fb}
+C {lab_pin.sym} 2980 0 0 0 {name=l113 lab=q}
+C {lab_pin.sym} 3020 30 0 0 {name=l114 lab=latch_fb}
 C {lab_pin.sym} 3020 0 0 0 {name=l115 lab=vdd}
 T {feedback, weak} 3040 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 250 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3020 220 0 0 {name=l116 lab=master_fb}
-C {lab_pin.sym} 2980 250 0 0 {name=l117 lab=master_b}
+C {lab_pin.sym} 3020 220 0 0 {name=l116 lab=latch_fb}
+C {lab_pin.sym} 2980 250 0 0 {name=l117 lab=q}
 C {lab_pin.sym} 3020 280 0 0 {name=l118 lab=vss}
 C {lab_pin.sym} 3020 250 0 0 {name=l119 lab=vss}
 T {as M26} 3040 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 250 0 0 {name=M28 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 220 0 0 {name=l120 lab=master_fb}
-C {lab_pin.sym} 3380 250 0 0 {name=l121 lab=ckb}
-C {lab_pin.sym} 3420 280 0 0 {name=l122 lab=master}
+C {lab_pin.sym} 3420 220 0 0 {name=l120 lab=latch_fb}
+C {lab_pin.sym} 3380 250 0 0 {name=l121 lab=ck}
+C {lab_pin.sym} 3420 280 0 0 {name=l122 lab=latch}
 C {lab_pin.sym} 3420 250 0 0 {name=l123 lab=vss}
 T {minimum in the feedback} 3440 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3400 0 0 0 {name=M29 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3420 -30 0 0 {name=l124 lab=master_fb}
-C {lab_pin.sym} 3380 0 0 0 {name=l125 lab=ck}
-C {lab_pin.sym} 3420 30 0 0 {name=l126 lab=master}
+C {lab_pin.sym} 3420 -30 0 0 {name=l124 lab=latch_fb}
+C {lab_pin.sym} 3380 0 0 0 {name=l125 lab=ckb}
+C {lab_pin.sym} 3420 30 0 0 {name=l126 lab=latch}
 C {lab_pin.sym} 3420 0 0 0 {name=l127 lab=vdd}
 T {as M28} 3440 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3800 250 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3820 220 0 0 {name=l128 lab=master_b}
-C {lab_pin.sym} 3780 250 0 0 {name=l129 lab=ckb}
-C {lab_pin.sym} 3820 280 0 0 {name=l130 lab=slave}
-C {lab_pin.sym} 3820 250 0 0 {name=l131 lab=vss}
-T {1u, as the master pass gate} 3840 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3800 0 0 0 {name=M31 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3820 -30 0 0 {name=l132 lab=master_b}
-C {lab_pin.sym} 3780 0 0 0 {name=l133 lab=ck}
-C {lab_pin.sym} 3820 30 0 0 {name=l134 lab=slave}
-C {lab_pin.sym} 3820 0 0 0 {name=l135 lab=vdd}
-T {as M30} 3840 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4200 0 0 0 {name=M32 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4220 -30 0 0 {name=l136 lab=vdd}
-C {lab_pin.sym} 4180 0 0 0 {name=l137 lab=slave}
-C {lab_pin.sym} 4220 30 0 0 {name=l138 lab=slave_b}
-C {lab_pin.sym} 4220 0 0 0 {name=l139 lab=vdd}
-T {minimum, only the keeper loads it} 4240 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4200 250 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4220 220 0 0 {name=l140 lab=slave_b}
-C {lab_pin.sym} 4180 250 0 0 {name=l141 lab=slave}
-C {lab_pin.sym} 4220 280 0 0 {name=l142 lab=vss}
-C {lab_pin.sym} 4220 250 0 0 {name=l143 lab=vss}
-T {as M32} 4240 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4600 0 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4620 -30 0 0 {name=l144 lab=vdd}
-C {lab_pin.sym} 4580 0 0 0 {name=l145 lab=slave_b}
-C {lab_pin.sym} 4620 30 0 0 {name=l146 lab=slave_fb}
-C {lab_pin.sym} 4620 0 0 0 {name=l147 lab=vdd}
-T {keeper, weak} 4640 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 250 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4620 220 0 0 {name=l148 lab=slave_fb}
-C {lab_pin.sym} 4580 250 0 0 {name=l149 lab=slave_b}
-C {lab_pin.sym} 4620 280 0 0 {name=l150 lab=vss}
-C {lab_pin.sym} 4620 250 0 0 {name=l151 lab=vss}
-T {as M34} 4640 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 250 0 0 {name=M36 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5020 220 0 0 {name=l152 lab=slave_fb}
-C {lab_pin.sym} 4980 250 0 0 {name=l153 lab=ck}
-C {lab_pin.sym} 5020 280 0 0 {name=l154 lab=slave}
-C {lab_pin.sym} 5020 250 0 0 {name=l155 lab=vss}
-T {minimum in the feedback} 5040 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 0 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5020 -30 0 0 {name=l156 lab=slave_fb}
-C {lab_pin.sym} 4980 0 0 0 {name=l157 lab=ckb}
-C {lab_pin.sym} 5020 30 0 0 {name=l158 lab=slave}
-C {lab_pin.sym} 5020 0 0 0 {name=l159 lab=vdd}
-T {as M36} 5040 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5400 0 0 0 {name=M38 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5420 -30 0 0 {name=l160 lab=vdd}
-C {lab_pin.sym} 5380 0 0 0 {name=l161 lab=slave}
-C {lab_pin.sym} 5420 30 0 0 {name=l162 lab=q}
-C {lab_pin.sym} 5420 0 0 0 {name=l163 lab=vdd}
-T {drives the demultiplexer flop and 30 um of wire} 5440 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5400 250 0 0 {name=M39 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5420 220 0 0 {name=l164 lab=q}
-C {lab_pin.sym} 5380 250 0 0 {name=l165 lab=slave}
-C {lab_pin.sym} 5420 280 0 0 {name=l166 lab=vss}
-C {lab_pin.sym} 5420 250 0 0 {name=l167 lab=vss}
-T {half the pmos for equal edges} 5440 180 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l168 lab=sn}
 C {lab_pin.sym} 0 1030 0 0 {name=l169 lab=vss}
@@ -266,9 +206,9 @@ C {lab_pin.sym} 200 970 0 0 {name=l170 lab=rn}
 C {lab_pin.sym} 200 1030 0 0 {name=l171 lab=vss}
 T {rn wire, about 10 um} 220 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 1000 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 400 970 0 0 {name=l172 lab=lq}
+C {lab_pin.sym} 400 970 0 0 {name=l172 lab=lqb}
 C {lab_pin.sym} 400 1030 0 0 {name=l173 lab=vss}
-T {lq wire, about 10 um} 420 950 0 0 0.2 0.2 {}
+T {lqb wire, about 10 um} 420 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 600 970 0 0 {name=l174 lab=q}
 C {lab_pin.sym} 600 1030 0 0 {name=l175 lab=vss}

@@ -35,4 +35,6 @@ present flop takes.
      - 30, eight of them from 5 to 10 mV
      - The wider stacks load `sn` and `rn` and slow the StrongARM.
 
-The flop is unchanged. With it, every bit from 5 mV up is right at every corner.
+The flop was kept at the time. It was later replaced by a latch that is open
+while `ck` is low and takes `lqb` (note slicer-small-input). Through `lqb` a 1
+now passes two gates and a 0 one.

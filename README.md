@@ -43,8 +43,8 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 | Equaliser single-bit response, full swing against twice the half swing, codes 0, 8 and 15 | 7.5% at most (ratios 2.116, 2.018 and 1.992) | at most 10% (own row) | bench `eq_linearity`, slow |
 | Deskew range, largest step, duty error | 614 ps at fast, 13.7 ps at slow, 6.2 ps at worst | at least 500, at most 20, at most 10 | bench `deskew` |
 | DLL lock of the quadrature line with the lane's loads, CKD against the ideal point | -2.2, -1.8 and -1.4 ps at typical, slow and fast | within 50 (own row) | bench `deskew_qd` |
-| Slicer resolution of 25 mV | 328 ps at slow (241 at typical, 184 at fast) | at most 450 | bench `slicer` |
-| Slicer offset sigma, 30 mismatch samples | 5.56 mV | at most 8 | bench `slicer`, typical |
+| Slicer resolution of 25 mV | 320 ps at slow (235 at typical, 178 at fast) | at most 450 | bench `slicer` |
+| Slicer offset sigma, 30 mismatch samples | 5.54 mV | at most 8 | bench `slicer`, typical |
 | Rail droop, 16 drivers in phase through the package | 42.9 mV | at most 60 | bench `droop`, slow |
 | Demultiplexer outputs, setup and hold to the falling edge of the clock that takes them, worst of the four divider chain phases | 1741 and 2223 ps at typical (1623 and 2329 at slow, 1812 and 2164 at fast) | at least 300 | bench `demux_phase` |
 | Demultiplexer timing window, data change after the CKD rising edge that gives no error | 936 ps at typical, 876 at slow, 961 at fast | | `make demux-sweep` |
@@ -110,7 +110,7 @@ A single bench runs with `signoff sim signoff/ottra.toml BENCH --corner typical 
 | rx_dly_stage | in out t[15] ... t[0] vdd vss | two inverters, each with eight switched cap_cmim units |
 | rx_ckbuf | in ck ckb vdd vss | complementary outputs, crossing within 5 ps |
 | rx_eq | in vref t[14] ... t[0] iref outp outn vdd vddt vss | split-path equaliser, 19 units of 20 uA, each with its own degenerated direct and high-pass pair; 15 of them steered by the code |
-| rx_slicer | inp inn ck ckb q vdd vss | StrongARM with neutralised inputs, NAND SR latch, flop on `ckb` |
+| rx_slicer | inp inn ck ckb q vdd vss | StrongARM with neutralised inputs, NAND SR latch, retiming latch open while `ck` is low |
 | rx_div2 | ck rstb q qb vdd vss | static divide by two with asynchronous reset |
 | rx_dmx2 | d ck q0 q1 vdd vss | 1:2 demultiplexer; q0 takes the rising edge, q1 the falling edge, both change together |
 
@@ -206,6 +206,7 @@ Each die has its own register bus on its word clock. A write takes effect on the
 - The decoupling resistor is 2 ohm, the low end of the damping range, which gave the least droop.
 - `rx_eq` has a `vddt` port, so that the capacitor of its matched high-pass network is split between `vddt` and `vss` like `vref`.
 - `rx_vref` holds a second filter for the equaliser, so that the data pattern cannot reach the clock receiver's reference, and `rx_bias` gates the reference current at its source, because a switch in the equaliser's input ran out of compliance at ss and -20 C.
+- `rx_slicer` ends in a latch that is open while `ck` is low, not in a flop on `ckb`. A decision that settles only during the precharge still reaches `q` before the latch closes on the next rising edge of `ck`, and a decision in time leaves `q` as it did from the flop (note slicer-small-input).
 - `rx_lane` has four dividers. The stream that its slicer retimes on the CKD edge, and both edge streams (retimed once more on CKD), are demultiplexed from dividers on CKDB, so every stream is taken half a period away from where it changes, at any quadrature lock.
 - `rx_lane` has a reset input `rstb` for its dividers, and an output `pairing`, CKE sampled by CKD, from which the logic chooses the edge and data pairing after DLL lock.
 - The logic keeps one `qd` for the bank (a bank DLL on one lane's replica), so that its registers fit, and each lane keeps its own `dsk` and `eq`.
