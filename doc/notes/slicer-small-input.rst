@@ -75,7 +75,10 @@ The kick on the shared input is now 1.86, 1.40 and 0.95 mV at typical, slow
 and fast (0.72, 1.24 and 0.95 mV with the flop), and at most 2.24 mV at the
 crossed corners. The slicer resolves 25 mV in 235, 320 and 178 ps (241, 328 and
 184 ps with the flop), because `lq` no longer carries the pass gate and its
-wire.
+wire. Each slicer now loads `ck` and `ckb` with 1.5 um less gate, which moves
+the quadrature line's duty error in bench deskew_qd at typical from 8.72 to
+9.67 ps, against its limit of 10 ps, and CKD from -2.19 to -5.43 ps of the
+ideal point.
 
 Wrong decisions at typical
 --------------------------
