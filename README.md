@@ -42,7 +42,7 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 | Peaking at 1 GHz, code 15 and code 0 | 8.74 and -2.41 dB, smallest step 0.30 dB | at least 6, at most 1, rising | bench `ctle_schematic`, slow |
 | Equaliser single-bit response, full swing against twice the half swing, codes 0, 8 and 15 | 7.5% at most (ratios 2.116, 2.018 and 1.992) | at most 10% (own row) | bench `eq_linearity`, slow |
 | Deskew range, largest step, duty error | 614 ps at fast, 13.7 ps at slow, 6.2 ps at worst | at least 500, at most 20, at most 10 | bench `deskew` |
-| DLL lock of the quadrature line with the lane's loads, CKD against the ideal point | -2.2, -1.8 and -1.4 ps at typical, slow and fast | within 50 (own row) | bench `deskew_qd` |
+| DLL lock of the quadrature line with the lane's loads, CKD against the ideal point | -5.4, 4.4 and 0.6 ps at typical, slow and fast | within 50 (own row) | bench `deskew_qd` |
 | Slicer resolution of 25 mV | 320 ps at slow (235 at typical, 178 at fast) | at most 450 | bench `slicer` |
 | Slicer offset sigma, 30 mismatch samples | 5.54 mV | at most 8 | bench `slicer`, typical |
 | Rail droop, 16 drivers in phase through the package | 42.9 mV | at most 60 | bench `droop`, slow |
