@@ -46,7 +46,8 @@ Xw250 rxclk vss cparasitic C=30f
 Xw250x rxclkx vss cparasitic C=45f
 
 * Slicer and retimer outputs, pattern 110 at 1 Gb/s. sd0 changes 150 ps after CKDB
-* rises, the other three 150 ps after CKD rises, as the flops in the lane give them.
+* rises, the other three 150 ps after CKD rises. The slicers' latches change q 55 to
+* 120 ps after their clock falls, inside the 50 to 200 ps that bench demux covers.
 Vsd0 sd0_src vss pulse(0 {vdd} 0.7n 30p 30p 1.97n 3n)
 Vsd1 sd1_src vss pulse(0 {vdd} 0.2n 30p 30p 1.97n 3n)
 Vre0 re0_src vss pulse(0 {vdd} 1.2n 30p 30p 1.97n 3n)
