@@ -1,6 +1,6 @@
 # OTTRA build
 
-LEAVES := tx_mux2 tx_sst decap rx_term rx_vref rx_bias rx_clkrx rx_dly_stage rx_ckbuf rx_eq rx_slicer rx_div2 rx_dmx2
+LEAVES := tx_mux2 tx_sst decap rx_decap rx_term rx_vref rx_bias rx_clkrx rx_dly_stage rx_ckbuf rx_eq rx_slicer rx_div2 rx_dmx2
 BUILD := build
 PYTHON := .venv/bin/python
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

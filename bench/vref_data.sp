@@ -11,23 +11,23 @@ Vlow lo 0 0
 Vboard vddt_board 0 {vdd}
 Xpackage vddt_board vddt pkg_rail
 
-Xdecap0 vddt vss decap
-Xdecap1 vddt vss decap
-Xdecap2 vddt vss decap
-Xdecap3 vddt vss decap
-Xdecap4 vddt vss decap
-Xdecap5 vddt vss decap
-Xdecap6 vddt vss decap
-Xdecap7 vddt vss decap
-Xdecap8 vddt vss decap
-Xdecap9 vddt vss decap
-Xdecap10 vddt vss decap
-Xdecap11 vddt vss decap
-Xdecap12 vddt vss decap
-Xdecap13 vddt vss decap
-Xdecap14 vddt vss decap
-Xdecap15 vddt vss decap
-Xdecap16 vddt vss decap
+Xdecap0 vddt vss rx_decap
+Xdecap1 vddt vss rx_decap
+Xdecap2 vddt vss rx_decap
+Xdecap3 vddt vss rx_decap
+Xdecap4 vddt vss rx_decap
+Xdecap5 vddt vss rx_decap
+Xdecap6 vddt vss rx_decap
+Xdecap7 vddt vss rx_decap
+Xdecap8 vddt vss rx_decap
+Xdecap9 vddt vss rx_decap
+Xdecap10 vddt vss rx_decap
+Xdecap11 vddt vss rx_decap
+Xdecap12 vddt vss rx_decap
+Xdecap13 vddt vss rx_decap
+Xdecap14 vddt vss rx_decap
+Xdecap15 vddt vss rx_decap
+Xdecap16 vddt vss rx_decap
 
 * Drive PRBS7 on the data line and the 1 GHz clock on the clock line, 50 ohm sources with 30 ps edges;
 * every pattern repeats after 127 bits

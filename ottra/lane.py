@@ -122,7 +122,10 @@ def supplies(level):
         "",
         "* bank decoupling of the other sixteen lanes, both dies",
         *(f"xdecap_tx{index} vddtx vsstx decap" for index in range(16)),
-        *(f"xdecap_rx{index} vddt 0 decap" for index in range(17)),
+        *(f"xdecap_rx{index} vddt 0 rx_decap" for index in range(1, 17)),
+        "",
+        "* victim's own vddt decoupling, behind its ammeter so that its leakage counts",
+        "xdecap_rx0 vddt_lane 0 rx_decap",
     ]
 
 
