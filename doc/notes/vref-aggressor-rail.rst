@@ -19,3 +19,6 @@ stays open, and a second row holds ``vref`` less half of ``vddt`` to 5 mV.
 The lane bench at typical shows the same split over its 136 compared bits:
 ``vref`` moves 11.3 mV, ``vddt`` 18.7 mV, and ``vref`` less half of ``vddt``
 4.8 mV, or 4.2 mV once the 1 GHz ripple is averaged over each cycle.
+
+The rail itself was then quietened at its cause, with decoupling of its own
+(note vref-rail-decoupling), and both rows hold in bench ``vref_data``.

@@ -28,12 +28,12 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 |---|---|---|---|
 | PRBS7 errors through the channel, aggressors switching, trained codes | 0 in 134 bits at typical, 0 in 134 at slow, 0 in 134 at fast | 0 in at least 127 | bench `lane` |
 | Trained codes `qd`, `dsk`, `eq` (logic on the model's tables) | 70, 63, 9 at typical; 60, 86, 8 at slow; 47, 55, 10 at fast | | bench `lane` |
-| Energy per bit, lane and clock path | 10.18 pJ/bit at typical (8.70 at slow, 11.68 at fast) | at most 15 (stretch 10) | bench `lane` |
+| Energy per bit, lane and clock path | 10.21 pJ/bit at typical (8.70 at slow, 11.77 at fast) | at most 15 (stretch 10) | bench `lane` |
 | Eye at the combiner output, schematic equaliser | 254 mV and 0.81 UI at slow; 233 mV and 0.83 UI at typical, 213 mV and 0.84 UI at fast | at slow, extracted: 100 mV, 0.5 UI | bench `lane` |
 | Model's eye at the combiner, noise off, same bits and code, against the transistors' | 346 mV, 48% over, at typical; 363 mV, 43% over at slow; 305 mV, 43% over at fast | at most 20% | bench `lane` |
 | CKD against the eye's centre, DLL phase detector's share of ones | -0.18 UI and 1.0 at typical, -0.27 UI and 0.99 at slow, -0.14 UI and 1.0 at fast | within 0.1 UI, 0.2 to 0.8 (own rows, open) | bench `lane` |
-| `vref` minus the clock's mean at the first compared bit | 4.3 mV at typical, 3.8 mV at slow, 5.2 mV at fast | within 5 (own rows, open at fast) | bench `lane` |
-| `vref` peak to peak over the compared bits | 11.3 mV at typical, 11.4 mV at slow, 11.1 mV at fast | at most 5 (own row, open) | bench `lane` |
+| `vref` minus the clock's mean at the first compared bit | 3.0 mV at typical, 3.7 mV at fast (3.8 mV at slow, before `rx_decap`) | within 5 (own rows) | bench `lane` |
+| `vref` peak to peak over the compared bits | 5.48 mV at typical, 6.14 mV at fast (11.4 mV at slow, before `rx_decap`) | at most 5 (own row, open) | bench `lane` |
 | CPU time of a lane corner | 19.6, 15.9 and 20.5 CPU minutes at typical, slow and fast; at typical 215 s of characterisation and training, 109 s of start-up characterisation and 4.3 s a bit for 200 bits | at most 25 | bench `lane` |
 | Reset to error-free, wake to error-free, codes changed by a wake (logic on the model) | 499, 30 and 0 at typical; 583, 30 and 0 at slow; 799, 30 and 0 at fast | at most 2,000, 32 and 0 | bench `model` |
 | Timing margin at 1e-12 (model estimate with 1.5 ps rms random jitter, 4 mV rms noise and the bank's supply noise) | 0.754 UI at typical, 0.754 UI at slow, 0.756 UI at fast | at least 0.3 (stretch) | bench `model` |
@@ -51,7 +51,8 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 | Driver impedance, pull-up and pull-down | 51.1 and 50.6 ohm (44.7 to 58.4 over corners) | 42 to 65 (own rows) | bench `driver` |
 | Clock receiver duty error, 0.6 V swing and the channel's swing | -4.1, 1.8 and -9.8 ps; 11.5, 30.5 and 2.5 ps at typical, slow and fast | within 10 (own rows, the second open at typical and slow) | benches `clkrx`, `clkrx_swing` |
 | `vref` settling to 2 mV and ripple, clock receiver and equaliser on it | 32.9 ns and 1.44 mV at typical, 39.8 ns and 1.06 mV at slow, 27.8 ns and 2.04 mV at fast; `vref_eq` ripples 0.41, 0.22 and 0.78 mV | at most 40 ns and 1 mV (own rows, ripple open) | bench `vref` |
-| `vref` peak to peak, PRBS7 on the data line, every aggressor switching | 8.0, 8.2 and 7.9 mV, and 1.8, 1.7 and 1.9 mV less half of `vddt`, at typical, slow and fast | at most 5 mV (own rows, the first open) | bench `vref_data` |
+| `vref` peak to peak, PRBS7 on the data line, every aggressor switching | 3.70, 3.70 and 3.76 mV, and 1.74, 1.75 and 1.85 mV less half of `vddt`, at typical, slow and fast | at most 5 mV (own rows) | bench `vref_data` |
+| Peak impedance of `vddt`, 17 `rx_decap` units against the package | 72.7 mohm at 163 MHz, 30.8 mohm at 1 GHz, at typical | at most 80 (own row) | bench `vddt_rail` |
 | Equaliser rejection of `vddt` | 26.0, 22.5 and 22.0 dB at typical, slow and fast | at least 20 (own row) | bench `eq_supply` |
 | CPU time of the whole CI | 135.8 CPU minutes, 26 minutes on eight cores | near 160 | `.ci/run` on a clean clone |
 
@@ -103,6 +104,7 @@ A single bench runs with `signoff sim signoff/ottra.toml BENCH --corner typical 
 | tx_mux2 | d0 d1 ck ckb q vdd vss | half-rate 2:1 multiplexer; d0 passes while ck is low, d1 (latched while ck is low) while ck is high |
 | tx_sst | d en pad vdd vss | pre-driver and four slices of about 200 ohm, about 80% of each slice in rppd; `en` low holds the pad at 1 |
 | decap | vdd vss | 200 pF of thin-oxide MOS behind 2 ohm of rppd |
+| rx_decap | vddt vss | 1.2 nF of thin-oxide MOS behind 0.5 ohm of rppd, one for each lane on `vddt` |
 | rx_term | pad vddt vss | 50 ohm of rppd, body on `vss` |
 | rx_vref | pad vref vref_eq vddt vss | two filters of three rppd and cap_cmim sections on the clock pad, `vref` for the clock receiver and `vref_eq` for the equaliser, every capacitor split between `vddt` and `vss` |
 | rx_bias | iref en iref_eq iref_clk vdd vss | the lane's reference current, gated at its source switch by `en`, mirrored to 50 uA into `rx_eq`; its 20 uA output `iref_clk` is left open, because `rx_clkrx` still biases its own tail |
@@ -204,6 +206,7 @@ Each die has its own register bus on its word clock. A write takes effect on the
 - `rx_vref` has three sections, because two could not hold 1 mV of ripple at fast and settle within 40 ns at slow together.
 - `rx_dly_stage` is two inverters of eight units each, because 16 units on one node stopped the clock at slow.
 - The decoupling resistor is 2 ohm, the low end of the damping range, which gave the least droop.
+- `vddt` has a decoupling cell of its own, `rx_decap`, with six times the capacitance of `decap`, because the terminations' data current through the package moved `vref` by 8 mV with the shared cell.
 - `rx_eq` has a `vddt` port, so that the capacitor of its matched high-pass network is split between `vddt` and `vss` like `vref`.
 - `rx_vref` holds a second filter for the equaliser, so that the data pattern cannot reach the clock receiver's reference, and `rx_bias` gates the reference current at its source, because a switch in the equaliser's input ran out of compliance at ss and -20 C.
 - `rx_lane` has four dividers. The stream that its slicer retimes on the CKD edge, and both edge streams (retimed once more on CKD), are demultiplexed from dividers on CKDB, so every stream is taken half a period away from where it changes, at any quadrature lock.
