@@ -90,12 +90,12 @@ Results
 +------------------------------+-------------+-------------+-------------+
 | ``vddt`` peak impedance      | 72.7 mohm   | 73.4 mohm   | 72.3 mohm   |
 +------------------------------+-------------+-------------+-------------+
-| ``vref`` p-p, lane           | 5.48 mV     | not run     | 6.14 mV     |
+| ``vref`` p-p, lane           | 5.48 mV     | 5.16 mV     | 6.14 mV     |
 +------------------------------+-------------+-------------+-------------+
-| ``vref`` error, lane         | 3.0 mV      | not run     | 3.7 mV      |
+| ``vref`` error, lane         | 3.0 mV      | 2.2 mV      | 3.7 mV      |
 +------------------------------+-------------+-------------+-------------+
 
-In the lane, ``vddt`` now moves 5.7 mV at typical and at fast, against
+In the lane, ``vddt`` now moves 5.5 to 5.7 mV at every corner, against
 18.7 mV before. What keeps ``vref`` over 5 mV there is no longer the rail.
 The clock pad's own mean still falls during the compared bits, from 929.8 mV
 at 28 ns to 927.7 mV from 52 ns on at typical (8 ns means), and ``vref`` follows

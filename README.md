@@ -28,12 +28,12 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 |---|---|---|---|
 | PRBS7 errors through the channel, aggressors switching, trained codes | 0 in 134 bits at typical, 0 in 134 at slow, 0 in 134 at fast | 0 in at least 127 | bench `lane` |
 | Trained codes `qd`, `dsk`, `eq` (logic on the model's tables) | 70, 63, 9 at typical; 60, 86, 8 at slow; 47, 55, 10 at fast | | bench `lane` |
-| Energy per bit, lane and clock path | 10.21 pJ/bit at typical (8.70 at slow, 11.77 at fast) | at most 15 (stretch 10) | bench `lane` |
+| Energy per bit, lane and clock path | 10.21 pJ/bit at typical (8.72 at slow, 11.77 at fast) | at most 15 (stretch 10) | bench `lane` |
 | Eye at the combiner output, schematic equaliser | 254 mV and 0.81 UI at slow; 233 mV and 0.83 UI at typical, 213 mV and 0.84 UI at fast | at slow, extracted: 100 mV, 0.5 UI | bench `lane` |
 | Model's eye at the combiner, noise off, same bits and code, against the transistors' | 346 mV, 48% over, at typical; 363 mV, 43% over at slow; 305 mV, 43% over at fast | at most 20% | bench `lane` |
 | CKD against the eye's centre, DLL phase detector's share of ones | -0.18 UI and 1.0 at typical, -0.27 UI and 0.99 at slow, -0.14 UI and 1.0 at fast | within 0.1 UI, 0.2 to 0.8 (own rows, open) | bench `lane` |
-| `vref` minus the clock's mean at the first compared bit | 3.0 mV at typical, 3.7 mV at fast (3.8 mV at slow, before `rx_decap`) | within 5 (own rows) | bench `lane` |
-| `vref` peak to peak over the compared bits | 5.48 mV at typical, 6.14 mV at fast (11.4 mV at slow, before `rx_decap`) | at most 5 (own row, open) | bench `lane` |
+| `vref` minus the clock's mean at the first compared bit | 3.0 mV at typical, 2.2 mV at slow, 3.7 mV at fast | within 5 (own rows) | bench `lane` |
+| `vref` peak to peak over the compared bits | 5.48 mV at typical, 5.16 mV at slow, 6.14 mV at fast | at most 5 (own row, open) | bench `lane` |
 | CPU time of a lane corner | 19.6, 15.9 and 20.5 CPU minutes at typical, slow and fast; at typical 215 s of characterisation and training, 109 s of start-up characterisation and 4.3 s a bit for 200 bits | at most 25 | bench `lane` |
 | Reset to error-free, wake to error-free, codes changed by a wake (logic on the model) | 499, 30 and 0 at typical; 583, 30 and 0 at slow; 799, 30 and 0 at fast | at most 2,000, 32 and 0 | bench `model` |
 | Timing margin at 1e-12 (model estimate with 1.5 ps rms random jitter, 4 mV rms noise and the bank's supply noise) | 0.754 UI at typical, 0.754 UI at slow, 0.756 UI at fast | at least 0.3 (stretch) | bench `model` |
