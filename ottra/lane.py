@@ -516,6 +516,8 @@ def figures(plan, waves, sent):
         "eye_height_schematic_mv": found.height * 1e3,
         "eye_width_schematic_ui": found.width_ui,
         "eye_phase_ui": found.phase_ui,
+        "eye_first_bit": found.latency,
+        "eye_bits": eye_bits,
         "vref_error_mv": vref_error * 1e3,
         "vref_pp_mv": (inside.max() - inside.min()) * 1e3,
         "latency_ui": compared.offset,
@@ -537,13 +539,14 @@ def trained(folder, corner, vdd, temp_c, header, netlist):
     return run, lane, codes
 
 
-def model_eye_error(table_folder, code, sent, transistor_height):
-    """The model's eye height at the combiner, noise off, on the bits sent, against the
-    transistors', in percent of the transistors'."""
-    height, _ = bank.combiner_eye_height(table_folder, code, np.asarray(sent))
+def model_eye_error(table_folder, code, sent, transistor_height, first, count):
+    """The model's eye height at the combiner, noise off, on the `count` bits from bit `first`
+    that the transistor eye compared, against the transistors', in percent of the
+    transistors'. Both eyes are measured alike, at the centre of their open span."""
     if transistor_height <= 0:
         raise measure.MeasurementError("the transistor eye is closed, so the model has nothing to agree with")
-    return height, abs(height - transistor_height) / transistor_height * 100
+    found = bank.combiner_eye(table_folder, code, np.asarray(sent), first, count)
+    return found.height, abs(found.height - transistor_height) / transistor_height * 100
 
 
 def main():
@@ -601,7 +604,8 @@ def main():
     try:
         results = figures(plan, read_waves(folder / "lane.txt", VECTORS), sent)
         model_height, results["model_eye_error_pct"] = model_eye_error(
-            run.table_folder, codes["eq"], sent, results["eye_height_schematic_mv"] / 1e3)
+            run.table_folder, codes["eq"], sent, results["eye_height_schematic_mv"] / 1e3,
+            results["eye_first_bit"], results["eye_bits"])
     except (measure.MeasurementError, bank.eye.EyeError) as error:
         print(f"lane: {error}", flush=True)
         return 1

@@ -146,6 +146,7 @@ def test_figures_of_a_clean_run():
     assert found["eye_height_schematic_mv"] == pytest.approx(200, abs=2)
     assert found["eye_width_schematic_ui"] == pytest.approx(0.97, abs=0.03)
     assert found["eye_phase_ui"] == pytest.approx(0.5, abs=0.03)
+    assert (found["eye_first_bit"], found["eye_bits"]) == (PLAN.startup_bits - LATENCY_UI, PLAN.compared_bits + 5)
     assert found["ckd_from_eye_centre_ui"] == pytest.approx(0.2, abs=0.03)
     assert found["vref_error_mv"] == pytest.approx(4.0, abs=0.1)
     assert found["vref_pp_mv"] == pytest.approx(0.0, abs=1e-6)
@@ -276,3 +277,26 @@ def test_deck_starts_the_slow_nodes_and_swaps_the_receiver(tmp_path):
     assert "rx_lane.spice" not in front and " rx_front\n" in front
     assert ".ic" not in front
     assert "wrdata check.txt v(xrx.vref)" in front
+
+
+def test_model_eye_is_compared_on_the_transistor_eye_bits(tmp_path):
+    """A lone-sample pulse of 0.15 V on a base of -0.25 V (code 5 of the example tables) never
+    opens at zero, so its eye is its 0.15 V peak, 25% over a transistor eye of 120 mV and
+    25% under one of 200 mV."""
+    from ottra.model import tables
+    from test_model_tables import example
+
+    print("lane: the model's eye against the transistors', either way round")
+    written = example(samples_per_ui=4, span_ui=3)
+    written.pulses[5] = 0.0
+    written.pulses[5, 5] = 0.15
+    tables.write(written, tmp_path)
+    sent = sent_bits(PLAN)
+    for transistor, error in ((0.12, 25.0), (0.2, 25.0)):
+        height, found = lane.model_eye_error(tmp_path, 5, sent, transistor, 10, 60)
+        assert height == pytest.approx(0.15, abs=1e-6)
+        assert found == pytest.approx(error, abs=0.01)
+    with pytest.raises(measure.MeasurementError):
+        lane.model_eye_error(tmp_path, 5, sent, 0.0, 10, 60)
+    with pytest.raises(ValueError):
+        lane.model_eye_error(tmp_path, 5, sent, 0.12, 10, len(sent))

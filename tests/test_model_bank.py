@@ -113,14 +113,41 @@ def test_supply_noise_scales_with_the_low_frequency_gain():
     assert noise == pytest.approx(0.002 / 4 * 1.6 / 32 / 0.5)
 
 
-def test_model_eye_from_tables_matches_the_pulse(tmp_path):
+def test_model_eye_is_taken_at_the_centre_of_its_open_span(tmp_path):
+    """A pulse that ramps from 0.30 to 0.65 V over its main UI (8 samples a UI) on a base of
+    -0.25 V is open at zero from 7.83 to 15.62 samples. On the lane's grid of 64 phases the
+    span runs from phase 63 to 124, so its centre lies at 11.75 samples, where the ramp is
+    0.4875 V, well below its 0.65 V peak."""
     from ottra.model import tables
     from test_model_tables import example
 
-    written = example(samples_per_ui=4, span_ui=3)
+    print("bank: the model's eye is measured as the transistors' is, at the centre of its span")
+    written = example(samples_per_ui=8, span_ui=3)
     written.pulses[5] = 0.0
-    written.pulses[5, 5] = 0.15
+    written.pulses[5, 8:16] = 0.30 + 0.05 * np.arange(8)
     tables.write(written, tmp_path)
-    bits = np.random.default_rng(4).integers(0, 2, 100)
-    height, _ = bank.combiner_eye_height(tmp_path, 5, bits)
-    assert height == pytest.approx(0.15, abs=1e-6)
+    bits = np.random.default_rng(4).integers(0, 2, 160)
+    found = bank.combiner_eye(tmp_path, 5, bits, 20, 100)
+    assert found.height == pytest.approx(0.4875, abs=2e-3)
+    assert found.width_ui == pytest.approx(62 / 64)
+    assert found.latency == 20
+
+    # The same wave through the lane's own measure gives the same eye
+    from ottra import measure
+    times, values = bank.combiner_wave(tables.read(tmp_path).pulses[5], 8, bits, -0.25)
+    direct = measure.eye(times, values, UI, 21 * UI, 100, bits, range(5, 22))
+    assert direct.height == pytest.approx(found.height, abs=1e-9)
+
+
+def test_model_eye_rejects_bits_it_cannot_use(tmp_path):
+    from ottra.model import tables
+    from test_model_tables import example
+
+    tables.write(example(samples_per_ui=8, span_ui=3), tmp_path)
+    bits = np.random.default_rng(4).integers(0, 2, 60)
+    with pytest.raises(eye.EyeError):
+        bank.combiner_eye(tmp_path, 5, bits, 20, 100)
+    with pytest.raises(eye.EyeError):
+        bank.combiner_eye(tmp_path, 5, np.full(60, 2), 5, 40)
+    with pytest.raises(tables.TableError):
+        bank.combiner_eye(tmp_path / "missing", 5, bits, 5, 40)

@@ -62,6 +62,21 @@ def test_clock_wave_marker_holds_one_long_high():
     assert "{vdd}" in inverse
 
 
+def test_clock_wave_marker_keeps_the_mean():
+    """Without a marker the wave is high for 8 ns in its first 16.5 ns. The marker at 13.5 ns
+    holds it high to 15 ns and low from 12 to 13.5 ns, and the start is low from 1 to 2.5 ns
+    against the driver's half period of high from the operating point, which leaves 7.5 ns."""
+    print("characterise: the delay sweep's marker leaves the clock's mean alone")
+    wave, _ = characterise.clock_wave(20e-9, marker=13.5e-9)
+    values = [float(word) for word in wave[4:-1].replace("{vdd}", "1").split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    grid = np.arange(0, 16.5e-9, 1e-12)
+    high = np.interp(grid, times, levels)
+    assert np.sum(high) * 1e-12 == pytest.approx(7.5e-9, abs=0.02e-9)
+    assert np.interp(14.8e-9, times, levels) == 1 and np.interp(12.8e-9, times, levels) == 0
+    assert np.interp(1.8e-9, times, levels) == 0 and np.interp(3.8e-9, times, levels) == 1
+
+
 def synthetic_pulses():
     """A run with a known response for each code, launched in its slot, on a quiet base."""
     times = np.arange(0, characterise.SETTLE + characterise.CODES * characterise.SLOT, STEP)
@@ -242,6 +257,50 @@ def test_sampling_instant_is_where_the_decision_flips():
     late = {**waves, **{name: np.full_like(times, VDD) for name in names_out}}
     with pytest.raises(SimulationError):
         characterise.instant_from_steps(times, late, VDD, names_in, names_out, 0.0, +1)
+
+
+def test_rising_and_falling_instants_follow_their_own_clock():
+    """Flops that take a falling input 20 ps and a rising one 65 ps after their clock, the
+    rising set on a clock 30 ps later than the other; each instant is found against its own
+    clock, whichever set comes first."""
+    print("characterise: the detector's rising instant against its own clock")
+    times = np.arange(0, characterise.SAMPLER_STOP, STEP)
+    edge = 1.7e-9
+    waves = {"v(ck)": square(times, 1e-9, edge - 1e-9), "v(ck_detector)": square(times, 1e-9, edge + 30e-12 - 1e-9)}
+    sets = {"fall": (edge, 20e-12, -1), "rise": (edge + 30e-12, 65e-12, +1)}
+    names = {}
+    for name, (clock, instant, direction) in sets.items():
+        names[name] = ([], [])
+        for index, moment in enumerate(clock + np.arange(-40e-12, 141e-12, 20e-12)):
+            before, after = (VDD, 0.0) if direction < 0 else (0.0, VDD)
+            waves[f"{name}_d{index}"] = np.where(times < moment, before, after)
+            taken = before if moment - clock > instant else after
+            waves[f"{name}_q{index}"] = np.full_like(times, taken)
+            names[name][0].append(f"{name}_d{index}")
+            names[name][1].append(f"{name}_q{index}")
+    falling = characterise.instant_from_steps(times, waves, VDD, *names["fall"], VDD / 2, -1)
+    rising = characterise.instant_from_steps(times, waves, VDD, *names["rise"], VDD / 2, +1, "v(ck_detector)")
+    assert falling == pytest.approx(30e-12, abs=1e-12)
+    assert rising == pytest.approx(70e-12, abs=2.5e-12)
+    with pytest.raises(KeyError):
+        characterise.instant_from_steps(times, waves, VDD, *names["rise"], VDD / 2, +1, "v(ck_missing)")
+
+
+def test_slicers_on_the_combiner_are_half_evaluating_half_reset(tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt rx_slicer inp inn ck ckb q vdd vss\n.ends\n")
+    level = tmp_path / "rx_lane.spice"
+    slicers = ["xs0 cmbp cmbn ckd ckdb s0 vdd_rx vss rx_slicer", "xs1 cmbp cmbn ckdb ckd s1 vdd_rx vss rx_slicer",
+               "xs2 cmbp cmbn cke ckeb s2 vdd_rx vss rx_slicer", "xs3 cmbp cmbn ckeb cke s3 vdd_rx vss rx_slicer",
+               "xdummy vss vss replica replicab d0 vdd_rx vss rx_slicer"]
+    level.write_text(".subckt rx_lane vdd_rx vss\n" + "\n".join(slicers) + "\n.ends rx_lane\n")
+    monkeypatch.setattr(characterise, "LANE_LEVEL", level)
+    lines = characterise.combiner_slicers(netlist, "_q")
+    assert lines[0] == "xslice_evaluate_q cmbp_q cmbn_q hi lo slice_evaluate_q vdd 0 rx_slicer m=2"
+    assert lines[2] == "xslice_reset_q cmbp_q cmbn_q lo hi slice_reset_q vdd 0 rx_slicer m=2"
+    level.write_text(".subckt rx_lane vdd_rx vss\n" + "\n".join(slicers[:3]) + "\n.ends rx_lane\n")
+    with pytest.raises(SimulationError):
+        characterise.combiner_slicers(netlist, "")
 
 
 def test_rail_noise_is_the_worse_pad():

@@ -18,7 +18,7 @@ def characterisation_of(pulses):
         corner="typical", vdd=1.2, temp_c=27.0, bases=np.linspace(-0.4, -0.1, 16), pulses=pulses,
         pullup_ohm=51.0, pulldown_ohm=49.0, pad_swing=0.55, clock_arrival=0.49e-9, delay_codes=[0, 64, 128],
         delays=np.array([[1.1e-9, 0.75e-9, 0.73e-9], [1.65e-9, 1.3e-9, 1.27e-9], [2.2e-9, 1.87e-9, 1.84e-9]]),
-        delay_failures=[], detector_delay=40e-12, flop_instant=14e-12, slicer_instant=58e-12, slicer_offset=0.0,
+        delay_failures=[], detector_delay=40e-12, flop_instant=14e-12, detector_instant=60e-12, slicer_instant=58e-12, slicer_offset=0.0,
         slicer_hysteresis=0.0, pad_noise=1e-3, rail_droop=30e-3, tempco_ppm_per_k=290.0, cpu_seconds={})
 
 
@@ -39,7 +39,7 @@ def test_record_rebuilds_the_bank():
     record, _ = nominal.record_of(found)
     model = nominal.from_record("typical", record)
     assert model.pulses == pytest.approx(found.pulses, abs=1e-4)
-    assert model.replica[0] == pytest.approx(0.73e-9 + 14e-12 - 40e-12)
+    assert model.replica[0] == pytest.approx(0.73e-9 + 60e-12 - 40e-12)
     assert model.dsk[128] == pytest.approx(2.2e-9)
     tables = model.tables()
     assert tables.tempco_ppm_per_k == 290.0

@@ -129,7 +129,7 @@ def from_characterisation(found):
     if not found.delay_failures:
         dsk = delay_table(found.delay_codes, found.delays[:, 0])
         qd = delay_table(found.delay_codes, found.delays[:, 1])
-        replica = delay_table(found.delay_codes, found.delays[:, 2] + found.flop_instant - found.detector_delay)
+        replica = delay_table(found.delay_codes, found.delays[:, 2] + found.detector_instant - found.detector_delay)
     noise = supply_noise(found.pad_noise, found.pulses, found.pad_swing, SAMPLES_PER_UI)
     return Bank(corner=found.corner, temp_c=found.temp_c, samples_per_ui=SAMPLES_PER_UI,
                 bases=found.bases, pulses=found.pulses, driver_ohm=found.driver_ohm, dsk=dsk, qd=qd,
@@ -185,11 +185,34 @@ def best_code(bank, jitter=JITTER, noise=NOISE):
     return int(np.argmax(widths)), widths
 
 
-def combiner_eye_height(folder, code, bits):
-    """The model's eye height (volts) and phase (UI) at the combiner output, noise off, for
-    `bits` sent through the single-bit response of eq `code` in the tables in `folder`."""
+def combiner_wave(pulse, samples_per_ui, bits, base=0.0):
+    """(times, volts) of the combiner output, noise off, with bit n launched at n UI."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or not np.isin(bits, (0, 1)).all():
+        raise eye.EyeError("bits must be a sequence of 0 and 1")
+    spaced = np.zeros(bits.size * samples_per_ui)
+    spaced[::samples_per_ui] = bits
+    values = base + np.convolve(spaced, np.asarray(pulse, dtype=float))[:spaced.size]
+    return np.arange(spaced.size) * UI / samples_per_ui, values
+
+
+def combiner_eye(folder, code, bits, first, count):
+    """The model's eye at the combiner output, noise off, for `bits` sent through the
+    single-bit response of eq `code` in the tables in `folder`, measured as the lane
+    measures the transistors' (measure.eye): `count` UI from bit `first` on, centred in
+    the span that is open at the zero threshold. Returns measure.Eye."""
+    from .. import measure
+
     found = tables.read(folder)
-    return eye.eye_height(found.pulses[code], found.samples_per_ui, bits, found.bases[code])
+    pulse = found.pulses[code]
+    main = int(np.argmax(np.abs(pulse))) // found.samples_per_ui
+    start = first + main
+    if first < 0 or start + count + 2 > len(bits):
+        raise eye.EyeError(f"bits {first} to {start + count} do not lie inside the {len(bits)} bits sent")
+    times, values = combiner_wave(pulse, found.samples_per_ui, bits, found.bases[code])
+    span = found.span_ui
+    return measure.eye(times, values, UI, start * UI, count, np.asarray(bits, dtype=np.int8),
+                       range(max(0, start - span), start + 1))
 
 
 def _pattern():

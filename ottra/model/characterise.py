@@ -29,6 +29,10 @@ MEASURED_UI = 8
 FIT_UI = 3
 SLOT = LAUNCH + MEASURED_UI * 500e-12 + 0.2e-9
 LONGEST_STEP = 40e-12
+
+# The bit source leads each launch by about the tx_mux2's delay (130 ps at typical),
+# so that the driver's input crosses near the launch.
+MUX_LEAD = 0.15e-9
 LANE_LEVEL = spice.ROOT / "spice" / "rx_lane.spice"
 
 # Delay sweep: every line on the same code, a code each window. A window must
@@ -41,6 +45,7 @@ DELAY_TAIL = 2.5e-9
 MARKER = 13.5e-9
 DELAY_JUMP = 1.4e-9
 DELAY_FALL = 20e-12
+ARRIVAL_EDGES = slice(3, 9)
 
 # Each window's units are switched in groups RAMP_STEP apart, and edges are
 # taken from DELAY_GUARD after the last group.
@@ -83,14 +88,20 @@ def clock_wave(stop, marker=None):
     """PWL of a 1 GHz clock rising at 0.5 ns + n ns, and of its complement.
 
     With `marker` (a rising edge) the clock stays high for 1.5 ns there once,
-    so that an edge can be followed through a delay longer than a period.
+    so that an edge can be followed through a delay longer than a period. It is
+    low for the 1.5 ns before, and from 1 to 2.5 ns, against the half period of
+    high that the driver holds from the operating point, so that the clock's mean
+    and the reference filter on it do not move. A lone long high pulled vref some
+    25 mV over the clock's mean for the rest of the sweep, and the deskew line
+    then read 15 to 25 ps slow.
     """
     edges = []
     for index in range(int(stop / 1e-9) + 1):
         edges += [(0.5e-9 + index * 1e-9, 1), (1e-9 + index * 1e-9, 0)]
     if marker is not None:
+        skipped = [marker + offset for offset in (-1e-9, -0.5e-9, 0.5e-9, 1e-9)] + [1.5e-9, 2e-9]
         edges = [(moment, level) for moment, level in edges
-                 if not (abs(moment - marker - 0.5e-9) < 1e-12 or abs(moment - marker - 1e-9) < 1e-12)]
+                 if not any(abs(moment - skip) < 1e-12 for skip in skipped)]
     waves = []
     for high, low in (("{vdd}", "0"), ("0", "{vdd}")):
         points = [(0.0, low)]
@@ -204,16 +215,24 @@ def eq_codes_deck(header, netlist, channel_spice):
 
     launches = [SETTLE + code * SLOT + LAUNCH for code in range(CODES)]
     bits_edges = []
-    for moment in launches:
+    for launch in launches:
+        moment = launch - MUX_LEAD
         bits_edges += [(moment - EDGE / 2, "0"), (moment + EDGE / 2, "{vdd}"),
                        (moment + UI - EDGE / 2, "{vdd}"), (moment + UI + EDGE / 2, "0")]
     lines += [
         "",
         "* lone 1 in each slot on the victim, zeros on the quiet copy",
         f"vdata data_source 0 {spice.pwl([(0, '0')] + bits_edges)}",
-        f"rdata data_source data {SOURCE_OHM:g}",
-        f"rquiet quiet_source data_q {SOURCE_OHM:g}",
+        f"rdata data_source data_in {SOURCE_OHM:g}",
+        f"rquiet quiet_source data_q_in {SOURCE_OHM:g}",
         "vquiet quiet_source 0 0",
+        "",
+        "* Each driver takes its bit from a tx_mux2, as the lane's last serialiser stage gives it,",
+        "* because the driver's delay follows its input edge, and the clock's arrival is measured",
+        "* from a tx_mux2 too.",
+        *(instance(f"xmux{suffix}", "tx_mux2", netlist,
+                   {"d0": f"data{suffix}_in", "d1": f"data{suffix}_in", "ck": "lo", "ckb": "hi",
+                    "q": f"data{suffix}", "vdd": "vdd", "vss": "0"}) for suffix in ("", "_q")),
     ]
     shared, _ = front_end(netlist, "", code_nets)
     lines += [
@@ -243,11 +262,8 @@ def eq_codes_deck(header, netlist, channel_spice):
                 "rfar_b2 far_b2 vddt 50"]),
             *reference_current(f"iref{suffix}"),
             *front_end(netlist, suffix, code_nets)[1],
-            "* four slicer inputs and the combiner wires",
-            f"xslicers_p{suffix} cmbp{suffix} 0 cparasitic C=20f",
-            f"xwire_p{suffix} cmbp{suffix} 0 cparasitic C=10f",
-            f"xslicers_n{suffix} cmbn{suffix} 0 cparasitic C=20f",
-            f"xwire_n{suffix} cmbn{suffix} 0 cparasitic C=10f",
+            "* the lane's slicers on the combiner",
+            *combiner_slicers(netlist, suffix),
         ]
 
     lines += [
@@ -262,6 +278,28 @@ def eq_codes_deck(header, netlist, channel_spice):
         *spice.transient("5p", f"{stop:.4e}", f"{LONGEST_STEP:.0e}", "pulses.txt", PULSE_VECTORS),
     ]
     return "\n".join(lines) + "\n", launches
+
+
+# The combiner drives the gates of the lane's four StrongARM slicers. At any moment
+# half of them evaluate and half are reset, so the pulse is taken with half of them
+# held in each state. A fixed 20 fF there made the pulse about 8% taller and its
+# tail 60 ps shorter than in the lane.
+def combiner_slicers(netlist, suffix):
+    """The slicers of rx_lane on the combiner of the copy `suffix`, half of them held
+    evaluating and half reset."""
+    _, found = spice.instances(LANE_LEVEL, "rx_lane")
+    count = sum(1 for _, nets, cell in found if cell == "rx_slicer" and "cmbp" in nets)
+    if count == 0 or count % 2:
+        raise SimulationError(f"rx_lane holds {count} slicers on the combiner, where an even number is expected")
+    lines = []
+    for state, (clock, inverse) in (("evaluate", ("hi", "lo")), ("reset", ("lo", "hi"))):
+        lines += [
+            instance(f"xslice_{state}{suffix}", "rx_slicer", netlist,
+                     {"inp": f"cmbp{suffix}", "inn": f"cmbn{suffix}", "ck": clock, "ckb": inverse,
+                      "q": f"slice_{state}{suffix}", "vdd": "vdd", "vss": "0"}) + f" m={count // 2}",
+            f"cslice_{state}{suffix} slice_{state}{suffix} 0 {5 * count // 2}f",
+        ]
+    return lines
 
 
 PULSE_VECTORS = ["v(cmbp)", "v(cmbn)", "v(cmbp_q)", "v(cmbn_q)", "v(data)", "v(pad_data)",
@@ -472,6 +510,7 @@ OFFSET_FIRST = 2
 # delay by about 0.2 ns. The slicer takes its input later than the flop.
 SLICER_STEPS = np.arange(60e-12, 361e-12, 25e-12)
 FLOP_STEPS = np.arange(60e-12, 311e-12, 25e-12)
+DETECTOR_STEPS = np.arange(60e-12, 311e-12, 25e-12)
 STEP_EDGE = 1.5e-9
 SAMPLER_STOP = 2.8e-9
 COMMON_MODE = 0.85
@@ -562,6 +601,7 @@ def sampler_deck(header, netlist):
         "* clocks through buffers sized for their loads",
         *buffered_clock("ck", clock, loads),
         *buffered_clock("ckb", inverse, loads),
+        *buffered_clock("ck_detector", clock, len(DETECTOR_STEPS)),
         "",
     ]
     slicer = {"ck": "ck", "ckb": "ckb", "vdd": "vdd", "vss": "0"}
@@ -587,11 +627,28 @@ def sampler_deck(header, netlist):
             f"cflop_q{index} flop_q{index} 0 5f",
             f"cflop_r{index} flop_r{index} 0 5f",
         ]
-    vectors = ["v(ck)",
+
+    # The phase detector's flop takes CKEB as it rises, and a rising input is taken
+    # some 35 ps later than a falling one, so it gets its own rising steps.
+    lines += ["", "* detector flops, each with a rising step placed about the clock edge"]
+    for index, offset in enumerate(DETECTOR_STEPS):
+        moment = STEP_EDGE + offset
+        lines += [
+            *buffered_clock(f"detector_d{index}", f"pwl(0 0 {moment - EDGE / 2:.4e} 0 "
+                                                  f"{moment + EDGE / 2:.4e} {{vdd}})"),
+            instance(f"xdetector{index}", "rx_dmx2", netlist,
+                     {"d": f"detector_d{index}", "ck": "ck_detector", "q0": f"detector_q{index}",
+                      "q1": f"detector_r{index}", "vdd": "vdd", "vss": "0"}),
+            f"cdetector_q{index} detector_q{index} 0 5f",
+            f"cdetector_r{index} detector_r{index} 0 5f",
+        ]
+    vectors = ["v(ck)", "v(ck_detector)",
                *(f"v(step{index}_p,step{index}_n)" for index in range(len(SLICER_STEPS))),
                *(f"v(slice_q{index})" for index in range(len(SLICER_STEPS))),
                *(f"v(flop_d{index})" for index in range(len(FLOP_STEPS))),
-               *(f"v(flop_q{index})" for index in range(len(FLOP_STEPS)))]
+               *(f"v(flop_q{index})" for index in range(len(FLOP_STEPS))),
+               *(f"v(detector_d{index})" for index in range(len(DETECTOR_STEPS))),
+               *(f"v(detector_q{index})" for index in range(len(DETECTOR_STEPS)))]
     lines += [
         "",
         ".options klu",
@@ -644,7 +701,9 @@ def delays_from(times, waves, vdd):
         found = edges_after_marker(times, wave, level, (previous, previous + 4e-9))
         edges[name] = found
         previous = found[0]
-    arrival = float(np.median(edges["pad"][:4] - edges["launch"][:4]))
+    # Take the arrival from edges clear of the marker, whose long high and low shift the
+    # pad's crossings of the first edges after it by their tail
+    arrival = float(np.median(edges["pad"][ARRIVAL_EDGES] - edges["launch"][ARRIVAL_EDGES]))
     rows, lost = [], []
     for index, code in enumerate(DELAY_CODES):
         if lost:
@@ -729,10 +788,10 @@ def offset_from_levels(times, waves, vdd):
     return 0.5 * (low + high), low - high
 
 
-def instant_from_steps(times, waves, vdd, inputs, outputs, level, direction):
-    """Time from the clock's rising crossing to the moment the device takes its input,
+def instant_from_steps(times, waves, vdd, inputs, outputs, level, direction, clock="v(ck)"):
+    """Time from the rising crossing of `clock` to the moment the device takes its input,
     from the steps placed about the edge: the step where the decision flips."""
-    rising = spice.crossings(times, waves["v(ck)"], vdd / 2, +1)
+    rising = spice.crossings(times, waves[clock], vdd / 2, +1)
     clock = float(rising[np.argmin(np.abs(rising - STEP_EDGE))])
     read = clock + 0.95e-9
     points = []
@@ -831,6 +890,7 @@ class Characterisation:
     delay_failures: list
     detector_delay: float
     flop_instant: float
+    detector_instant: float
     slicer_instant: float
     slicer_offset: float
     slicer_hysteresis: float
@@ -908,8 +968,12 @@ def characterise(folder, corner, vdd, temp_c, header, netlist, channel_spice, sa
     flop_instant = instant_from_steps(
         times, waves, vdd, [f"v(flop_d{index})" for index in range(len(FLOP_STEPS))],
         [f"v(flop_q{index})" for index in range(len(FLOP_STEPS))], vdd / 2, -1)
+    detector_instant = instant_from_steps(
+        times, waves, vdd, [f"v(detector_d{index})" for index in range(len(DETECTOR_STEPS))],
+        [f"v(detector_q{index})" for index in range(len(DETECTOR_STEPS))], vdd / 2, +1, "v(ck_detector)")
     say(f"characterise: slicer offset {offset * 1e3:.2f} mV, hysteresis {hysteresis * 1e3:.1f} mV, slicer takes its input "
-        f"{slicer_instant * 1e12:.0f} ps and the flop {flop_instant * 1e12:.0f} ps after the clock, "
+        f"{slicer_instant * 1e12:.0f} ps and the flop {flop_instant * 1e12:.0f} ps (falling) and "
+        f"{detector_instant * 1e12:.0f} ps (rising) after the clock, "
         f"{seconds['offset'] + seconds['sampler']:.0f} CPU s")
 
     say("characterise: temperature drift of a line")
@@ -931,7 +995,8 @@ def characterise(folder, corner, vdd, temp_c, header, netlist, channel_spice, sa
                             pullup_ohm=pullup, pulldown_ohm=pulldown, pad_swing=swing,
                             clock_arrival=arrival, delay_codes=list(DELAY_CODES), delays=delays,
                             delay_failures=lost, detector_delay=detector_lag,
-                            flop_instant=flop_instant, slicer_instant=slicer_instant,
+                            flop_instant=flop_instant, detector_instant=detector_instant,
+                            slicer_instant=slicer_instant,
                             slicer_offset=offset, slicer_hysteresis=hysteresis, pad_noise=pad_noise,
                             rail_droop=droop,
                             tempco_ppm_per_k=tempco, cpu_seconds=seconds)

@@ -77,6 +77,7 @@ def record_of(found):
         "bases": list(found.bases), "delay_codes": [code for code, kept in zip(found.delay_codes, passed) if kept],
         "dsk": list(delays[passed, 0]), "qd": list(delays[passed, 1]), "replica": list(delays[passed, 2]),
         "clock_arrival": found.clock_arrival, "flop_instant": found.flop_instant,
+        "detector_instant": found.detector_instant,
         "detector_delay": found.detector_delay,
         "slicer_instant": found.slicer_instant, "slicer_offset": found.slicer_offset,
         "slicer_hysteresis": found.slicer_hysteresis,
@@ -90,7 +91,7 @@ def from_record(corner, record):
         bases=np.array(record["bases"]), pulses=pulses(record), driver_ohm=record["driver_ohm"],
         dsk=bank.delay_table(record["delay_codes"], record["dsk"]),
         qd=bank.delay_table(record["delay_codes"], record["qd"]),
-        replica=bank.delay_table(record["delay_codes"], np.array(record["replica"]) + record["flop_instant"]
+        replica=bank.delay_table(record["delay_codes"], np.array(record["replica"]) + record["detector_instant"]
                                  - record["detector_delay"]),
         clock_arrival=record["clock_arrival"], tempco_ppm_per_k=record["tempco_ppm_per_k"],
         flop_instant=record["flop_instant"], slicer_instant=record["slicer_instant"],
@@ -143,6 +144,8 @@ def main(argv=None):
 # (1003, 1755 and 2554 ps at codes 0, 64 and 128). The fast record comes from the
 # run before rx_clkrx took its tail current from rx_bias, because the delay sweep's
 # operating point is not found at fast since then.
+# The detector instants come from the sampler deck alone at each corner, because
+# they were added to the characterisation after these records were taken.
 RECORDS = {
     'typical': {
         'temp_c': 27.0,
@@ -159,6 +162,7 @@ RECORDS = {
         'replica': [7.65246e-10, 1.24076e-09, 1.75157e-09],
         'clock_arrival': 4.95127e-10,
         'flop_instant': 2.00587e-11,
+        'detector_instant': 6.36556e-11,
         'detector_delay': 7.46803e-11,
         'slicer_instant': 5.96801e-11,
         'slicer_offset': 0.0,
@@ -181,6 +185,7 @@ RECORDS = {
         'replica': [1.084e-09, 1.83626e-09, 2.63521e-09],
         'clock_arrival': 5.83878e-10,
         'flop_instant': 3.23039e-11,
+        'detector_instant': 8.0447e-11,
         'detector_delay': 1.06791e-10,
         'slicer_instant': 5.16034e-11,
         'slicer_offset': 0.0,
@@ -203,6 +208,7 @@ RECORDS = {
         'replica': [5.53303e-10, 8.56252e-10, 1.17972e-09],
         'clock_arrival': 4.32089e-10,
         'flop_instant': 9.47003e-12,
+        'detector_instant': 3.84162e-11,
         'detector_delay': 5.48978e-11,
         'slicer_instant': 4.65908e-11,
         'slicer_offset': 0.0,

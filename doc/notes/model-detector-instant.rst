@@ -1,0 +1,59 @@
+The phase detector takes a rising input late
+============================================
+
+With the codes from training, the DLL's phase detector read 1 in 99 to 100% of
+the compared bits at every corner, and the model's lock code was 70 at typical
+where bench ``deskew_qd`` locks at 66 to 67. In the lane at typical the
+replica's rising edge came 21.8 ps before that of the delayed CKEB, and the
+model expected it 13 ps before, so the delays of the lines were not the cause.
+
+The model took the detector's sampling instant from the flop's falling-input
+steps (20 ps after its clock at typical). The detector samples CKEB as it rises,
+and the same flop takes a rising input 35 to 45 ps later than a falling one. The
+replica therefore sat some 40 ps late at the model's lock, about three codes of
+the quadrature line.
+
+The sampler deck now steps a set of flops with rising inputs on a clock buffer
+of their own, and the replica's table adds this instant
+(``Characterisation.detector_instant``). The pairing margin keeps the falling
+instant, because the pairing flop takes CKE on both of its edges. The steps run
+from 60 to 310 ps after the source's edge, as the other flops' do. Starting them
+at 135 ps left the flip below the first step at fast, where the instant is about
+40 ps.
+
+What remains
+------------
+
+The row ``lane_dll_dither`` needs the trained ``qd`` within about half a code
+(8 ps at typical) of the transistors' lock, because the lane holds the code
+still and its devices are silent. The attempts so far, each on bench ``lane``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Detector instant in the model
+     - Corner
+     - Trained ``qd``
+     - ``dll_pd_high_fraction``
+   * - falling input, 20 ps
+     - typical
+     - 70
+     - 1.00
+   * - rising input, 54 ps
+     - typical
+     - 68
+     - 0.99
+   * - rising input, 71 ps
+     - slow
+     - 59
+     - 0.19
+
+At typical the lane's replica then rose 52.5 ps before the delayed CKEB and the
+detector still read 1, so the flop's instant in the lane is over 52.5 ps, and
+bench ``deskew_qd`` puts the lock near code 66.5, which needs about 75 ps. The
+sampler deck gives 54 ps with 11 flops on its clock buffer, 64 ps with 15 and
+50 ps with the input through a line stage and the clock through ``rx_ckbuf``,
+so the instant follows the edges of the bench by more than the 8 ps that the
+row allows, and the steps resolve it to 25 ps. A closer figure needs the
+lane's own detector, its replica buffer with the dummies and the delay stage,
+swept in phase, for example with two clocks a few picoseconds a period apart.
