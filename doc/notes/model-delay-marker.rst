@@ -20,3 +20,8 @@ The marker is now preceded by a low time of 1.5 ns and the start by one from 1 t
 2056 ps at codes 0, 64 and 128 (1096, 1568 and 2048 ps before). The clock's
 arrival is taken from the third to the eighth edge after the marker, because
 the long high and low move the pad's crossings of the first edges by their tail.
+
+With this and the two fixes of the pulse (notes model-slicer-load and
+model-driver-input), training puts CKD 0.048, 0.099 and 0.019 UI early of the
+transistor eye's centre at typical, slow and fast (bench ``lane``), where it
+landed 0.18, 0.27 and 0.14 UI early before.

@@ -9,17 +9,17 @@ model expected it 13 ps before, so the delays of the lines were not the cause.
 
 The model took the detector's sampling instant from the flop's falling-input
 steps (20 ps after its clock at typical). The detector samples CKEB as it rises,
-and the same flop takes a rising input 35 to 45 ps later than a falling one. The
-replica therefore sat some 40 ps late at the model's lock, about three codes of
-the quadrature line.
+and the same flop takes a rising input later than a falling one (54 against
+20 ps at typical, 71 against 32 ps at slow and 30 against 17 ps at fast). The
+replica therefore sat some 35 ps late at the model's lock at typical, about two
+codes of the quadrature line.
 
 The sampler deck now steps a set of flops with rising inputs on a clock buffer
 of their own, and the replica's table adds this instant
 (``Characterisation.detector_instant``). The pairing margin keeps the falling
 instant, because the pairing flop takes CKE on both of its edges. The steps run
 from 60 to 310 ps after the source's edge, as the other flops' do. Starting them
-at 135 ps left the flip below the first step at fast, where the instant is about
-40 ps.
+at 135 ps left the flip below the first step at fast, where the instant is 30 ps.
 
 What remains
 ------------
@@ -47,6 +47,10 @@ still and its devices are silent. The attempts so far, each on bench ``lane``:
      - slow
      - 59
      - 0.19
+   * - rising input, 30 ps
+     - fast
+     - 46
+     - 1.00
 
 At typical the lane's replica then rose 52.5 ps before the delayed CKEB and the
 detector still read 1, so the flop's instant in the lane is over 52.5 ps, and

@@ -23,3 +23,9 @@ At any moment two of the four evaluate and two are reset, so one instance with
 same response apart from the kick, which the quiet copy does not cancel, and cost
 185 CPU s against 86 s. With the load the code-9 response at typical follows the
 lane's fitted response to within a few mV from its peak on.
+
+In bench ``lane`` the model's waveform then differs from the transistors' by
+7.4 mV rms at typical (29.8 mV before), and the two eyes, measured alike (note
+model-eye-definition), differ by 17.3, 12.9 and 18.5% at typical, slow and fast.
+The rest is mostly the slicers' kick, the aggressors and the wander of ``vref``,
+which the model's noise-free eye leaves out.

@@ -629,7 +629,7 @@ def sampler_deck(header, netlist):
         ]
 
     # The phase detector's flop takes CKEB as it rises, and a rising input is taken
-    # some 35 ps later than a falling one, so it gets its own rising steps.
+    # up to 40 ps later than a falling one, so it gets its own rising steps.
     lines += ["", "* detector flops, each with a rising step placed about the clock edge"]
     for index, offset in enumerate(DETECTOR_STEPS):
         moment = STEP_EDGE + offset

@@ -138,59 +138,56 @@ def main(argv=None):
 
 
 # Recorded values, printed by python -m ottra.model.nominal from the characterisation.json
-# of bench model at each corner, on the schematic netlists. At slow the lines lost
-# the clock above code 0 in the lane's clock path, so the slow dsk, qd and replica
-# above code 0 add the delay steps of rx_dly and rx_ckbuf driven from two inverters
-# (1003, 1755 and 2554 ps at codes 0, 64 and 128). The fast record comes from the
-# run before rx_clkrx took its tail current from rx_bias, because the delay sweep's
-# operating point is not found at fast since then.
-# The detector instants come from the sampler deck alone at each corner, because
-# they were added to the characterisation after these records were taken.
+# of a run of bench lane or model at each corner, on the schematic netlists. The typical
+# and slow records have the slicers on the combiner and the detector's rising-input
+# instant. The fast record comes from the run before rx_clkrx took its tail current
+# from rx_bias, because the delay sweep's operating point was not found at fast then,
+# and its detector instant from the sampler deck alone.
 RECORDS = {
     'typical': {
-        'temp_c': 27.0,
+        'temp_c': 27,
         'driver_ohm': 50.8181,
-        'zero_hz': 1.26756e+09,
-        'pole_hz': 6.76235e+08,
-        'delay_s': 2.19619e-10,
-        'direct': [2.13666, 2.03692, 1.92194, 1.8032, 1.68387, 1.56475, 1.44642, 1.32981, 1.21299, 1.09694, 0.981664, 0.867134, 0.753214, 0.639511, 0.523732, 0.417917],
-        'high_pass': [2.10107, 2.13991, 2.19178, 2.25114, 2.31366, 2.37777, 2.44261, 2.50671, 2.57259, 2.63878, 2.70523, 2.77192, 2.83902, 2.90711, 2.97994, 3.04129],
-        'bases': [-0.467435, -0.440789, -0.414913, -0.389347, -0.363951, -0.338687, -0.313551, -0.288548, -0.263682, -0.23896, -0.214385, -0.189961, -0.165692, -0.141579, -0.117626, -0.0953054],
+        'zero_hz': 7.26193e+08,
+        'pole_hz': 7.26153e+08,
+        'delay_s': 2.36168e-10,
+        'direct': [2.11154, 2.02201, 1.90754, 1.79023, 1.67238, 1.55468, 1.43743, 1.32078, 1.20482, 1.08959, 0.975041, 0.861055, 0.747272, 0.63195, 0.522537, 0.419137],
+        'high_pass': [0.23207, 0.297533, 0.379347, 0.466538, 0.555879, 0.646192, 0.736888, 0.827627, 0.918207, 1.00852, 1.09857, 1.18847, 1.27868, 1.37159, 1.45877, 1.53905],
+        'bases': [-0.467658, -0.441066, -0.415209, -0.389649, -0.364257, -0.338999, -0.313873, -0.288883, -0.264032, -0.239328, -0.214773, -0.190371, -0.166125, -0.142038, -0.11811, -0.0950771],
         'delay_codes': [0, 64, 128],
-        'dsk': [1.31092e-09, 1.71391e-09, 2.21348e-09],
-        'qd': [7.56066e-10, 1.23101e-09, 1.74138e-09],
-        'replica': [7.65246e-10, 1.24076e-09, 1.75157e-09],
-        'clock_arrival': 4.95127e-10,
-        'flop_instant': 2.00587e-11,
-        'detector_instant': 6.36556e-11,
-        'detector_delay': 7.46803e-11,
+        'dsk': [1.07342e-09, 1.55534e-09, 2.05561e-09],
+        'qd': [7.60668e-10, 1.2317e-09, 1.74212e-09],
+        'replica': [7.6459e-10, 1.23644e-09, 1.74647e-09],
+        'clock_arrival': 4.89573e-10,
+        'flop_instant': 2.00588e-11,
+        'detector_instant': 5.4022e-11,
+        'detector_delay': 7.64187e-11,
         'slicer_instant': 5.96801e-11,
         'slicer_offset': 0.0,
         'slicer_hysteresis': -0.001,
-        'supply_noise': 0.00359064,
+        'supply_noise': 0.0035331,
         'tempco_ppm_per_k': 309.464,
     },
     'slow': {
-        'temp_c': 105.0,
+        'temp_c': 105,
         'driver_ohm': 58.1017,
-        'zero_hz': 6.50267e+08,
-        'pole_hz': 8.58717e+08,
-        'delay_s': 2.91583e-10,
-        'direct': [2.06165, 1.9674, 1.85398, 1.73802, 1.62165, 1.50552, 1.38991, 1.27491, 1.16053, 1.04658, 0.932573, 0.816134, 0.709345, 0.60705, 0.503691, 0.400311],
-        'high_pass': [0.461506, 0.538833, 0.626881, 0.716246, 0.805896, 0.89552, 0.984982, 1.07424, 1.16335, 1.25255, 1.3425, 1.43647, 1.52024, 1.59925, 1.67942, 1.75992],
-        'bases': [-0.420416, -0.395108, -0.371015, -0.347593, -0.32455, -0.301758, -0.279164, -0.256748, -0.234504, -0.21243, -0.190526, -0.168794, -0.147235, -0.125852, -0.104645, -0.0851693],
+        'zero_hz': 6.15161e+08,
+        'pole_hz': 6.15198e+08,
+        'delay_s': 3.20524e-10,
+        'direct': [2.02587, 1.94393, 1.83142, 1.71656, 1.60104, 1.48562, 1.37058, 1.25602, 1.14179, 1.02748, 0.911314, 0.796415, 0.696301, 0.593217, 0.489573, 0.386319],
+        'high_pass': [0.388175, 0.456181, 0.545796, 0.63613, 0.72688, 0.817618, 0.908178, 0.998548, 1.08891, 1.17985, 1.27377, 1.36813, 1.44604, 1.52627, 1.60693, 1.68731],
+        'bases': [-0.418018, -0.392979, -0.36903, -0.345719, -0.322781, -0.300094, -0.277605, -0.255294, -0.233154, -0.211185, -0.189386, -0.167759, -0.146306, -0.125027, -0.103926, -0.0847371],
         'delay_codes': [0, 64, 128],
-        'dsk': [1.85822e-09, 2.61047e-09, 3.40943e-09],
-        'qd': [1.07396e-09, 1.82621e-09, 2.62517e-09],
-        'replica': [1.084e-09, 1.83626e-09, 2.63521e-09],
-        'clock_arrival': 5.83878e-10,
+        'dsk': [1.52506e-09, 2.27814e-09, 3.07492e-09],
+        'qd': [1.08142e-09, 1.82792e-09, 2.63766e-09],
+        'replica': [1.08199e-09, 1.83288e-09, 2.64968e-09],
+        'clock_arrival': 5.72091e-10,
         'flop_instant': 3.23039e-11,
-        'detector_instant': 8.0447e-11,
-        'detector_delay': 1.06791e-10,
+        'detector_instant': 7.14795e-11,
+        'detector_delay': 1.09379e-10,
         'slicer_instant': 5.16034e-11,
-        'slicer_offset': 0.0,
+        'slicer_offset': -9.1073e-18,
         'slicer_hysteresis': 0.007,
-        'supply_noise': 0.00250836,
+        'supply_noise': 0.00244849,
         'tempco_ppm_per_k': 67.5105,
     },
     'fast': {

@@ -26,17 +26,17 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors through the channel, aggressors switching, trained codes | 0 in 134 bits at typical, 0 in 134 at slow, 0 in 134 at fast | 0 in at least 127 | bench `lane` |
-| Trained codes `qd`, `dsk`, `eq` (logic on the model's tables) | 70, 63, 9 at typical; 60, 86, 8 at slow; 47, 55, 10 at fast | | bench `lane` |
-| Energy per bit, lane and clock path | 10.18 pJ/bit at typical (8.70 at slow, 11.68 at fast) | at most 15 (stretch 10) | bench `lane` |
-| Eye at the combiner output, schematic equaliser | 254 mV and 0.81 UI at slow; 233 mV and 0.83 UI at typical, 213 mV and 0.84 UI at fast | at slow, extracted: 100 mV, 0.5 UI | bench `lane` |
-| Model's eye at the combiner, noise off, same bits and code, against the transistors' | 346 mV, 48% over, at typical; 363 mV, 43% over at slow; 305 mV, 43% over at fast | at most 20% | bench `lane` |
-| CKD against the eye's centre, DLL phase detector's share of ones | -0.18 UI and 1.0 at typical, -0.27 UI and 0.99 at slow, -0.14 UI and 1.0 at fast | within 0.1 UI, 0.2 to 0.8 (own rows, open) | bench `lane` |
-| `vref` minus the clock's mean at the first compared bit | 4.3 mV at typical, 3.8 mV at slow, 5.2 mV at fast | within 5 (own rows, open at fast) | bench `lane` |
+| PRBS7 errors through the channel, aggressors switching, trained codes | 0 in 134 bits at typical, 0 in 136 at slow, 0 in 134 at fast | 0 in at least 127 | bench `lane` |
+| Trained codes `qd`, `dsk`, `eq` (logic on the model's tables) | 68, 72, 10 at typical; 59, 53, 9 at slow; 46, 67, 11 at fast | | bench `lane` |
+| Energy per bit, lane and clock path | 10.18 pJ/bit at typical (8.54 at slow, 11.69 at fast) | at most 15 (stretch 10) | bench `lane` |
+| Eye at the combiner output, schematic equaliser | 245 mV and 0.86 UI at slow; 230 mV and 0.88 UI at typical, 209 mV and 0.88 UI at fast | at slow, extracted: 100 mV, 0.5 UI | bench `lane` |
+| Model's eye at the combiner, noise off, same bits, code and measure, against the transistors' | 270 mV, 17.3% over, at typical; 276 mV, 12.9% over at slow; 248 mV, 18.5% over at fast | at most 20% | bench `lane` |
+| CKD against the eye's centre, DLL phase detector's share of ones | -0.048 UI and 0.99 at typical, -0.099 UI and 0.19 at slow, -0.019 UI and 1.0 at fast | within 0.1 UI, 0.2 to 0.8 (own rows, the second open) | bench `lane` |
+| `vref` minus the clock's mean at the first compared bit | 4.3 mV at typical, 3.8 mV at slow, 5.1 mV at fast | within 5 (own rows, open at fast) | bench `lane` |
 | `vref` peak to peak over the compared bits | 11.3 mV at typical, 11.4 mV at slow, 11.1 mV at fast | at most 5 (own row, open) | bench `lane` |
-| CPU time of a lane corner | 19.6, 15.9 and 20.5 CPU minutes at typical, slow and fast; at typical 215 s of characterisation and training, 109 s of start-up characterisation and 4.3 s a bit for 200 bits | at most 25 | bench `lane` |
-| Reset to error-free, wake to error-free, codes changed by a wake (logic on the model) | 499, 30 and 0 at typical; 583, 30 and 0 at slow; 799, 30 and 0 at fast | at most 2,000, 32 and 0 | bench `model` |
-| Timing margin at 1e-12 (model estimate with 1.5 ps rms random jitter, 4 mV rms noise and the bank's supply noise) | 0.754 UI at typical, 0.754 UI at slow, 0.756 UI at fast | at least 0.3 (stretch) | bench `model` |
+| CPU time of a lane corner | 18.0, 16.3 and 21.9 CPU minutes at typical, slow and fast; at typical 233 s of characterisation and training, 108 s of start-up characterisation and 3.7 s a bit for 200 bits | at most 25 | bench `lane` |
+| Reset to error-free, wake to error-free, codes changed by a wake (logic on the model) | 623, 30 and 0 at typical; 607, 30 and 0 at slow; 831, 30 and 0 at fast | at most 2,000, 32 and 0 | bench `model` |
+| Timing margin at 1e-12 (model estimate with 1.5 ps rms random jitter, 4 mV rms noise and the bank's supply noise) | 0.648 UI at typical, 0.657 UI at slow, 0.622 UI at fast | at least 0.3 (stretch) | bench `model` |
 | Logic bench failures and cases (nominal tables, lane skews over 1.2 UI) | 7 failed checks in 11 cases, all on the fast tables | 0 failures, at least 4 cases | bench `logic` |
 | Outputs unknown after reset, outputs checked | 0 of 3,053 | 0 | bench `reset` |
 | Peaking at 1 GHz, code 15 and code 0 | 8.74 and -2.41 dB, smallest step 0.30 dB | at least 6, at most 1, rising | bench `ctle_schematic`, slow |
@@ -59,7 +59,7 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 
 The eye rows of the specification hold the slow corner with the equaliser extracted. The equaliser is not drawn yet, so the lane prints its eye as `eye_height_schematic_mv` and `eye_width_schematic_ui`, own rows hold those at slow with the specification's limits, and the two rows of the specification stay open until the layout.
 
-The lane runs error-free on the trained codes, but the model and the transistors do not agree yet. The model's eye is 43 to 48% taller than the transistors', and CKD lands 0.14 to 0.27 UI early of the transistor eye's centre, while the logic centred it within 24 to 34 ps of the model's eye. The trained `qd` is 70 at typical, where bench `deskew_qd` locks at 66 to 67, so the phase detector reads 1 throughout the lane run instead of dithering. Each of these is open in `signoff/pending`.
+The model's pulse is taken with the lane's slicers on the combiner and the lane's multiplexer ahead of the driver, and its eye is measured as the lane measures the transistors', so the two eyes agree within 20% and training puts CKD within 0.1 UI of the transistor eye's centre (notes model-slicer-load, model-driver-input, model-eye-definition and model-delay-marker). The DLL's lock is still off by about a code and a half at typical: the trained `qd` is 68 where bench `deskew_qd` locks at 66 to 67, so with the code held still the phase detector reads 1 throughout the lane run instead of dithering. It reads 1 in 19% of the bits at slow and in all of them at fast (note model-detector-instant). This row is open in `signoff/pending`.
 
 ![Bathtub of the worst lane at slow, model estimate](doc/plots/model_bathtub_slow.png)
 
