@@ -20,9 +20,9 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {2u as M1; the mirror input is on this
-side, so vref sees no swinging drain} 360 -100 0 0 0.2 0.2 {}
+side, so vref_in sees no swinging drain} 360 -100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=diode}
-C {lab_pin.sym} 300 0 0 0 {name=l6 lab=vref}
+C {lab_pin.sym} 300 0 0 0 {name=l6 lab=vref_in}
 C {lab_pin.sym} 340 30 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -52,9 +52,9 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=bias_on}
 C {lab_pin.sym} 1620 30 0 0 {name=l23 lab=amp_n}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=M7p l=0.13u w=1.75u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {1.75u: sets the duty cycle at typical,
-because amp_n rises slower than it falls} 1960 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=M7p l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.8u: centres the duty cycle over the
+corners, because amp_n rises slower than it falls} 1960 -100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1940 -30 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=amp_n}
 C {lab_pin.sym} 1940 30 0 0 {name=l27 lab=ckr}
@@ -387,3 +387,18 @@ C {sg13g2_pr/cap_cpara.sym} 640 1540 0 0 {name=C3 model=cparasitic C=3f spicepre
 T {output wire inside the cell} 680 1440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 640 1510 0 0 {name=l229 lab=ck}
 C {lab_pin.sym} 640 1570 0 0 {name=l230 lab=vss}
+T {Reference input filter} -400 1740 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 1860 0 0 {name=R1 w=1u l=45u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {12 kohm: under 1 ns with C4 and C5, so the kick of M2 stays off
+the shared vref} 40 1780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 1830 0 0 {name=l231 lab=vref}
+C {lab_pin.sym} 0 1890 0 0 {name=l232 lab=vref_in}
+C {sg13g2_pr/cap_cmim.sym} 320 1860 0 0 {name=C4 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+T {24 fF: more would slow the settling of vref,
+because this charge comes through the whole filter} 360 1780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 320 1830 0 0 {name=l233 lab=vref_in}
+C {lab_pin.sym} 320 1890 0 0 {name=l234 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 640 1860 0 0 {name=C5 model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
+T {the vss half of C4} 680 1780 0 0 0.2 0.2 {}
+C {lab_pin.sym} 640 1830 0 0 {name=l235 lab=vref_in}
+C {lab_pin.sym} 640 1890 0 0 {name=l236 lab=vss}

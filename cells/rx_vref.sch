@@ -39,11 +39,11 @@ C {sg13g2_pr/rppd.sym} 1800 -240 0 0 {name=R3 w=1u l=22.8u model=rppd body=vss s
 C {lab_pin.sym} 1800 -270 0 0 {name=l13 lab=mid2}
 C {lab_pin.sym} 1800 -210 0 0 {name=l14 lab=vref}
 T {6 kohm: 2.4 ns with C5 and C6} 1840 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -240 0 0 {name=C5 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -240 0 0 {name=C5 model=cap_cmim w=10.8u l=10.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -270 0 0 {name=l15 lab=vref}
 C {lab_pin.sym} 2100 -210 0 0 {name=l16 lab=vddt}
-T {0.2 pF} 2140 -260 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 -240 0 0 {name=C6 model=cap_cmim w=11.5u l=11.5u m=1 spiceprefix=X}
+T {0.18 pF: with the local filter of rx_clkrx, the 0.4 pF of the last section} 2140 -260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 -240 0 0 {name=C6 model=cap_cmim w=10.8u l=10.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -270 0 0 {name=l17 lab=vref}
 C {lab_pin.sym} 2400 -210 0 0 {name=l18 lab=vss}
 T {the vss half of the last section} 2440 -260 0 0 0.2 0.2 {}

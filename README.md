@@ -49,8 +49,9 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 | Demultiplexer outputs, setup and hold to the falling edge of the clock that takes them, worst of the four divider chain phases | 1741 and 2223 ps at typical (1623 and 2329 at slow, 1812 and 2164 at fast) | at least 300 | bench `demux_phase` |
 | Demultiplexer timing window, data change after the CKD rising edge that gives no error | 936 ps at typical, 876 at slow, 961 at fast | | `make demux-sweep` |
 | Driver impedance, pull-up and pull-down | 51.1 and 50.6 ohm (44.7 to 58.4 over corners) | 42 to 65 (own rows) | bench `driver` |
-| Clock receiver duty error, 0.6 V swing and the channel's swing | -4.1, 1.8 and -9.8 ps; 11.5, 30.5 and 2.5 ps at typical, slow and fast | within 10 (own rows, the second open at typical and slow) | benches `clkrx`, `clkrx_swing` |
-| `vref` settling to 2 mV and ripple, clock receiver and equaliser on it | 32.9 ns and 1.44 mV at typical, 39.8 ns and 1.06 mV at slow, 27.8 ns and 2.04 mV at fast; `vref_eq` ripples 0.41, 0.22 and 0.78 mV | at most 40 ns and 1 mV (own rows, ripple open) | bench `vref` |
+| Clock receiver duty error, 0.6 V swing and the channel's swing | -1.5, 6.2 and -8.3 ps; 14.7, 37.7 and 4.2 ps at typical, slow and fast | within 10 (own rows, the second open at typical and slow) | benches `clkrx`, `clkrx_swing` |
+| Clock receiver duty error with the channel's swing, 30 mismatch samples | 21.5 ps mean, 39.5 ps standard deviation, 140 ps at three sigma | at most 20 at three sigma (own row, open) | bench `clkrx_mismatch`, typical |
+| `vref` settling to 2 mV and ripple, clock receiver and equaliser on it | 32.8 ns and 0.27 mV at typical, 39.3 ns and 0.11 mV at slow, 26.9 ns and 0.62 mV at fast; `vref_eq` settles in 32.9, 39.8 and 27.7 ns and ripples 0.41, 0.22 and 0.78 mV | at most 40 ns and 1 mV (own rows) | bench `vref` |
 | `vref` peak to peak, PRBS7 on the data line, every aggressor switching | 8.0, 8.2 and 7.9 mV, and 1.8, 1.7 and 1.9 mV less half of `vddt`, at typical, slow and fast | at most 5 mV (own rows, the first open) | bench `vref_data` |
 | Equaliser rejection of `vddt` | 26.0, 22.5 and 22.0 dB at typical, slow and fast | at least 20 (own row) | bench `eq_supply` |
 | CPU time of the whole CI | 135.8 CPU minutes, 26 minutes on eight cores | near 160 | `.ci/run` on a clean clone |
@@ -106,7 +107,7 @@ A single bench runs with `signoff sim signoff/ottra.toml BENCH --corner typical 
 | rx_term | pad vddt vss | 50 ohm of rppd, body on `vss` |
 | rx_vref | pad vref vref_eq vddt vss | two filters of three rppd and cap_cmim sections on the clock pad, `vref` for the clock receiver and `vref_eq` for the equaliser, every capacitor split between `vddt` and `vss` |
 | rx_bias | iref en iref_eq iref_clk vdd vss | the lane's reference current, gated at its source switch by `en`, mirrored to 50 uA into `rx_eq`; its 20 uA output `iref_clk` is left open, because `rx_clkrx` still biases its own tail |
-| rx_clkrx | pad vref en ck vdd vss | NMOS pair against `vref`, CMOS stages, and a clock gate whose enable is synchronised to the received clock |
+| rx_clkrx | pad vref en ck vdd vss | NMOS pair against `vref` behind a local rppd and cap_cmim filter, CMOS stages, and a clock gate whose enable is synchronised to the received clock |
 | rx_dly_stage | in out t[15] ... t[0] vdd vss | two inverters, each with eight switched cap_cmim units |
 | rx_ckbuf | in ck ckb vdd vss | complementary outputs, crossing within 5 ps |
 | rx_eq | in vref t[14] ... t[0] iref outp outn vdd vddt vss | split-path equaliser, 19 units of 20 uA, each with its own degenerated direct and high-pass pair; 15 of them steered by the code |
