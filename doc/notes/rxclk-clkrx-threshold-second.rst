@@ -7,10 +7,12 @@ first is in rxclk-clkrx-threshold). None of the designs below was kept, so
 rxclk-vref-local-filter on its reference input and ``M7p`` at 1.8u. Rows
 clkrx_swing_duty at typical and slow and clkrx_mismatch_duty stay open.
 
-The filter moved the duty-cycle error with the full swing at fast from
--9.8 to -10.2 ps, just outside row clkrx_duty. ``M7p`` was therefore widened
-from 1.75u to 1.8u, which centres that row over the corners and costs the
-channel's swing a few picoseconds.
+In the tables, "full" is the 0.6 V swing with 30 ps edges and "channel" the
+0.29 V swing with 250 ps edges. The filter moved the duty-cycle error with the
+full swing at fast from -9.8 to -10.2 ps, just outside row clkrx_duty.
+``M7p`` was therefore widened from 1.75u to 1.8u, which centres that row over
+the corners and costs the channel's swing a few picoseconds (clkrx and
+clkrx_swing benches, schematic).
 
 ==================  ============  ============  ============
 Duty-cycle error    typical       slow          fast
@@ -21,21 +23,24 @@ Channel, first cut  11.5 ps       30.5 ps       2.5 ps
 Channel, now        14.7 ps       37.7 ps       4.2 ps
 ==================  ============  ============  ============
 
-These are from the clkrx and clkrx_swing benches.
+Over 30 mismatch samples at typical (clkrx_mismatch bench), the duty-cycle
+error with the channel's swing has a mean of 21.5 ps and a standard deviation
+of 39.5 ps, which gives 140 ps at three sigma against the row's 20 ps. By the
+kit's mismatch coefficients the 2u/0.13u input pair alone has 10.8 mV of
+offset at one sigma, about 29 ps at 2.7 ps a millivolt.
 
-The figures come from copies of the clkrx and clkrx_swing decks in which
-``rx_bias``, fed from a PMOS mirror, drives the receiver's tail through its
-``iref_clk`` output. They are at typical on the schematic unless a corner is
-given. "Full" is the 0.6 V swing with 30 ps edges, "channel" the 0.29 V swing
-with 250 ps edges.
+The figures of the designs below come from copies of the clkrx and
+clkrx_swing decks in which ``rx_bias``, fed from a PMOS mirror, drives the
+receiver's tail through its ``iref_clk`` output. They are at typical on the
+schematic unless a corner is given.
 
 First-cut amplifier on a mirrored tail
 --------------------------------------
 
 The tail was five 1u/1u units mirrored from the 20 uA of ``iref_clk``
 (100 uA), with a pass gate that holds the mirror's gate while the clock gate
-closes after ``en`` falls. The threshold error did not change, and the
-duty-cycle error with the full swing moved a long way.
+closes after ``en`` falls. The duty-cycle error with the full swing moved a
+long way.
 
 ==========  ============  ============  ============
 Swing       typical       slow          fast
