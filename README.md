@@ -52,7 +52,7 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 | Clock receiver duty error, 0.6 V swing and the channel's swing | -1.5, 6.2 and -8.3 ps; 14.7, 37.7 and 4.2 ps at typical, slow and fast | within 10 (own rows, the second open at typical and slow) | benches `clkrx`, `clkrx_swing` |
 | Clock receiver duty error with the channel's swing, 30 mismatch samples | 21.5 ps mean, 39.5 ps standard deviation, 140 ps at three sigma | at most 20 at three sigma (own row, open) | bench `clkrx_mismatch`, typical |
 | `vref` settling to 2 mV and ripple, clock receiver and equaliser on it | 32.8 ns and 0.27 mV at typical, 39.3 ns and 0.11 mV at slow, 26.9 ns and 0.62 mV at fast; `vref_eq` settles in 32.9, 39.8 and 27.7 ns and ripples 0.41, 0.22 and 0.78 mV | at most 40 ns and 1 mV (own rows) | bench `vref` |
-| `vref` peak to peak, PRBS7 on the data line, every aggressor switching | 8.0, 8.2 and 7.9 mV, and 1.8, 1.7 and 1.9 mV less half of `vddt`, at typical, slow and fast | at most 5 mV (own rows, the first open) | bench `vref_data` |
+| `vref` peak to peak, PRBS7 on the data line, every aggressor switching | 7.5, 7.6 and 7.3 mV, and 1.3, 1.3 and 1.5 mV less half of `vddt`, at typical, slow and fast | at most 5 mV (own rows, the first open) | bench `vref_data` |
 | Equaliser rejection of `vddt` | 26.0, 22.5 and 22.0 dB at typical, slow and fast | at least 20 (own row) | bench `eq_supply` |
 | CPU time of the whole CI | 135.8 CPU minutes, 26 minutes on eight cores | near 160 | `.ci/run` on a clean clone |
 
