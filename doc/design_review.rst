@@ -41,10 +41,12 @@ Faults found in the plan
      - Each slicer ends in a flop on the opposite phase of its own clock, and
        the demultiplexers take that flop's output.
      - Bench ``retimer`` (four slicers, 1 to 300 mV): every bit from 5 mV up
-       is right at the three corners (row ``retimer_errors``). At 1 and 2 mV,
-       13, 4 and 8 of 144 bits are lost at slow, typical and fast, of which 8
-       at slow are late (row ``retimer_errors_small``, open, listed in
-       ``signoff/pending``).
+       is right at the three corners (row ``retimer_errors``). The flop is now
+       a latch that is open while ``ck`` is low, so a decision that settles
+       during precharge is still taken in its own cycle. At 1 and 2 mV no bit
+       is lost at slow, fast or any crossing, and 4 of 144 at typical, all
+       wrong decisions of one edge slicer at 1 mV (row
+       ``retimer_errors_small_typical``, open, note slicer-small-input).
        Transistor lane at fast: 0 errors in 158 bits.
    * - 3
      - Binary codes glitch the clocks at carries.
@@ -299,7 +301,13 @@ that shows it.
      - With the repair: ``clkrx_swing_duty`` 0.4, 4.3 and -3.7 ps and 5.3 ps
        sigma over 30 samples, but the shortest wake pulse fell to 378 ps at
        slow, the clock stopped at ss and -20 C, and fast training saturated
-       ``dsk``. Open: ``clkrx_swing_duty`` stays listed.
+       ``dsk``. Three more designs (the first cut on an ``iref`` tail, a
+       mirror amplifier with a replica output stage, a replica-biased
+       resistive stage) were built and withdrawn (note
+       rxclk-clkrx-threshold-second). The first cut stays, with its
+       reference behind a local filter: ``clkrx_swing_duty`` 14.7, 37.7 and
+       4.2 ps at typical, slow and fast, and 140 ps at three sigma over 30
+       samples (row ``clkrx_mismatch_duty``). Open, both listed.
    * - 25
      - The equaliser limited instead of equalising: its direct pair was
        linear to about 100 mV.
@@ -341,7 +349,9 @@ that shows it.
      - low
      - ``rx_term`` has a ``vss`` port. Retiming from a symmetric output was
        tried in five forms and withdrawn (note slicer-retimer-symmetric).
-     - Every variant lost 22 to 86 bits at slow in bench ``retimer``. Open.
+     - Every variant lost 22 to 86 bits at slow in bench ``retimer``. The
+       flop was then replaced by a latch open while ``ck`` is low, which
+       loses no bit from 2 mV up at any corner (finding 2).
    * - 30
      - The eye rows counted as met from the schematic.
      - high
@@ -361,7 +371,10 @@ that shows it.
      - high
      - Bench ``vref`` loads both filters with their real loads.
      - Ripple 1.20, 0.84 and 1.68 mV at typical, slow and fast, over the 1 mV
-       row at typical and fast, from the clock receiver's input pair. Open.
+       row at typical and fast, from the clock receiver's input pair. The
+       receiver now takes ``vref`` through about 12 kohm and 48 fF of its
+       own: ripple 0.41, 0.22 and 0.78 mV, met at every corner and crossing
+       (note rxclk-vref-local-filter).
    * - 33
      - ``frame()`` never said which slips it used, and nothing showed that the
        logic can take the odd streams at every divider phase.
