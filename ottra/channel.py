@@ -388,7 +388,9 @@ def spice_subcircuit(name="channel3", line=None, sections=SECTIONS, pads=True):
             return f"out_{conductor}"
         return f"{conductor}{index}"
 
-    lines = [f".subckt {name} in_a in_v in_b out_a out_v out_b gnd"]
+    # Each skin rung may start with its line's DC current (parameters i_a, i_v and i_b, from in to
+    # out), which a transient with uic honours, because the slowest rung takes about 14 ns to settle.
+    lines = [f".subckt {name} in_a in_v in_b out_a out_v out_b gnd params: i_a=0 i_v=0 i_b=0"]
     for index in range(1, sections + 1):
         lines.append(f"* section {index}")
         for conductor in names:
@@ -398,7 +400,8 @@ def spice_subcircuit(name="channel3", line=None, sections=SECTIONS, pads=True):
             for rung, (r, l) in enumerate(zip(skin_resistance, skin_inductance)):
                 following = f"{conductor}{index}_s{rung}"
                 lines.append(f"Rs{rung}_{conductor}{index} {current} {following} {_value(r * piece)}")
-                lines.append(f"Ls{rung}_{conductor}{index} {current} {following} {_value(l * piece)}")
+                lines.append(f"Ls{rung}_{conductor}{index} {current} {following} {_value(l * piece)} "
+                             f"ic={{i_{conductor}}}")
                 current = following
             lines.append(f"L_{conductor}{index} {current} {node(conductor, index)} "
                          f"{_value(line.inductance * piece)}")

@@ -32,6 +32,7 @@ LONGEST_STEP = 20e-12
 # which ngspice could not find at the slow corner among the latches and dividers.
 # Only the slow nodes of the front end start from initial conditions.
 RAMP = "pwl(0 0 0.2n 0 2.2n {vdd})"
+TERMINATION_OHM = 50.0
 STARTUP_BITS = 60
 COMPARED_BITS = 132
 MARGIN_BITS = 8
@@ -63,6 +64,7 @@ class Plan:
     clock_delay: float = 1e-9
     margin_bits: int = MARGIN_BITS
     level_folder: Path = ROOT / "spice"
+    line_current: float = 0.0
 
     @property
     def words(self):
@@ -194,14 +196,15 @@ def deck(plan, header, netlist, receiver=None, stop=None, initial=None, vectors=
         lines.append(f"vd{bit} d{bit}_src 0 {bit_wave(words[:, bit], start, WORD * UI, plan.edge, '{vdd}')}")
         lines.append(f"rd{bit} d{bit}_src d{bit} {plan.source_ohm:g}")
     data_inputs = " ".join(f"d{bit}" for bit in range(WORD))
+    rungs = " ".join(f"i_{conductor}={plan.line_current:.4e}" for conductor in "avb")
     lines += [
         "",
         "* victim transmitter",
         f"xtx {data_inputs} ck250 ck250b ck500 ck500b ck1g ck1gb hi tx_data tx_clk vddtx_lane vsstx_lane tx_lane",
         "",
         "* channels: data and clock lines, each between two switching neighbours",
-        "xch_data agg_a1 tx_data agg_b1 far_a1 pad_data far_b1 0 channel3",
-        "xch_clk agg_a2 tx_clk agg_b2 far_a2 pad_clk far_b2 0 channel3",
+        f"xch_data agg_a1 tx_data agg_b1 far_a1 pad_data far_b1 0 channel3 {rungs}",
+        f"xch_clk agg_a2 tx_clk agg_b2 far_a2 pad_clk far_b2 0 channel3 {rungs}",
     ]
     for index, node in enumerate(["far_a1", "far_b1", "far_a2", "far_b2"]):
         lines.append(f"rterm_n{index} {node} vddt 50")
@@ -398,6 +401,11 @@ def startup(plan, header, netlist, folder):
     pads = read_waves(folder / "pads.txt", ["v(pad_clk)"])
     pad_mean = measure.mean(pads["time"], pads["v(pad_clk)"], settled, settled + window)
     print(f"lane: start-up, clock pad mean {pad_mean:.4f} V", flush=True)
+
+    # Start every line's skin rungs with the DC current that its termination draws at that mean,
+    # because the slowest rung would otherwise still move the pads' mean during the compared bits
+    plan.line_current = -(plan.vdd - pad_mean) / TERMINATION_OHM
+    print(f"lane: start-up, line current {plan.line_current * 1e3:.2f} mA from driver to pad", flush=True)
 
     # Take the slow nodes' levels at the front end's operating point
     (folder / "operating.sp").write_text(operating_deck(plan, header, netlist, receiver, levels, pad_mean))

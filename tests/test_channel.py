@@ -270,8 +270,11 @@ def test_written_ladder(tmp_path):
                    check=True)
     text = path.read_text()
     assert text.startswith("*")
-    assert ".subckt channel3 in_a in_v in_b out_a out_v out_b gnd\n" in text
+    assert ".subckt channel3 in_a in_v in_b out_a out_v out_b gnd params: i_a=0 i_v=0 i_b=0\n" in text
     assert text.rstrip().endswith(".ends channel3")
     lines = text.splitlines()
     assert sum(line.startswith("Kav") for line in lines) >= 25
+    rungs = [line for line in lines if line.startswith("Ls")]
+    assert rungs and all(line.endswith(f" ic={{i_{line.split('_')[1][0]}}}") for line in rungs)
+    assert {line.split("_")[1][0] for line in rungs} == {"a", "v", "b"}
     assert sum(line.startswith("Cpad_") and line.endswith(" 2e-13") for line in lines) == 6
