@@ -55,3 +55,52 @@ also doubles the delay of every unloaded ``rx_dly_stage`` that stands in for
 the phase detector's clock inverters, so ``deskew_qd`` and ``rx_lane`` must
 take that delay from a cell of its own before the stage is changed, and the
 lane codes must be swept again.
+
+PMOS gate units, built and kept out of the lane
+-----------------------------------------------
+
+A third line, ``rx_dsk``, used a PMOS gate capacitor (0.41 um by 1.5 um) as
+its unit, with its gate on the line's node, source and drain on its code bit
+and its well on ``vdd``. With the bit high the channel forms while the node is
+low, and with the bit low it cannot form, so no switch is needed. The gate
+capacitance falls at ss with the thicker oxide, so a unit's delay is 1.65
+times larger at slow than at fast, where a cmim unit's is 2.5 times larger.
+Every bit loaded both inverters of its stage, and the inverters were widened
+to 5.2 um (pmos) and 3.0 um (nmos).
+
+.. list-table:: Bench ``deskew`` with ``rx_dsk``, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Code 0 and 128
+     - Range
+     - Largest step
+     - Largest duty error
+   * - fast
+     - 631 and 1447 ps
+     - 815 ps
+     - 7.2 ps
+     - 8.1 ps
+   * - typical
+     - 869 and 1903 ps
+     - 1033 ps
+     - 9.1 ps
+     - 6.2 ps
+   * - slow
+     - 1238 and 2583 ps
+     - 1346 ps
+     - 11.1 ps
+     - 5.9 ps
+
+The line meets the range and step targets, but it does not close the logic
+bench. The code-0 delay is 190 ps longer at fast, because units that are off
+still load their nodes, and the line's drift from -20 to 105 C at ff and
+1.26 V grows from 59 to 136 ps at code 128. On the fast tables every lane now
+trains, but case ``temperature`` still counts 2486 word errors in the ramp
+from -20 to 105 C. On the typical and slow tables, whose ``dsk`` delays were
+estimated from static codes rather than characterised, three new misses
+appeared and were not traced. A code bit also carries its units' channel
+current on every clock edge, so a line of these units needs bit drivers of
+its own (note deskew-mos-units). The lane keeps the cmim line, and
+``logic_failures`` stays open after three attempts (unit size, switch size,
+PMOS gate units).

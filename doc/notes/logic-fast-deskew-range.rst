@@ -27,3 +27,9 @@ either end of the range, so a lock point can drift about 60 ps towards either
 end of the line. The drift alone would call for one UI plus about 120 ps
 (620 ps), and the 150 ps margin of the training, which holds the drift about
 two and a half times over, calls for the plan's 800 ps.
+
+A line of PMOS gate units that spans 815 ps at fast (note deskew-range-fast)
+trained every lane on the fast tables with the same skews, but case
+``temperature`` still counted 2486 word errors in the ramp from -20 to 105 C,
+because the line's own drift at code 128 grew to 136 ps. That line is kept out
+of the lane.
