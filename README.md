@@ -20,7 +20,7 @@ One data lane and its clock path are designed at transistor level. Leaf cells ar
 
 ## Results
 
-Every transistor figure below comes from the schematic netlists of the cells, simulated in ngspice 45 with the kit's models, by `signoff sim` of the bench named on the sources of this landing. Nothing is extracted yet. Figures marked "model" come from the statistical model, and "logic" figures from the logic bench on the model's tables. A lane run proves no low error rate: it compares the bits stated and no more, after 60 bits of start-up, with ngspice's devices silent. The rails ramp up from zero, and the slow nodes of the front end start from the levels that a short characterisation of the front end alone gives (`ottra/lane.py`, `startup`).
+Every transistor figure below comes from the schematic netlists of the cells, simulated in ngspice 45 with the kit's models, by `signoff sim` of the bench named on the sources of this landing. Nothing is extracted yet. Figures marked "model" come from the statistical model, and "logic" figures from the logic bench on the model's tables. A lane run proves no low error rate: it compares the bits stated and no more, after 60 bits of start-up, with ngspice's devices silent. The rails ramp up from zero, the slow nodes of the front end start from the levels that a short characterisation of the front end alone gives, and the channel's skin rungs start with the DC current that the terminations draw at the clock pad's mean (`ottra/lane.py`, `startup`, note lane-line-start).
 
 The lane takes its codes from training. Bench `lane` first characterises the blocks at its corner, builds the model's tables, and runs the logic bench's training case on them. The transistor lane then runs with the trained `qd` and with the `dsk` and `eq` of the physical lane whose package skew is least, because the transistor lane has none.
 
@@ -219,7 +219,7 @@ Each die has its own register bus on its word clock. A write takes effect on the
 - `rx_lane` has four dividers. The stream that its slicer retimes on the CKD edge, and both edge streams (retimed once more on CKD), are demultiplexed from dividers on CKDB, so every stream is taken half a period away from where it changes, at any quadrature lock.
 - `rx_lane` has a reset input `rstb` for its dividers, and an output `pairing`, CKE sampled by CKD, from which the logic chooses the edge and data pairing after DLL lock.
 - The logic keeps one `qd` for the bank (a bank DLL on one lane's replica), so that its registers fit, and each lane keeps its own `dsk` and `eq`.
-- The deskew line spans 614 ps at fast, short of the plan's 800 ps. Larger unit loads lose the clock or the duty limit at slow, so the line stays as drawn, and training cannot keep a lock point 150 ps from both ends for every skew at fast.
+- The deskew line spans 614 ps at fast, short of the plan's 800 ps. Larger unit loads lose the clock or the duty limit at slow, and a line of PMOS gate units that reached 815 ps drifted 136 ps over temperature at fast and still lost words in the logic bench's temperature ramp, so the line stays as drawn, and training cannot keep a lock point 150 ps from both ends for every skew at fast (note deskew-range-fast).
 - The transistor lane takes the `dsk` and `eq` that training gave the physical lane of least package skew, because the lane bench has no skew of its own.
 - `rx_lane` brings out the clock of its CKDB divider chain as `rxclkx`. The two chains start in any of four relative phases, and in one of them the odd streams change 230 ps before the falling edge of `rxclk` at typical and 110 ps before it at slow. You take `rxd0`, `rxd2`, `rxd4` and `rxd6` on the falling edge of `rxclk` and the other twelve bits on the falling edge of `rxclkx`, which leaves at least 300 ps of setup and hold in every phase (bench `demux_phase`), and `ottra_rx` carries the twelve bits into `rxclk` through a FIFO of their own.
 
