@@ -1,33 +1,12 @@
 """Known answers for the clock receiver's duty-cycle measurement"""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from decks import run_text as run_deck, figure
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "clkrx_duty_known.sp"
-
-
-def run_deck(text, folder, name):
-    """Run a deck from the project's root and return its exit code and output."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the path")
-    deck = folder / f"{name}.sp"
-    deck.write_text(text)
-    print(f"running {name}")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True,
-                            text=True, timeout=300)
-    (folder / f"{name}.log").write_text(result.stdout + result.stderr)
-    return result.returncode, result.stdout
-
-
-def figure(output, name):
-    found = re.findall(rf"^{name} = (\S+)$", output, re.MULTILINE)
-    assert len(found) == 1, f"{name} printed {len(found)} times"
-    return float(found[0])
 
 
 def with_high(high):

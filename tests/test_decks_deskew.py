@@ -1,11 +1,10 @@
 """Known answers for the deskew line measurement"""
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from decks import run_file
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -16,14 +15,7 @@ RANGE_PS = 7 * 16 * 2.0 + 16 * 3.0
 
 
 def run_deck(deck, folder):
-    """Run a deck from the project's root and return its exit code and output."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the path")
-    print(f"running {deck.name}")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True,
-                            text=True, timeout=600)
-    (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
-    return result.returncode, result.stdout
+    return run_file(deck, folder, timeout=600)
 
 
 def figures(output):

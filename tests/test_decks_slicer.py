@@ -1,31 +1,12 @@
 """Known answers for the slicer offset search"""
 
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+from decks import run_file as run_deck, figure
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-
-
-def run_deck(deck, folder):
-    """Run a deck from the project's root and return its exit code and output."""
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on the path")
-    print(f"running {deck.name}")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=ROOT, capture_output=True,
-                            text=True, timeout=300)
-    (folder / f"{deck.stem}.log").write_text(result.stdout + result.stderr)
-    return result.returncode, result.stdout
-
-
-def figure(output, name):
-    found = re.findall(rf"^{name} = (\S+)$", output, re.MULTILINE)
-    assert len(found) == 1, f"{name} printed {len(found)} times"
-    return float(found[0])
 
 
 @pytest.mark.parametrize("case, expected", [("plus3", 3.0), ("minus3", -3.0)])
