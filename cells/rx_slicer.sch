@@ -149,6 +149,19 @@ C {lab_pin.sym} 1680 500 0 0 {name=l93 lab=rn}
 C {lab_pin.sym} 1720 530 0 0 {name=l94 lab=vss}
 C {lab_pin.sym} 1720 500 0 0 {name=l95 lab=vss}
 T {as M16} 1740 430 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 -400 0 0 {name=M34 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 -430 0 0 {name=l200 lab=lqb}
+C {lab_pin.sym} 1280 -400 0 0 {name=l201 lab=sn}
+C {lab_pin.sym} 1320 -370 0 0 {name=l202 lab=lqb}
+C {lab_pin.sym} 1320 -400 0 0 {name=l203 lab=vdd}
+T {a third of M14, cancels the change of M14's gate load with lq} 1340 -470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -400 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 -430 0 0 {name=l204 lab=lq}
+C {lab_pin.sym} 1480 -400 0 0 {name=l205 lab=rn}
+C {lab_pin.sym} 1520 -370 0 0 {name=l206 lab=lq}
+C {lab_pin.sym} 1520 -400 0 0 {name=l207 lab=vdd}
+T {as M34} 1540 -470 0 0 0.2 0.2 {}
+T {Dummies M34 and M35 load sn and rn with a channel on the opposite latch output, so the load does not depend on the stored bit.} 1300 -560 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2200 250 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 220 0 0 {name=l96 lab=lqb}
 C {lab_pin.sym} 2180 250 0 0 {name=l97 lab=ckb}
