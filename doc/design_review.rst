@@ -43,10 +43,12 @@ Faults found in the plan
      - Bench ``retimer`` (four slicers, 1 to 300 mV): every bit from 5 mV up
        is right at the three corners (row ``retimer_errors``). The flop is now
        a latch that is open while ``ck`` is low, so a decision that settles
-       during precharge is still taken in its own cycle. At 1 and 2 mV no bit
-       is lost at slow, fast or any crossing, and 4 of 144 at typical, all
-       wrong decisions of one edge slicer at 1 mV (row
-       ``retimer_errors_small_typical``, open, note slicer-small-input).
+       during precharge is still taken in its own cycle, and two 0.5 um PMOS
+       dummies on the SR latch's outputs balance the load that its NAND
+       pull-ups put on the StrongARM, which had left about 1 mV of memory of
+       the last decision (note slicer-decision-memory). At 1 and 2 mV no bit
+       is lost at typical, slow and fast, and none at the four crossings,
+       which were run before the dummies were added.
        Transistor lane at fast: 0 errors in 158 bits.
    * - 3
      - Binary codes glitch the clocks at carries.

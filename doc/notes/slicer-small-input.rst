@@ -97,5 +97,6 @@ The errors are the slicer's, not the source's. With the two source resistors
 cut to 150 ohm in a copy of the testbench, the same slicer sees +0.69 to
 +1.13 mV around its clock edge and still decides all four bits wrong, and the
 data slicer on `ckd` then loses four more. A 1 mV input lies inside the
-slicer's own lean, and far inside its offset sigma of 5.5 mV, so the row stays
-open at typical.
+slicer's own lean, and far inside its offset sigma of 5.5 mV. The lean came
+from the SR latch's NAND pull-ups and is now balanced by dummies (note
+slicer-decision-memory), after which no bit is lost at 1 mV at typical.
