@@ -545,6 +545,8 @@ def trained(folder, corner, vdd, temp_c, header, netlist):
                          passed=("reset_word_clocks",))
     if run.failure is not None:
         raise SimulationError(run.failure)
+    if run.trained is None:
+        raise SimulationError("training on the model never became error-free, so the lane has no codes")
     lane = int(np.argmin([abs(each.skew) for each in run.model.lanes]))
     codes = {"eq": run.trained.eq[lane], "dsk": run.trained.dsk[lane], "qd": run.trained.qd, "iref_ua": IREF_UA}
     return run, lane, codes

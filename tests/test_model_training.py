@@ -35,3 +35,24 @@ def test_garbled_window_fails(tmp_path, text):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         training.output_window("typical", tmp_path / "absent.tab")
+
+
+def test_unreached_case_gives_a_failing_lower_bound():
+    text = ("case training starts at 0 ns\n"
+            "  check failed: training: no error-free user words within 2000 word clocks of reset\n"
+            "  check failed: wake: no error-free user words within 300 word clocks of reset\n")
+    assert training.lower_bounds(text) == {"reset_word_clocks": 2001, "wake_word_clocks": 301}
+
+
+def test_larger_wait_wins_in_either_order():
+    first = "  check failed: wake: no error-free user words within 300 word clocks of reset\n"
+    second = "  check failed: wake: no error-free user words within 900 word clocks of reset\n"
+    assert training.lower_bounds(first + second) == {"wake_word_clocks": 901}
+    assert training.lower_bounds(second + first) == {"wake_word_clocks": 901}
+
+
+def test_other_checks_give_no_bound():
+    text = ("  check failed: repair: no error-free user words within 2000 word clocks of reset\n"
+            "  check failed: training: 3 wrong user words marked valid after reset\n"
+            "case training fail: training: no error-free user words within 2000 word clocks of reset\n")
+    assert training.lower_bounds(text) == {}

@@ -61,3 +61,9 @@ so the instant follows the edges of the bench by more than the 8 ps that the
 row allows, and the steps resolve it to 25 ps. A closer figure needs the
 lane's own detector, its replica buffer with the dummies and the delay stage,
 swept in phase, for example with two clocks a few picoseconds a period apart.
+
+Once the lane started the channel's skin rungs at their DC current (note
+lane-line-start), the clean-clone CI run gave ``dll_pd_high_fraction`` 0.33,
+0.47 and 1.00 at typical, slow and fast, on trained ``qd`` 68, 60 and 46. The
+DLL dithers at typical and slow, and the fast corner, where half a code is
+about 5 ps, stays open as row ``lane_dll_dither_fast``.

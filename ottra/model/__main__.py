@@ -21,13 +21,11 @@ def main():
         return 1
     found, model, failure = run.found, run.model, run.failure
     seconds = sum(found.cpu_seconds.values())
-    logic = (run.figures, run.trained) if run.trained is not None else None
+    for name, value in run.figures.items():
+        print(f"{name} = {value}", flush=True)
 
-    if logic is not None:
-        figures, trained = logic
-        codes = trained.eq
-        for name, value in figures.items():
-            print(f"{name} = {value}", flush=True)
+    if run.trained is not None:
+        codes = run.trained.eq
     else:
         code, _ = bank.best_code(model)
         codes = [code] * tables.LANES

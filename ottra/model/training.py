@@ -12,6 +12,9 @@ LOGIC_CASES = "training,wake"
 LOGIC_SEED = 1
 PASSED = ("reset_word_clocks", "wake_word_clocks", "wake_code_changes")
 OUTPUT_WINDOWS = ROOT / "rtl" / "bench" / "output_windows.tab"
+UNREACHED = re.compile(r"^\s*check failed: (\w+): no error-free user words within (\d+) word clocks of reset",
+                       re.MULTILINE)
+BOUNDED = {"training": "reset_word_clocks", "wake": "wake_word_clocks"}
 
 
 def output_window(corner, path=OUTPUT_WINDOWS):
@@ -61,10 +64,34 @@ def run_logic(folder, table_folder, window, cases=LOGIC_CASES, passed=PASSED):
     figures = {}
     for name in passed:
         found = re.findall(rf"^{name} = (-?\d+)\s*$", text, re.MULTILINE)
-        if len(found) != 1:
+        if len(found) > 1:
             raise SimulationError(f"the logic bench printed {name} {len(found)} times; see logic.log")
-        figures[name] = int(found[0])
-    return figures, trained_codes(text)
+        if found:
+            figures[name] = int(found[0])
+
+    # Give a case that never became error-free its lower bound, which fails its row
+    bounded = []
+    for name, value in lower_bounds(text).items():
+        if name in passed and name not in figures:
+            figures[name] = value
+            bounded.append(name)
+            say(f"{name} is printed as {value}, a lower bound, because its case was not error-free "
+                f"within {value - 1} word clocks")
+    missing = [name for name in passed if name not in figures]
+    if missing:
+        say(f"the logic bench gave no {', '.join(missing)}; see logic.log")
+    trained = trained_codes(text) if not bounded and not missing else None
+    return figures, trained, bounded, missing
+
+
+def lower_bounds(text):
+    """One more than the word clocks that a case waited without becoming error-free, by the
+    figure that the case would have printed."""
+    bounds = {}
+    for case, limit in UNREACHED.findall(text):
+        if case in BOUNDED:
+            bounds[BOUNDED[case]] = max(bounds.get(BOUNDED[case], 0), int(limit) + 1)
+    return bounds
 
 
 def trained_codes(text):
@@ -92,6 +119,8 @@ class Training:
     figures: dict
     trained: object
     failure: str
+    bounded: tuple = ()
+    missing: tuple = ()
 
 
 def train(folder, corner, vdd, temp_c, header, netlist, cases=LOGIC_CASES, passed=PASSED):
@@ -121,7 +150,7 @@ def train(folder, corner, vdd, temp_c, header, netlist, cases=LOGIC_CASES, passe
 
     # Close the logic around the tables
     try:
-        figures, trained = run_logic(folder, table_folder, output_window(corner), cases, passed)
+        figures, trained, bounded, missing = run_logic(folder, table_folder, output_window(corner), cases, passed)
     except SimulationError as error:
         return Training(found, model, table_folder, {}, None, str(error))
-    return Training(found, model, table_folder, figures, trained, None)
+    return Training(found, model, table_folder, figures, trained, None, tuple(bounded), tuple(missing))
