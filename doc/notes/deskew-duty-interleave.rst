@@ -28,5 +28,5 @@ slow is 6.2 ps (bench ``deskew``).
 The quadrature line, driven by the edge clock buffer and loaded by the data
 clock buffer in bench ``deskew_qd``, still shows 24.1 ps at code 128 at slow
 (8.7 ps at typical, 5.7 ps at fast). About 10 ps of it is there at code 0 and
-does not appear in bench ``deskew``, whose driver and load are lighter. Its
-cause is not found yet.
+does not appear in bench ``deskew``, whose driver and load are lighter. It
+comes from the edge clock buffer's slow edges (note deskew-qd-duty-slow).
