@@ -247,9 +247,10 @@ reading and hand calculation.
      - The CI budget left out the faults and the drawn block's configuration.
      - medium
      - A CPU table with every bench and fault, faults aimed at short benches.
-     - ``.ci/run`` prints the CPU minutes of the whole run: 135.8 minutes
-       on the clean-clone run of this landing. The two faults rerun bench
-       ``driver`` (3 CPU s a corner) and bench ``reset`` (2 CPU s).
+     - ``.ci/run`` prints the CPU minutes of the whole run: 159.1 minutes
+       on the clean-clone run of this landing. The three faults rerun bench
+       ``driver`` (3 CPU s a corner), bench ``reset`` (2 CPU s) and bench
+       ``model`` (about 4 CPU minutes a corner), 656 s in all.
    * - 21
      - The transmit gearbox crossed from the word clock to the 250 MHz clock
        with neither a FIFO nor a synchroniser.
@@ -289,10 +290,13 @@ that shows it.
        receiver alone and ``vref_eq`` for the equaliser; the equaliser's
        high-pass bias comes from a unit current, not from the reference.
      - Bench ``vref_data`` (front end behind the channel, every aggressor
-       switching): ``vref`` moves 8.2 mV peak to peak, of which 1.6 to 1.7 mV
-       is not half of ``vddt`` (row ``vref_data_rail``, met). The lane row
-       ``lane_vref_pp`` (at most 5 mV) gives 11.1 to 11.4 mV, open, because ``vref``
-       follows half of ``vddt`` by design, as the pads do (fault 6).
+       switching): ``vref`` moved 8.2 mV peak to peak, because it follows half
+       of ``vddt`` by design, as the pads do (fault 6), and ``vddt`` moved
+       16 mV. ``vddt`` now has its own decoupling, ``rx_decap`` (note
+       vref-rail-decoupling), and the lane starts the channel's skin rungs
+       at their DC current (note lane-line-start). ``vref_data``: 2.97, 3.04
+       and 2.94 mV. Lane row ``lane_vref_pp``: 3.0, 2.9 and 3.6 mV at
+       typical, slow and fast, met.
    * - 24
      - The clock receiver switches 10 to 13 mV below ``vref``, about 26 ps of
        duty error with the channel's swing.
@@ -327,9 +331,13 @@ that shows it.
      - The replica's buffer carries a dummy of CKD's fan-out, and CKEB reaches
        the detector through one unloaded stage.
      - Bench ``deskew_qd`` with the lane's loads: CKD -2.2, -1.8 and -1.4 ps
-       from the ideal point; the replica is within 11.5 ps of the line. Lane:
-       ``ckd_from_eye_centre_ui`` -0.18, -0.27 and -0.14 UI and ``dll_pd_high_fraction``
-       1.0, 0.99 and 1.0 at typical, slow and fast.
+       from the ideal point; the replica is within 11.5 ps of the line. The
+       model's pulse now carries the lane's slicers and multiplexer, and its
+       detector instant is a rising input's (notes model-slicer-load and
+       model-detector-instant). Lane: ``ckd_from_eye_centre_ui`` -0.047,
+       -0.071 and -0.028 UI and ``dll_pd_high_fraction`` 0.32, 0.47 and 1.0
+       at typical, slow and fast. The fast corner stays open
+       (``lane_dll_dither_fast``).
    * - 27
      - Code-dependent duty error in the lines, 18.1 ps at slow.
      - medium
