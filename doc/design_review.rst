@@ -345,7 +345,9 @@ that shows it.
        more than one unit, and the stage's PMOS widened to 3.8 um.
      - Row ``deskew_duty`` at every corner: 3.5, 6.2 and 2.9 ps. The
        quadrature line with the lane's loads (row ``deskew_qd_duty``) gives
-       24.1 ps at slow, open.
+       24.0 ps at slow, open. Its cause is the edge clock buffer's slow
+       edges; a wider buffer met the row but moved the trained ``qd`` off
+       the lane's lock, and was withdrawn (note deskew-qd-duty-slow).
    * - 28
      - The equaliser's enable switch left 59 mV of compliance on ``iref``.
      - medium
