@@ -47,8 +47,9 @@ class Trained:
 
 
 def run_logic(folder, table_folder, window, cases=LOGIC_CASES, passed=PASSED):
-    """Run the logic bench's training and wake cases on the tables; returns its figures and
-    the trained codes."""
+    """Run the logic bench's training and wake cases on the tables; returns its figures, the
+    trained codes (None unless every figure was measured), the figures given as lower bounds
+    and the figures that are missing."""
     if not LOGIC_BENCH.is_file():
         raise SimulationError(f"{LOGIC_BENCH.relative_to(ROOT)} is not built (make logic-bench), so "
                               f"{', '.join(passed)} cannot be printed")
