@@ -588,6 +588,24 @@ def offset_deck(header, netlist):
     return "\n".join(lines) + "\n", vectors
 
 
+def stepped_flops(netlist, name, clock, steps, rising):
+    """A flop on `clock` for each step, its input stepping `steps` after the clock's edge."""
+    start, end = ("0", "{vdd}") if rising else ("{vdd}", "0")
+    lines = []
+    for index, offset in enumerate(steps):
+        moment = STEP_EDGE + offset
+        lines += [
+            *buffered_clock(f"{name}_d{index}", f"pwl(0 {start} {moment - EDGE / 2:.4e} {start} "
+                                                f"{moment + EDGE / 2:.4e} {end})"),
+            instance(f"x{name}{index}", "rx_dmx2", netlist,
+                     {"d": f"{name}_d{index}", "ck": clock, "q0": f"{name}_q{index}", "q1": f"{name}_r{index}",
+                      "vdd": "vdd", "vss": "0"}),
+            f"c{name}_q{index} {name}_q{index} 0 5f",
+            f"c{name}_r{index} {name}_r{index} 0 5f",
+        ]
+    return lines
+
+
 def sampler_deck(header, netlist):
     """The instants at which the slicer and the flop take their inputs."""
     clock, inverse = clock_wave(SAMPLER_STOP)
@@ -616,32 +634,12 @@ def sampler_deck(header, netlist):
             f"cslice_q{index} slice_q{index} 0 5f",
         ]
     lines += ["", "* flops, each with a falling step placed about the clock edge"]
-    for index, offset in enumerate(FLOP_STEPS):
-        moment = STEP_EDGE + offset
-        lines += [
-            *buffered_clock(f"flop_d{index}", f"pwl(0 {{vdd}} {moment - EDGE / 2:.4e} {{vdd}} "
-                                              f"{moment + EDGE / 2:.4e} 0)"),
-            instance(f"xflop{index}", "rx_dmx2", netlist,
-                     {"d": f"flop_d{index}", "ck": "ck", "q0": f"flop_q{index}", "q1": f"flop_r{index}",
-                      "vdd": "vdd", "vss": "0"}),
-            f"cflop_q{index} flop_q{index} 0 5f",
-            f"cflop_r{index} flop_r{index} 0 5f",
-        ]
+    lines += stepped_flops(netlist, "flop", "ck", FLOP_STEPS, rising=False)
 
     # The phase detector's flop takes CKEB as it rises, and a rising input is taken
     # up to 40 ps later than a falling one, so it gets its own rising steps.
     lines += ["", "* detector flops, each with a rising step placed about the clock edge"]
-    for index, offset in enumerate(DETECTOR_STEPS):
-        moment = STEP_EDGE + offset
-        lines += [
-            *buffered_clock(f"detector_d{index}", f"pwl(0 0 {moment - EDGE / 2:.4e} 0 "
-                                                  f"{moment + EDGE / 2:.4e} {{vdd}})"),
-            instance(f"xdetector{index}", "rx_dmx2", netlist,
-                     {"d": f"detector_d{index}", "ck": "ck_detector", "q0": f"detector_q{index}",
-                      "q1": f"detector_r{index}", "vdd": "vdd", "vss": "0"}),
-            f"cdetector_q{index} detector_q{index} 0 5f",
-            f"cdetector_r{index} detector_r{index} 0 5f",
-        ]
+    lines += stepped_flops(netlist, "detector", "ck_detector", DETECTOR_STEPS, rising=True)
     vectors = ["v(ck)", "v(ck_detector)",
                *(f"v(step{index}_p,step{index}_n)" for index in range(len(SLICER_STEPS))),
                *(f"v(slice_q{index})" for index in range(len(SLICER_STEPS))),
