@@ -207,7 +207,7 @@ def deck(plan, header, netlist, receiver=None, stop=None, initial=None, vectors=
         f"xch_clk agg_a2 tx_clk agg_b2 far_a2 pad_clk far_b2 0 channel3 {rungs}",
     ]
     for index, node in enumerate(["far_a1", "far_b1", "far_a2", "far_b2"]):
-        lines.append(f"rterm_n{index} {node} vddt 50")
+        lines.append(f"rterm_n{index} {node} vddt {TERMINATION_OHM:g}")
     neighbours = ["agg_a1", "agg_b1", "agg_a2", "agg_b2"]
     lines.append("")
     lines.append("* bank drivers: four neighbours and twelve lanes on the shared rails, PRBS15")
@@ -217,7 +217,7 @@ def deck(plan, header, netlist, receiver=None, stop=None, initial=None, vectors=
             lines.append(aggressor(f"n{index}", neighbours[index], bits, plan))
         else:
             lines.append(aggressor(f"o{index}", f"pad_o{index}", bits, plan))
-            lines.append(f"rterm_o{index} pad_o{index} vddt 50")
+            lines.append(f"rterm_o{index} pad_o{index} vddt {TERMINATION_OHM:g}")
     lines += [
         "",
         "* victim receiver",
