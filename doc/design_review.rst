@@ -247,10 +247,10 @@ reading and hand calculation.
      - The CI budget left out the faults and the drawn block's configuration.
      - medium
      - A CPU table with every bench and fault, faults aimed at short benches.
-     - ``.ci/run`` prints the CPU minutes of the whole run: 159.1 minutes
+     - ``.ci/run`` prints the CPU minutes of the whole run: 154.3 minutes
        on the clean-clone run of this landing. The three faults rerun bench
        ``driver`` (3 CPU s a corner), bench ``reset`` (2 CPU s) and bench
-       ``model`` (about 4 CPU minutes a corner), 656 s in all.
+       ``model`` (about 3 CPU minutes a corner), 542 s in all.
    * - 21
      - The transmit gearbox crossed from the word clock to the 250 MHz clock
        with neither a FIFO nor a synchroniser.

@@ -56,7 +56,7 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 | `vref` peak to peak, PRBS7 on the data line, every aggressor switching | 2.97, 3.04 and 2.94 mV, and 1.21, 1.27 and 1.28 mV less half of `vddt`, at typical, slow and fast | at most 5 mV (own rows) | bench `vref_data` |
 | Peak impedance of `vddt`, 17 `rx_decap` units against the package | 72.7 mohm at 163 MHz, 30.8 mohm at 1 GHz, at typical | at most 80 (own row) | bench `vddt_rail` |
 | Equaliser rejection of `vddt` | 26.0, 22.5 and 22.0 dB at typical, slow and fast | at least 20 (own row) | bench `eq_supply` |
-| CPU time of the whole CI | 159.1 CPU minutes | near 160 | `.ci/run` on a clean clone |
+| CPU time of the whole CI | 154.3 CPU minutes | near 160 | `.ci/run` on a clean clone |
 
 ![Combiner output of the transistor lane at typical, with the CKD sampling instants](doc/plots/lane_eye_typical.png)
 
