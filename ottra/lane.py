@@ -524,8 +524,8 @@ def figures(plan, waves, sent):
         "frame_slip_even_bits": compared.slips[0],
         "frame_slip_odd_bits": compared.slips[1],
         "energy_pj_per_bit": joules / ((stop - start) / UI) * 1e12,
-        "eye_height_schematic_mv": found.height * 1e3,
-        "eye_width_schematic_ui": found.width_ui,
+        "eye_height_mv": found.height * 1e3,
+        "eye_width_ui": found.width_ui,
         "eye_phase_ui": found.phase_ui,
         "eye_first_bit": found.latency,
         "eye_bits": eye_bits,
@@ -617,7 +617,7 @@ def main():
     try:
         results = figures(plan, read_waves(folder / "lane.txt", VECTORS), sent)
         model_height, results["model_eye_error_pct"] = model_eye_error(
-            run.table_folder, codes["eq"], sent, results["eye_height_schematic_mv"] / 1e3,
+            run.table_folder, codes["eq"], sent, results["eye_height_mv"] / 1e3,
             results["eye_first_bit"], results["eye_bits"])
     except (measure.MeasurementError, bank.eye.EyeError) as error:
         print(f"lane: {error}", flush=True)

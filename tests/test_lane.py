@@ -143,8 +143,8 @@ def test_figures_of_a_clean_run():
     assert (found["frame_order"], found["frame_slip_even_bits"], found["frame_slip_odd_bits"]) == (0, 0, 0)
     assert found["latency_ui"] == 16
     assert found["energy_pj_per_bit"] == pytest.approx(6.0, rel=1e-6)
-    assert found["eye_height_schematic_mv"] == pytest.approx(200, abs=2)
-    assert found["eye_width_schematic_ui"] == pytest.approx(0.97, abs=0.03)
+    assert found["eye_height_mv"] == pytest.approx(200, abs=2)
+    assert found["eye_width_ui"] == pytest.approx(0.97, abs=0.03)
     assert found["eye_phase_ui"] == pytest.approx(0.5, abs=0.03)
     assert (found["eye_first_bit"], found["eye_bits"]) == (PLAN.startup_bits - LATENCY_UI, PLAN.compared_bits + 5)
     assert found["ckd_from_eye_centre_ui"] == pytest.approx(0.2, abs=0.03)
