@@ -9,7 +9,7 @@ JOBS ?= $(shell nproc)
 
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists channel setup test lane lane-cost eq-codes demux-sweep logic-bench logic-model-test signoff clean
+.PHONY: all netlists channel setup test lane lane-cost eq-codes demux-sweep logic-bench logic-model-test signoff clean layout layout-png
 
 all: netlists channel
 
@@ -122,6 +122,16 @@ model-tables: | .venv
 
 model-plots: | .venv
 	$(PYTHON) -m ottra.model.plots --corner slow doc/plots
+
+# Equaliser layout; Magic leaves EXTBlock off its rppd, so it is added to the GDS afterwards
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(BUILD)/netlist/rx_eq.spice
+	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/rx_eq.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx_eq.tcl < /dev/null
+	@test -s $(BUILD)/layout/rx_eq.gds || { echo "layout: magic wrote no GDS"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/rx_eq.gds
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,563 @@
+# Equaliser layout
+
+set root [pwd]
+set out [file join $root build layout]
+file mkdir $out
+units microns
+drc off
+
+# Round to the 5 nm grid
+proc g {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [g [expr {min($x1, $x2)}]] [g [expr {min($y1, $y2)}]] \
+        [g [expr {max($x1, $x2)}]] [g [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hwire {layer y x1 x2 {width 0.26}} {
+    rect $layer $x1 [expr {$y - $width / 2}] $x2 [expr {$y + $width / 2}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
+}
+
+# Vias are painted last, so that no later wire can cover a cut
+set vias {}
+proc via {cut x y {size 0.2}} {
+    global vias
+    lappend vias [list $cut $x $y $size]
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Vertical tracks on metal3 and buses on metal4, painted at the end from the points they collect
+set tracks [dict create]
+proc track {net x y} {
+    global tracks
+    dict lappend tracks "$net [g $x]" $y
+}
+
+set buses [dict create]
+set bus_y [dict create]
+proc bus {net x} {
+    global buses bus_y
+    set y [dict get $bus_y $net]
+    dict lappend buses $net $x
+    track $net $x $y
+    via via3 $x $y
+}
+
+# Make the device cells
+set cells [dict create]
+dict set cells pair [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 m 1 botc 0]
+dict set cells tail [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 1 nf 1 m 1 botc 0]
+# The narrow inverter device needs its gate contact 0.18 um further out, or its contacts and vias crowd the gate's
+dict set cells ninv [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.3 l 0.13 nf 1 m 1 botc 0 gate_to_polycont 0.40]
+dict set cells pinv [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.6 l 0.13 nf 1 m 1 botc 0]
+dict set cells res_unit [magic::gencell_makecell sg13g2::rppd w 0.5 l 15.5 m 1 bar 0 guard 0]
+dict set cells res_fixed [magic::gencell_makecell sg13g2::rppd w 0.5 l 3.65 m 1 bar 0 guard 0]
+dict set cells res_load [magic::gencell_makecell sg13g2::rppd w 1 l 7.55 m 1 bar 0 guard 0]
+dict set cells res_hp [magic::gencell_makecell sg13g2::rppd w 1 l 3.5 m 1 bar 0 guard 0]
+dict set cells res_bias [magic::gencell_makecell sg13g2::rppd w 0.5 l 14.5 m 1 bar 0 guard 0]
+dict set cells cap_hp [magic::gencell_makecell sg13g2::cap_cmim w 5.75 l 5.75 nx 2 ny 2]
+dict set cells cap_ref [magic::gencell_makecell sg13g2::cap_cmim w 5.75 l 5.75 nx 2 ny 1]
+dict set cells cap_bias [magic::gencell_makecell sg13g2::cap_cmim w 18 l 18 nx 1 ny 1]
+
+# Terminal offsets from a device's origin: source and drain x, drain and source y, gate y
+set sd_x [dict create pair 0.255 tail 0.69 ninv 0.255 pinv 0.255]
+set gate_y [dict create pair 0.625 tail 0.625 ninv 0.365 pinv 0.425]
+set gate_width [dict create pair 0.2 tail 0.78 ninv 0.2 pinv 0.2]
+set sd_y -0.095
+set gate_rise 0.35
+
+load rx_eq
+box values 0 0 0 0
+
+set instance_count 0
+proc place {kind x y {flip 0}} {
+    global cells instance_count
+    incr instance_count
+    set orient [expr {$flip ? "h" : "0"}]
+    getcell [dict get $cells $kind] $orient child 0 0 parent [g $x] [g $y]
+    identify "x$instance_count"
+}
+
+# Place a MOS and run its terminals sideways to their tracks; a flipped one has its drain on the right
+proc mos {kind x y drain gate source {flip 0}} {
+    global sd_x gate_y sd_y gate_width
+    place $kind $x $y $flip
+    set offset [dict get $sd_x $kind]
+    set side [expr {$flip ? 1 : -1}]
+    set terminal_y [expr {$y + $sd_y}]
+    terminal $drain [expr {$x + $side * $offset}] $terminal_y
+    terminal $source [expr {$x - $side * $offset}] $terminal_y
+    gate_exit $x [expr {$y + [dict get $gate_y $kind]}] $gate [dict get $gate_width $kind]
+
+    # Widen the narrow device's metal1 pads to the minimum area
+    if {$kind eq "ninv"} {
+        foreach pad_x [list [expr {$x - $offset}] [expr {$x + $offset}]] {
+            rect m1 [expr {$pad_x - 0.15}] [expr {$terminal_y - 0.26}] [expr {$pad_x + 0.15}] [expr {$terminal_y + 0.105}]
+        }
+    }
+}
+
+proc terminal {target pad_x y} {
+    lassign $target net track_x
+    set reach [expr {$track_x < $pad_x ? -0.15 : 0.15}]
+    hwire m2 $y $pad_x [expr {$track_x + $reach}]
+    track $net $track_x $y
+    via via2 $track_x $y
+}
+
+proc gate_exit {x y gate width} {
+    global gate_rise
+    lassign $gate net track_x
+    set exit_y [expr {$y + $gate_rise}]
+    vwire m2 $x $y [expr {$exit_y + 0.13}] $width
+    if {$track_x < $x} {
+        hwire m2 $exit_y [expr {$track_x - 0.15}] [expr {$x + 0.1}]
+    } else {
+        hwire m2 $exit_y [expr {$x - 0.1}] [expr {$track_x + 0.15}]
+    }
+    track $net $track_x $exit_y
+    via via2 $track_x $exit_y
+}
+
+# Tie every terminal of a dummy MOS to vss
+proc dummy_mos {kind x y vss_x} {
+    global sd_x gate_y sd_y
+    place $kind $x $y
+    set reach [expr {[dict get $sd_x $kind] + 0.1}]
+    set top [expr {$y + [dict get $gate_y $kind] + 0.15}]
+    rect m2 [expr {$x - $reach}] [expr {$y + $sd_y - 0.13}] [expr {$x + $reach}] $top
+    hwire m2 [expr {$y + $sd_y}] $x [expr {$vss_x + 0.15}]
+    track vss $vss_x [expr {$y + $sd_y}]
+    via via2 $vss_x [expr {$y + $sd_y}]
+}
+
+# Resistor ends sit half the length plus 0.28 um from the centre
+proc res_ends {kind y} {
+    set length [dict get {res_unit 15.5 res_fixed 3.65 res_load 7.55 res_hp 3.5 res_bias 14.5} $kind]
+    set half [expr {$length / 2 + 0.28}]
+    return [list [expr {$y + $half}] [expr {$y - $half}]]
+}
+
+# Place a resistor; its end pads get more metal2, because the generator's alone are under the minimum area
+proc resistor {kind x y} {
+    place $kind $x $y
+    set half [expr {[dict get {res_unit 0.5 res_fixed 0.5 res_load 1.0 res_hp 1.0 res_bias 0.5} $kind] / 2 - 0.07}]
+    foreach end [res_ends $kind $y] {
+        rect m2 [expr {$x - $half}] [expr {$end - 0.25}] [expr {$x + $half}] [expr {$end + 0.25}]
+    }
+}
+
+# Floorplan of the row
+set column_width 13.5
+set columns {dummy 13 11 9 7 5 3 1 fixed0 fixed1 0 fixed2 fixed3 2 4 6 8 10 12 14 dummy}
+set row_width [expr {[llength $columns] * $column_width}]
+set left_slots {outn outp in vref hp hp_ref iref t t_b unit hp_bias}
+set device_x 7.0
+set res_slots {8.3 9.4 10.5 11.6}
+set vss_slot 12.3
+set vdd_slot 12.9
+
+# Heights of the strips, bands and buses
+set tie_bottom 0.6
+set band [dict create tail1 4.2 tail2 6.4 switch1 8.6 switch2 10.8 ninv 13.0 pinv 16.6 \
+    pair1 37.0 pair2 39.2 pair3 41.4 pair4 43.6]
+set ntap_y 15.1
+set well_bottom 14.2
+set well_top 18.0
+set res_y 27.2
+set bus_y [dict create iref 1.8 hp_bias 2.4 tail_fixed 3.0 vdd 3.6 \
+    outn 45.4 outp 46.0 hp 46.8 hp_ref 47.4 in 48.2 vref 48.8 \
+    source_fixed_in 49.6 source_fixed_ref 50.2]
+set tie_top 51.4
+
+# Side blocks and the ring around everything
+set side_width 44.0
+set ring_left [expr {-$side_width}]
+set ring_right [expr {$row_width + $side_width}]
+
+proc slot {column_x name} {
+    global left_slots
+    set index [lsearch -exact $left_slots $name]
+    return [expr {$column_x + 0.4 + $index * 0.55}]
+}
+
+# Join a track to the metal1 tie strip below it
+proc tie_down {net x y} {
+    track $net $x $y
+    rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    via via1 $x $y
+    via via2 $x $y
+}
+
+# Draw one DAC unit column
+proc unit_column {column_x code} {
+    global band device_x res_slots vss_slot vdd_slot res_y ntap_y tie_bottom tie_top
+    set x [expr {$column_x + $device_x}]
+    foreach {r0 r1 r2 r3} [lmap slot $res_slots {expr {$column_x + $slot}}] {}
+    set vss [expr {$column_x + $vss_slot}]
+    set vdd [expr {$column_x + $vdd_slot}]
+    set code_net "t\[$code\]"
+    set tail_direct "tail_direct_$code"
+    set tail_peak "tail_peak_$code"
+    set unit "unit_$code"
+    set t_b "t_b$code"
+
+    # Tail and steering switches
+    foreach name {tail1 tail2} {
+        mos tail $x [dict get $band $name] [list $unit [slot $column_x unit]] \
+            [list iref [slot $column_x iref]] [list vss $vss]
+    }
+    mos pair $x [dict get $band switch1] [list $tail_peak $r2] \
+        [list $code_net [slot $column_x t]] [list $unit [slot $column_x unit]] 1
+    mos pair $x [dict get $band switch2] [list $tail_direct $r0] \
+        [list $t_b [slot $column_x t_b]] [list $unit [slot $column_x unit]] 1
+
+    # Inverter for the complement
+    mos ninv $x [dict get $band ninv] [list $t_b [slot $column_x t_b]] \
+        [list $code_net [slot $column_x t]] [list vss $vss]
+    mos pinv $x [dict get $band pinv] [list $t_b [slot $column_x t_b]] \
+        [list $code_net [slot $column_x t]] [list vdd $vdd]
+    tie_down vdd $vdd $ntap_y
+    bus vdd $vdd
+
+    # Code input runs to the bottom edge for its port
+    track $code_net [slot $column_x t] 0.3
+
+    # Degeneration resistors, sources on top
+    foreach slot_x [list $r0 $r1 $r2 $r3] net [list source_direct_in_$code source_direct_ref_$code \
+            source_peak_in_$code source_peak_ref_$code] {
+        resistor res_unit $slot_x $res_y
+        lassign [res_ends res_unit $res_y] top bottom
+        track $net $slot_x $top
+        via via2 $slot_x $top
+    }
+    lassign [res_ends res_unit $res_y] top bottom
+    hwire m2 $bottom $r0 $r1
+    track $tail_direct $r0 $bottom
+    via via2 $r0 $bottom
+    hwire m2 $bottom $r2 $r3
+    track $tail_peak $r2 $bottom
+    via via2 $r2 $bottom
+
+    # Direct and high-pass pairs
+    mos pair $x [dict get $band pair1] [list outn [slot $column_x outn]] \
+        [list in [slot $column_x in]] [list source_direct_in_$code $r0]
+    mos pair $x [dict get $band pair2] [list outp [slot $column_x outp]] \
+        [list vref [slot $column_x vref]] [list source_direct_ref_$code $r1]
+    mos pair $x [dict get $band pair3] [list outn [slot $column_x outn]] \
+        [list hp [slot $column_x hp]] [list source_peak_in_$code $r2]
+    mos pair $x [dict get $band pair4] [list outp [slot $column_x outp]] \
+        [list hp_ref [slot $column_x hp_ref]] [list source_peak_ref_$code $r3]
+    foreach net {outn outp in vref hp hp_ref iref} {
+        bus $net [slot $column_x $net]
+    }
+
+    # Substrate ties at both ends
+    tie_down vss $vss $tie_bottom
+    tie_down vss $vss $tie_top
+}
+
+# Draw one column of the fixed direct path, with its share of the mirror
+proc fixed_column {column_x bias resistor} {
+    global band device_x res_slots vss_slot res_y tie_bottom tie_top
+    set x [expr {$column_x + $device_x}]
+    foreach {r0 r1 r2 r3} [lmap slot $res_slots {expr {$column_x + $slot}}] {}
+    set vss [expr {$column_x + $vss_slot}]
+
+    # Tails of the fixed path
+    foreach name {tail1 tail2} {
+        mos tail $x [dict get $band $name] [list tail_fixed [slot $column_x unit]] \
+            [list iref [slot $column_x iref]] [list vss $vss]
+    }
+    bus tail_fixed [slot $column_x unit]
+
+    # Mirror fingers in the switch bands
+    foreach name {switch1 switch2} device $bias {
+        switch $device {
+            diode {
+                mos tail $x [dict get $band $name] [list iref [slot $column_x iref]] \
+                    [list iref [slot $column_x iref]] [list vss $vss]
+            }
+            bias {
+                mos tail $x [dict get $band $name] [list hp_bias [slot $column_x hp_bias]] \
+                    [list iref [slot $column_x iref]] [list vss $vss]
+                bus hp_bias [slot $column_x hp_bias]
+            }
+        }
+    }
+
+    # Pair of the fixed path
+    mos pair $x [dict get $band pair1] [list outn [slot $column_x outn]] \
+        [list in [slot $column_x in]] [list source_fixed_in $r0]
+    mos pair $x [dict get $band pair2] [list outp [slot $column_x outp]] \
+        [list vref [slot $column_x vref]] [list source_fixed_ref $r1]
+    bus source_fixed_in $r0
+    bus source_fixed_ref $r1
+    foreach net {outn outp in vref iref} {
+        bus $net [slot $column_x $net]
+    }
+
+    # Its quarter-length degeneration, top end level with the unit resistors
+    if {$resistor ne ""} {
+        lassign [res_ends res_unit $res_y] unit_top
+        set centre [expr {$unit_top - [lindex [res_ends res_fixed 0] 0]}]
+        lassign [res_ends res_fixed $centre] top bottom
+        set slot_x [expr {$resistor eq "in" ? $r0 : $r1}]
+        resistor res_fixed $slot_x $centre
+        track source_fixed_$resistor $slot_x $top
+        via via2 $slot_x $top
+        track tail_fixed $slot_x $bottom
+        via via2 $slot_x $bottom
+        bus tail_fixed $slot_x
+    }
+
+    tie_down vss $vss $tie_bottom
+    tie_down vss $vss $tie_top
+}
+
+# Draw an end column of dummies tied to vss
+proc dummy_column {column_x} {
+    global band device_x res_slots vss_slot res_y tie_bottom tie_top
+    set x [expr {$column_x + $device_x}]
+    set vss [expr {$column_x + $vss_slot}]
+    foreach name {tail1 tail2} {
+        dummy_mos tail $x [dict get $band $name] $vss
+    }
+    foreach name {switch1 switch2 pair1 pair2 pair3 pair4} {
+        dummy_mos pair $x [dict get $band $name] $vss
+    }
+    dummy_mos ninv $x [dict get $band ninv] $vss
+    foreach pad_x [list [expr {$x - 0.255}] [expr {$x + 0.255}]] {
+        set pad_y [expr {[dict get $band ninv] - 0.095}]
+        rect m1 [expr {$pad_x - 0.15}] [expr {$pad_y - 0.26}] [expr {$pad_x + 0.15}] [expr {$pad_y + 0.105}]
+    }
+    foreach slot $res_slots {
+        resistor res_unit [expr {$column_x + $slot}] $res_y
+    }
+    foreach end [res_ends res_unit $res_y] {
+        hwire m2 $end [expr {$column_x + [lindex $res_slots 0]}] [expr {$vss + 0.15}]
+        track vss $vss $end
+        via via2 $vss $end
+    }
+    tie_down vss $vss $tie_bottom
+    tie_down vss $vss $tie_top
+}
+
+# Place the row
+set index 0
+foreach column $columns {
+    set column_x [expr {$index * $column_width}]
+    switch -glob $column {
+        dummy { dummy_column $column_x }
+        fixed0 { fixed_column $column_x {diode diode} "" }
+        fixed1 { fixed_column $column_x {bias diode} in }
+        fixed2 { fixed_column $column_x {diode bias} ref }
+        fixed3 { fixed_column $column_x {diode none} "" }
+        default { unit_column $column_x $column }
+    }
+    incr index
+}
+
+# Run a side resistor's ends to their buses, one up and one down, or both down through a jog
+proc side_resistor {kind x y upper lower {jog 0}} {
+    global bus_y
+    resistor $kind $x $y
+    lassign [res_ends $kind $y] top bottom
+    if {$jog == 0} {
+        track $upper $x $top
+        via via2 $x $top
+        bus $upper $x
+    } else {
+        set jog_x [expr {$x + $jog}]
+        hwire m2 $top $x [expr {$jog_x + 0.15 * ($jog > 0 ? 1 : -1)}]
+        track $upper $jog_x $top
+        via via2 $jog_x $top
+        bus $upper $jog_x
+    }
+    track $lower $x $bottom
+    via via2 $x $bottom
+    bus $lower $x
+}
+
+# Bring a cap's bottom plate out on metal5 and its top plate on TopMetal1, each down to metal4
+proc cap_block {kind x y top_net bottom_net side} {
+    global cells
+    place $kind $x $y
+    select cell x$::instance_count
+    lassign [box values] x1 y1 x2 y2
+    delete
+    set x [expr {2 * $x - ($x1 + $x2) / 2}]
+    set y [expr {2 * $y - ($y1 + $y2) / 2}]
+    place $kind $x $y
+    select cell x$::instance_count
+    lassign [box values] x1 y1 x2 y2
+    set outer [expr {$side < 0 ? $x1 : $x2}]
+    set inner [expr {$side < 0 ? $x2 : $x1}]
+    set y [expr {$y1 + ($kind eq "cap_bias" ? 9.6 : 3.475)}]
+
+    # Join the generator's array units across the middle, which it ties only in columns
+    if {$kind ne "cap_bias"} {
+        set middle [expr {($x1 + $x2) / 2}]
+        for {set row_y $y} {$row_y < $y2} {set row_y [expr {$row_y + 7.55}]} {
+            rect m5 [expr {$middle - 1.0}] [expr {$row_y - 0.5}] [expr {$middle + 1.0}] [expr {$row_y + 0.5}]
+            rect m6 [expr {$middle - 3.0}] [expr {$row_y - 1.0}] [expr {$middle + 3.0}] [expr {$row_y + 1.0}]
+        }
+    }
+
+    # Bottom plate tab on the outer side
+    set bottom_x [expr {$outer + 1.5 * $side}]
+    rect m5 $outer [expr {$y - 0.5}] [expr {$outer + 2.0 * $side}] [expr {$y + 0.5}]
+    set points [list $bottom_net $bottom_x $y]
+
+    # Top plate tab on the inner side; TopVia1 keeps 1.5 um from the plate
+    set pad_x [expr {$inner - 2.0 * $side}]
+    set top_x [expr {$inner - 3.1 * $side}]
+    rect m6 [expr {$inner + 3.0 * $side}] [expr {$y - 1.0}] [expr {$inner - 2.8 * $side}] [expr {$y + 1.0}]
+    rect m5 [expr {$inner - 1.5 * $side}] [expr {$y - 0.5}] [expr {$inner - 3.5 * $side}] [expr {$y + 0.5}]
+    via via5 $pad_x $y 0.62
+    lappend points $top_net $top_x $y
+    return $points
+}
+
+# Drop a plate tab to metal4 and on to its bus
+proc plate_to_bus {net x y} {
+    square m4 $x $y 0.4
+    via via4 $x $y
+    track $net $x $y
+    via via3 $x $y
+    bus $net $x
+}
+
+# Left side: the in and hp path
+set centre_x [expr {-20.0}]
+foreach {net x y} [cap_block cap_bias $centre_x 12.2 vdd hp_bias -1] {
+    plate_to_bus $net $x $y
+}
+foreach {net x y} [cap_block cap_hp $centre_x 31.0 hp in -1] {
+    plate_to_bus $net $x $y
+}
+side_resistor res_load -36.5 $res_y outn vdd
+side_resistor res_hp -38.5 $res_y hp hp_bias
+side_resistor res_bias -41.0 $res_y vdd hp_bias 1.0
+
+# Right side: the vref and hp_ref path, mirrored
+set centre_x [expr {$row_width + 20.0}]
+foreach {net x y} [cap_block cap_bias $centre_x 12.2 vdd hp_bias 1] {
+    plate_to_bus $net $x $y
+}
+set vddt_point {}
+foreach {net x y} [cap_block cap_ref $centre_x 27.5 hp_ref vddt 1] {
+    if {$net eq "vddt"} {
+        set vddt_point [list $x $y]
+    } else {
+        plate_to_bus $net $x $y
+    }
+}
+foreach {net x y} [cap_block cap_ref $centre_x 36.0 hp_ref vss 1] {
+    if {$net eq "vss"} {
+        square m4 $x $y 0.4
+        via via4 $x $y
+        track vss $x $y
+        via via3 $x $y
+        tie_down vss $x $tie_bottom
+    } else {
+        plate_to_bus $net $x $y
+    }
+}
+side_resistor res_load [expr {$row_width + 36.5}] $res_y outp vdd
+side_resistor res_hp [expr {$row_width + 38.5}] $res_y hp_ref hp_bias
+
+# Substrate tie ring
+proc tie_strip {x1 y1 x2 y2} {
+    rect psd $x1 $y1 $x2 $y2
+    rect m1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+}
+set ring_bottom [expr {$tie_bottom - 0.4}]
+set ring_top [expr {$tie_top + 0.4}]
+tie_strip $ring_left $ring_bottom $ring_right [expr {$tie_bottom + 0.4}]
+tie_strip $ring_left [expr {$tie_top - 0.4}] $ring_right $ring_top
+tie_strip $ring_left $ring_bottom [expr {$ring_left + 0.8}] $ring_top
+tie_strip [expr {$ring_right - 0.8}] $ring_bottom $ring_right $ring_top
+
+# N-well strip and its tie for the inverters
+rect nwell 0 $well_bottom $row_width $well_top
+rect nsd 0.4 [expr {$ntap_y - 0.3}] [expr {$row_width - 0.4}] [expr {$ntap_y + 0.3}]
+rect m1 0.5 [expr {$ntap_y - 0.2}] [expr {$row_width - 0.5}] [expr {$ntap_y + 0.2}]
+rect nsc 0.55 [expr {$ntap_y - 0.15}] [expr {$row_width - 0.55}] [expr {$ntap_y + 0.15}]
+
+# Paint the tracks, refusing two nets on one line
+set spans [dict create]
+dict for {key points} $tracks {
+    lassign $key net x
+    set low [expr {[tcl::mathfunc::min {*}$points] - 0.15}]
+    set high [expr {[tcl::mathfunc::max {*}$points] + 0.15}]
+    if {[dict exists $spans $x]} {
+        foreach {other other_low other_high} [dict get $spans $x] {
+            if {$low < $other_high + 0.3 && $high > $other_low - 0.3} {
+                error "tracks $net and $other overlap at x = $x"
+            }
+        }
+    }
+    dict lappend spans $x $net $low $high
+    vwire m3 $x $low $high
+}
+
+# Paint the buses
+dict for {net points} $buses {
+    set y [dict get $bus_y $net]
+    hwire m4 $y [expr {[tcl::mathfunc::min {*}$points] - 0.15}] \
+        [expr {[tcl::mathfunc::max {*}$points] + 0.15}] 0.3
+}
+
+# Paint the vias
+foreach item $vias {
+    lassign $item cut x y size
+    square $cut $x $y $size
+}
+
+# Label the ports on metal, in the schematic's order
+set port_index 0
+proc port_label {name layer x y} {
+    global port_index
+    incr port_index
+    box values [g $x] [g $y] [g $x] [g $y]
+    label $name center $layer
+    port make $port_index
+}
+
+set bus_start [expr {$ring_left + 2.0}]
+port_label in m4 [tcl::mathfunc::min {*}[dict get $buses in]] [dict get $bus_y in]
+port_label vref m4 [tcl::mathfunc::max {*}[dict get $buses vref]] [dict get $bus_y vref]
+for {set code 14} {$code >= 0} {incr code -1} {
+    set column_x [expr {[lsearch -exact $columns $code] * $column_width}]
+    port_label "t\[$code\]" m3 [slot $column_x t] 0.3
+}
+port_label iref m4 [tcl::mathfunc::min {*}[dict get $buses iref]] [dict get $bus_y iref]
+port_label outp m4 [tcl::mathfunc::max {*}[dict get $buses outp]] [dict get $bus_y outp]
+port_label outn m4 [tcl::mathfunc::min {*}[dict get $buses outn]] [dict get $bus_y outn]
+port_label vdd m4 [tcl::mathfunc::min {*}[dict get $buses vdd]] [dict get $bus_y vdd]
+port_label vddt m5 {*}$vddt_point
+port_label vss m1 [expr {$ring_left + 0.4}] $tie_bottom
+
+# Write the views
+cd $out
+foreach cell [concat [dict values $cells] rx_eq] {
+    load $cell
+    save $cell
+}
+gds write rx_eq.gds
+cd $root
+puts "rx_eq: [llength $vias] vias, $instance_count devices, written to $out"
+quit -noprompt
