@@ -133,5 +133,8 @@ layout: $(BUILD)/netlist/rx_eq.spice
 	@test -s $(BUILD)/layout/rx_eq.gds || { echo "layout: magic wrote no GDS"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/rx_eq.gds
 
+layout-png: layout
+	klayout -zz -r layout/rx_eq_png.py -rd gds=$(BUILD)/layout/rx_eq.gds -rd png=doc/plots/rx_eq_layout.png
+
 clean:
 	rm -rf $(BUILD)

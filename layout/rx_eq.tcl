@@ -162,13 +162,16 @@ proc resistor {kind x y} {
 set column_width 13.5
 set columns {dummy 13 11 9 7 5 3 1 fixed0 fixed1 0 fixed2 fixed3 2 4 6 8 10 12 14 dummy}
 set row_width [expr {[llength $columns] * $column_width}]
-set left_slots {outn outp in vref hp hp_ref iref t t_b unit hp_bias}
+# Track offsets in a column: the signal tracks above the resistors are 1.1 um apart, the bias and code tracks below 0.55 um.
+# Each output runs beside the other side's gate net, never beside its own input, whose coupling would cancel gain.
+set left_slots [dict create outn 0.4 vref 1.5 hp_ref 2.6 hp 3.7 in 4.8 outp 5.9 \
+    iref 2.05 t 2.6 t_b 3.15 unit 3.7 hp_bias 4.25]
 set device_x 7.0
 set res_slots {8.3 9.4 10.5 11.6}
 set vss_slot 12.3
 set vdd_slot 12.9
 
-# Heights of the strips, bands and buses
+# Heights of the strips, bands and buses; the signal buses are 1 um apart and ordered as the tracks
 set tie_bottom 0.6
 set band [dict create tail1 4.2 tail2 6.4 switch1 8.6 switch2 10.8 ninv 13.0 pinv 16.6 \
     pair1 37.0 pair2 39.2 pair3 41.4 pair4 43.6]
@@ -177,9 +180,9 @@ set well_bottom 14.2
 set well_top 18.0
 set res_y 27.2
 set bus_y [dict create iref 1.8 hp_bias 2.4 tail_fixed 3.0 vdd 3.6 \
-    outn 45.4 outp 46.0 hp 46.8 hp_ref 47.4 in 48.2 vref 48.8 \
-    source_fixed_in 49.6 source_fixed_ref 50.2]
-set tie_top 51.4
+    outn 45.4 vref 46.4 hp_ref 47.4 source_fixed_ref 48.4 source_fixed_in 49.4 \
+    hp 50.4 in 51.4 outp 52.4]
+set tie_top 53.6
 
 # Side blocks and the ring around everything
 set side_width 44.0
@@ -188,8 +191,7 @@ set ring_right [expr {$row_width + $side_width}]
 
 proc slot {column_x name} {
     global left_slots
-    set index [lsearch -exact $left_slots $name]
-    return [expr {$column_x + 0.4 + $index * 0.55}]
+    return [expr {$column_x + [dict get $left_slots $name]}]
 }
 
 # Join a track to the metal1 tie strip below it
@@ -308,15 +310,16 @@ proc fixed_column {column_x bias resistor} {
         bus $net [slot $column_x $net]
     }
 
-    # Its quarter-length degeneration, top end level with the unit resistors
+    # Its quarter-length degeneration sits in a free slot, top end level with the unit resistors
     if {$resistor ne ""} {
         lassign [res_ends res_unit $res_y] unit_top
         set centre [expr {$unit_top - [lindex [res_ends res_fixed 0] 0]}]
         lassign [res_ends res_fixed $centre] top bottom
-        set slot_x [expr {$resistor eq "in" ? $r0 : $r1}]
+        lassign [expr {$resistor eq "in" ? [list $r2 $r0] : [list $r3 $r1]}] slot_x source_x
         resistor res_fixed $slot_x $centre
-        track source_fixed_$resistor $slot_x $top
-        via via2 $slot_x $top
+        hwire m2 $top [expr {$source_x - 0.15}] $slot_x
+        track source_fixed_$resistor $source_x $top
+        via via2 $source_x $top
         track tail_fixed $slot_x $bottom
         via via2 $slot_x $bottom
         bus tail_fixed $slot_x
@@ -369,22 +372,15 @@ foreach column $columns {
     incr index
 }
 
-# Run a side resistor's ends to their buses, one up and one down, or both down through a jog
-proc side_resistor {kind x y upper lower {jog 0}} {
-    global bus_y
+# Run a side resistor's ends to their buses, the top end through a jog to the right
+proc side_resistor {kind x y upper lower} {
     resistor $kind $x $y
     lassign [res_ends $kind $y] top bottom
-    if {$jog == 0} {
-        track $upper $x $top
-        via via2 $x $top
-        bus $upper $x
-    } else {
-        set jog_x [expr {$x + $jog}]
-        hwire m2 $top $x [expr {$jog_x + 0.15 * ($jog > 0 ? 1 : -1)}]
-        track $upper $jog_x $top
-        via via2 $jog_x $top
-        bus $upper $jog_x
-    }
+    set jog_x [expr {$x + 1.0}]
+    hwire m2 $top $x [expr {$jog_x + 0.15}]
+    track $upper $jog_x $top
+    via via2 $jog_x $top
+    bus $upper $jog_x
     track $lower $x $bottom
     via via2 $x $bottom
     bus $lower $x
@@ -447,9 +443,9 @@ foreach {net x y} [cap_block cap_bias $centre_x 12.2 vdd hp_bias -1] {
 foreach {net x y} [cap_block cap_hp $centre_x 31.0 hp in -1] {
     plate_to_bus $net $x $y
 }
-side_resistor res_load -36.5 $res_y outn vdd
-side_resistor res_hp -38.5 $res_y hp hp_bias
-side_resistor res_bias -41.0 $res_y vdd hp_bias 1.0
+side_resistor res_load -5.0 $res_y outn vdd
+side_resistor res_hp -3.0 $res_y hp hp_bias
+side_resistor res_bias -41.0 $res_y vdd hp_bias
 
 # Right side: the vref and hp_ref path, mirrored
 set centre_x [expr {$row_width + 20.0}]
@@ -475,8 +471,8 @@ foreach {net x y} [cap_block cap_ref $centre_x 36.0 hp_ref vss 1] {
         plate_to_bus $net $x $y
     }
 }
-side_resistor res_load [expr {$row_width + 36.5}] $res_y outp vdd
-side_resistor res_hp [expr {$row_width + 38.5}] $res_y hp_ref hp_bias
+side_resistor res_load [expr {$row_width + 3.0}] $res_y outp vdd
+side_resistor res_hp [expr {$row_width + 5.0}] $res_y hp_ref hp_bias
 
 # Substrate tie ring
 proc tie_strip {x1 y1 x2 y2} {
