@@ -1,5 +1,10 @@
 OTTRA equaliser AC response at every code
 
+* Cells around the equaliser, for configurations that list rx_eq alone
+.include build/netlist/rx_term.spice
+.include build/netlist/rx_vref.spice
+.include build/netlist/rx_bias.spice
+
 * Supplies and code levels
 Vdd vdd 0 {vdd}
 Vss vss 0 0
