@@ -159,19 +159,19 @@ proc resistor {kind x y} {
 }
 
 # Floorplan of the row
-set column_width 13.5
+set column_width 12.3
 set columns {dummy 13 11 9 7 5 3 1 fixed0 fixed1 0 fixed2 fixed3 2 4 6 8 10 12 14 dummy}
 set row_width [expr {[llength $columns] * $column_width}]
-# Track offsets in a column: the signal tracks above the resistors are 1.1 um apart, the bias and code tracks below 0.55 um.
+# Track offsets in a column: the signal tracks above the resistors are 0.95 um apart, the bias and code tracks below 0.55 um.
 # Each output runs beside the other side's gate net, never beside its own input, whose coupling would cancel gain.
-set left_slots [dict create outn 0.4 vref 1.5 hp_ref 2.6 hp 3.7 in 4.8 outp 5.9 \
+set left_slots [dict create outn 0.4 vref 1.35 hp_ref 2.3 hp 3.25 in 4.2 outp 5.15 \
     iref 2.05 t 2.6 t_b 3.15 unit 3.7 hp_bias 4.25]
-set device_x 7.0
-set res_slots {8.3 9.4 10.5 11.6}
-set vss_slot 12.3
-set vdd_slot 12.9
+set device_x 6.25
+set res_slots {7.55 8.5 9.45 10.4}
+set vss_slot 11.1
+set vdd_slot 11.7
 
-# Heights of the strips, bands and buses; the signal buses are 1 um apart and ordered as the tracks
+# Heights of the strips, bands and buses; the signal buses are ordered as the tracks, the outputs 1.4 um from the rest
 set tie_bottom 0.6
 set band [dict create tail1 4.2 tail2 6.4 switch1 8.6 switch2 10.8 ninv 13.0 pinv 16.6 \
     pair1 37.0 pair2 39.2 pair3 41.4 pair4 43.6]
@@ -180,9 +180,9 @@ set well_bottom 14.2
 set well_top 18.0
 set res_y 27.2
 set bus_y [dict create iref 1.8 hp_bias 2.4 tail_fixed 3.0 vdd 3.6 \
-    outn 45.4 vref 46.4 hp_ref 47.4 source_fixed_ref 48.4 source_fixed_in 49.4 \
-    hp 50.4 in 51.4 outp 52.4]
-set tie_top 53.6
+    outn 45.4 vref 46.8 hp_ref 47.8 source_fixed_ref 48.7 source_fixed_in 49.6 \
+    hp 50.6 in 51.6 outp 53.0]
+set tie_top 54.2
 
 # Side blocks and the ring around everything
 set side_width 44.0
