@@ -493,7 +493,11 @@ rect nsd 0.4 [expr {$ntap_y - 0.3}] [expr {$row_width - 0.4}] [expr {$ntap_y + 0
 rect m1 0.5 [expr {$ntap_y - 0.2}] [expr {$row_width - 0.5}] [expr {$ntap_y + 0.2}]
 rect nsc 0.55 [expr {$ntap_y - 0.15}] [expr {$row_width - 0.55}] [expr {$ntap_y + 0.15}]
 
-# Paint the tracks, refusing two nets on one line
+# Paint the tracks, refusing two nets on one line; signal nets are drawn at the minimum width for less capacitance
+set thin_nets {outn outp hp hp_ref in vref}
+proc wire_width {net} {
+    return [expr {$net in $::thin_nets ? 0.2 : 0.3}]
+}
 set spans [dict create]
 dict for {key points} $tracks {
     lassign $key net x
@@ -507,14 +511,14 @@ dict for {key points} $tracks {
         }
     }
     dict lappend spans $x $net $low $high
-    vwire m3 $x $low $high
+    vwire m3 $x $low $high [wire_width $net]
 }
 
 # Paint the buses
 dict for {net points} $buses {
     set y [dict get $bus_y $net]
     hwire m4 $y [expr {[tcl::mathfunc::min {*}$points] - 0.15}] \
-        [expr {[tcl::mathfunc::max {*}$points] + 0.15}] 0.3
+        [expr {[tcl::mathfunc::max {*}$points] + 0.15}] [wire_width $net]
 }
 
 # Paint the vias
