@@ -162,9 +162,11 @@ proc resistor {kind x y} {
 set column_width 12.3
 set columns {dummy 13 11 9 7 5 3 1 fixed0 fixed1 0 fixed2 fixed3 2 4 6 8 10 12 14 dummy}
 set row_width [expr {[llength $columns] * $column_width}]
+
 # Track offsets in a column: the signal tracks above the resistors are 0.95 um apart, the bias and code tracks below 0.55 um.
-# Each output runs beside the other side's gate net, never beside its own input, whose coupling would cancel gain.
-set left_slots [dict create outn 0.4 vref 1.35 hp_ref 2.3 hp 3.25 in 4.2 outp 5.15 \
+# outn takes the track next to the devices and runs beside vref. Neither output runs beside the input that drives it,
+# because that coupling is in antiphase and cancels gain at 1 GHz.
+set left_slots [dict create hp 0.4 in 1.35 outp 2.3 hp_ref 3.25 vref 4.2 outn 5.15 \
     iref 2.05 t 2.6 t_b 3.15 unit 3.7 hp_bias 4.25]
 set device_x 6.25
 set res_slots {7.55 8.5 9.45 10.4}
