@@ -25,7 +25,7 @@ proc vwire {layer x y1 y2 {width 0.3}} {
     rect $layer [expr {$x - $width / 2}] $y1 [expr {$x + $width / 2}] $y2
 }
 
-# Vias are painted last, so that no later wire can cover a cut
+# Collect the vias and paint them last, so that no later wire covers a cut
 set vias {}
 proc via {cut x y {size 0.2}} {
     global vias
@@ -37,7 +37,7 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Vertical tracks on metal3 and buses on metal4, painted at the end from the points they collect
+# Collect the points of the metal3 tracks and metal4 buses
 set tracks [dict create]
 proc track {net x y} {
     global tracks
@@ -58,7 +58,7 @@ proc bus {net x} {
 set cells [dict create]
 dict set cells pair [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 m 1 botc 0]
 dict set cells tail [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 1 nf 1 m 1 botc 0]
-# The narrow inverter device needs its gate contact 0.18 um further out, or its contacts and vias crowd the gate's
+# Move the narrow inverter device's gate contact 0.18 um out, because its drain and gate vias crowd each other otherwise
 dict set cells ninv [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.3 l 0.13 nf 1 m 1 botc 0 gate_to_polycont 0.40]
 dict set cells pinv [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.6 l 0.13 nf 1 m 1 botc 0]
 dict set cells res_unit [magic::gencell_makecell sg13g2::rppd w 0.5 l 15.5 m 1 bar 0 guard 0]
@@ -70,7 +70,7 @@ dict set cells cap_hp [magic::gencell_makecell sg13g2::cap_cmim w 5.75 l 5.75 nx
 dict set cells cap_ref [magic::gencell_makecell sg13g2::cap_cmim w 5.75 l 5.75 nx 2 ny 1]
 dict set cells cap_bias [magic::gencell_makecell sg13g2::cap_cmim w 18 l 18 nx 1 ny 1]
 
-# Terminal offsets from a device's origin: source and drain x, drain and source y, gate y
+# Set the terminal offsets from a device's origin
 set sd_x [dict create pair 0.255 tail 0.69 ninv 0.255 pinv 0.255]
 set gate_y [dict create pair 0.625 tail 0.625 ninv 0.365 pinv 0.425]
 set gate_width [dict create pair 0.2 tail 0.78 ninv 0.2 pinv 0.2]
@@ -89,7 +89,7 @@ proc place {kind x y {flip 0}} {
     identify "x$instance_count"
 }
 
-# Place a MOS and run its terminals sideways to their tracks; a flipped one has its drain on the right
+# Place a MOS and run its terminals sideways to their tracks. A flipped one has its drain on the right.
 proc mos {kind x y drain gate source {flip 0}} {
     global sd_x gate_y sd_y gate_width
     place $kind $x $y $flip
@@ -142,14 +142,14 @@ proc dummy_mos {kind x y vss_x} {
     via via2 $vss_x [expr {$y + $sd_y}]
 }
 
-# Resistor ends sit half the length plus 0.28 um from the centre
+# Find the resistor ends, half the length plus 0.28 um from the centre
 proc res_ends {kind y} {
     set length [dict get {res_unit 15.5 res_fixed 3.65 res_load 7.55 res_hp 3.5 res_bias 14.5} $kind]
     set half [expr {$length / 2 + 0.28}]
     return [list [expr {$y + $half}] [expr {$y - $half}]]
 }
 
-# Place a resistor; its end pads get more metal2, because the generator's alone are under the minimum area
+# Place a resistor and widen its end pads, because the generator's metal2 there is under the minimum area
 proc resistor {kind x y} {
     place $kind $x $y
     set half [expr {[dict get {res_unit 0.5 res_fixed 0.5 res_load 1.0 res_hp 1.0 res_bias 0.5} $kind] / 2 - 0.07}]
@@ -158,14 +158,13 @@ proc resistor {kind x y} {
     }
 }
 
-# Floorplan of the row
+# Set the floorplan of the row
 set column_width 12.3
 set columns {dummy 13 11 9 7 5 3 1 fixed0 fixed1 0 fixed2 fixed3 2 4 6 8 10 12 14 dummy}
 set row_width [expr {[llength $columns] * $column_width}]
 
-# Track offsets in a column: the signal tracks above the resistors are 0.95 um apart, the bias and code tracks below 0.55 um.
-# outn takes the track next to the devices and runs beside vref. Neither output runs beside the input that drives it,
-# because that coupling is in antiphase and cancels gain at 1 GHz.
+# Set the track offsets in a column. outn takes the track next to the devices and runs beside vref.
+# Neither output runs beside the input that drives it, because that coupling is in antiphase and cancels gain at 1 GHz.
 set left_slots [dict create hp 0.4 in 1.35 outp 2.3 hp_ref 3.25 vref 4.2 outn 5.15 \
     iref 2.05 t 2.6 t_b 3.15 unit 3.7 hp_bias 4.25]
 set device_x 6.25
@@ -173,7 +172,7 @@ set res_slots {7.55 8.5 9.45 10.4}
 set vss_slot 11.1
 set vdd_slot 11.7
 
-# Heights of the strips, bands and buses; the signal buses are ordered as the tracks, the outputs 1.4 um from the rest
+# Set the heights of the strips, bands and buses, with the outputs 1.4 um from the other buses
 set tie_bottom 0.6
 set band [dict create tail1 4.2 tail2 6.4 switch1 8.6 switch2 10.8 ninv 13.0 pinv 16.6 \
     pair1 37.0 pair2 39.2 pair3 41.4 pair4 43.6]
@@ -186,7 +185,7 @@ set bus_y [dict create iref 1.8 hp_bias 2.4 tail_fixed 3.0 vdd 3.6 \
     hp 50.6 in 51.6 outp 53.0]
 set tie_top 54.2
 
-# Side blocks and the ring around everything
+# Size the side blocks and the ring
 set side_width 44.0
 set ring_left [expr {-$side_width}]
 set ring_right [expr {$row_width + $side_width}]
@@ -217,7 +216,7 @@ proc unit_column {column_x code} {
     set unit "unit_$code"
     set t_b "t_b$code"
 
-    # Tail and steering switches
+    # Draw the tail and steering switches
     foreach name {tail1 tail2} {
         mos tail $x [dict get $band $name] [list $unit [slot $column_x unit]] \
             [list iref [slot $column_x iref]] [list vss $vss]
@@ -227,7 +226,7 @@ proc unit_column {column_x code} {
     mos pair $x [dict get $band switch2] [list $tail_direct $r0] \
         [list $t_b [slot $column_x t_b]] [list $unit [slot $column_x unit]] 1
 
-    # Inverter for the complement
+    # Draw the inverter for the complement
     mos ninv $x [dict get $band ninv] [list $t_b [slot $column_x t_b]] \
         [list $code_net [slot $column_x t]] [list vss $vss]
     mos pinv $x [dict get $band pinv] [list $t_b [slot $column_x t_b]] \
@@ -235,10 +234,10 @@ proc unit_column {column_x code} {
     tie_down vdd $vdd $ntap_y
     bus vdd $vdd
 
-    # Code input runs to the bottom edge for its port
+    # Run the code track to the bottom edge for its port
     track $code_net [slot $column_x t] 0.3
 
-    # Degeneration resistors, sources on top
+    # Place the degeneration resistors, sources on top
     foreach slot_x [list $r0 $r1 $r2 $r3] net [list source_direct_in_$code source_direct_ref_$code \
             source_peak_in_$code source_peak_ref_$code] {
         resistor res_unit $slot_x $res_y
@@ -254,7 +253,7 @@ proc unit_column {column_x code} {
     track $tail_peak $r2 $bottom
     via via2 $r2 $bottom
 
-    # Direct and high-pass pairs
+    # Draw the direct and high-pass pairs
     mos pair $x [dict get $band pair1] [list outn [slot $column_x outn]] \
         [list in [slot $column_x in]] [list source_direct_in_$code $r0]
     mos pair $x [dict get $band pair2] [list outp [slot $column_x outp]] \
@@ -267,7 +266,7 @@ proc unit_column {column_x code} {
         bus $net [slot $column_x $net]
     }
 
-    # Substrate ties at both ends
+    # Tie to the substrate at both ends
     tie_down vss $vss $tie_bottom
     tie_down vss $vss $tie_top
 }
@@ -279,14 +278,14 @@ proc fixed_column {column_x bias resistor} {
     foreach {r0 r1 r2 r3} [lmap slot $res_slots {expr {$column_x + $slot}}] {}
     set vss [expr {$column_x + $vss_slot}]
 
-    # Tails of the fixed path
+    # Draw the tails of the fixed path
     foreach name {tail1 tail2} {
         mos tail $x [dict get $band $name] [list tail_fixed [slot $column_x unit]] \
             [list iref [slot $column_x iref]] [list vss $vss]
     }
     bus tail_fixed [slot $column_x unit]
 
-    # Mirror fingers in the switch bands
+    # Put the mirror fingers in the switch bands
     foreach name {switch1 switch2} device $bias {
         switch $device {
             diode {
@@ -301,7 +300,7 @@ proc fixed_column {column_x bias resistor} {
         }
     }
 
-    # Pair of the fixed path
+    # Draw the pair of the fixed path
     mos pair $x [dict get $band pair1] [list outn [slot $column_x outn]] \
         [list in [slot $column_x in]] [list source_fixed_in $r0]
     mos pair $x [dict get $band pair2] [list outp [slot $column_x outp]] \
@@ -312,7 +311,7 @@ proc fixed_column {column_x bias resistor} {
         bus $net [slot $column_x $net]
     }
 
-    # Its quarter-length degeneration sits in a free slot, top end level with the unit resistors
+    # Place its quarter-length degeneration in a free slot, top end level with the unit resistors
     if {$resistor ne ""} {
         lassign [res_ends res_unit $res_y] unit_top
         set centre [expr {$unit_top - [lindex [res_ends res_fixed 0] 0]}]
@@ -360,6 +359,7 @@ proc dummy_column {column_x} {
 }
 
 # Place the row
+puts "rx_eq: drawing [llength $columns] columns of $column_width um"
 set index 0
 foreach column $columns {
     set column_x [expr {$index * $column_width}]
@@ -390,7 +390,6 @@ proc side_resistor {kind x y upper lower} {
 
 # Bring a cap's bottom plate out on metal5 and its top plate on TopMetal1, each down to metal4
 proc cap_block {kind x y top_net bottom_net side} {
-    global cells
     place $kind $x $y
     select cell x$::instance_count
     lassign [box values] x1 y1 x2 y2
@@ -413,12 +412,12 @@ proc cap_block {kind x y top_net bottom_net side} {
         }
     }
 
-    # Bottom plate tab on the outer side
+    # Bring the bottom plate out on the outer side
     set bottom_x [expr {$outer + 1.5 * $side}]
     rect m5 $outer [expr {$y - 0.5}] [expr {$outer + 2.0 * $side}] [expr {$y + 0.5}]
     set points [list $bottom_net $bottom_x $y]
 
-    # Top plate tab on the inner side; TopVia1 keeps 1.5 um from the plate
+    # Bring the top plate out on the inner side, with TopVia1 1.5 um from the plate
     set pad_x [expr {$inner - 2.0 * $side}]
     set top_x [expr {$inner - 3.1 * $side}]
     rect m6 [expr {$inner + 3.0 * $side}] [expr {$y - 1.0}] [expr {$inner - 2.8 * $side}] [expr {$y + 1.0}]
@@ -437,7 +436,8 @@ proc plate_to_bus {net x y} {
     bus $net $x
 }
 
-# Left side: the in and hp path
+# Draw the in and hp side
+puts "rx_eq: drawing the loads and the high-pass networks"
 set centre_x [expr {-20.0}]
 foreach {net x y} [cap_block cap_bias $centre_x 12.2 vdd hp_bias -1] {
     plate_to_bus $net $x $y
@@ -449,7 +449,7 @@ side_resistor res_load -5.0 $res_y outn vdd
 side_resistor res_hp -3.0 $res_y hp hp_bias
 side_resistor res_bias -41.0 $res_y vdd hp_bias
 
-# Right side: the vref and hp_ref path, mirrored
+# Draw the vref and hp_ref side, mirrored
 set centre_x [expr {$row_width + 20.0}]
 foreach {net x y} [cap_block cap_bias $centre_x 12.2 vdd hp_bias 1] {
     plate_to_bus $net $x $y
@@ -476,7 +476,7 @@ foreach {net x y} [cap_block cap_ref $centre_x 36.0 hp_ref vss 1] {
 side_resistor res_load [expr {$row_width + 3.0}] $res_y outp vdd
 side_resistor res_hp [expr {$row_width + 5.0}] $res_y hp_ref hp_bias
 
-# Substrate tie ring
+# Draw the substrate tie ring
 proc tie_strip {x1 y1 x2 y2} {
     rect psd $x1 $y1 $x2 $y2
     rect m1 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
@@ -489,13 +489,15 @@ tie_strip $ring_left [expr {$tie_top - 0.4}] $ring_right $ring_top
 tie_strip $ring_left $ring_bottom [expr {$ring_left + 0.8}] $ring_top
 tie_strip [expr {$ring_right - 0.8}] $ring_bottom $ring_right $ring_top
 
-# N-well strip and its tie for the inverters
+# Draw the n-well strip and its tie for the inverters
 rect nwell 0 $well_bottom $row_width $well_top
 rect nsd 0.4 [expr {$ntap_y - 0.3}] [expr {$row_width - 0.4}] [expr {$ntap_y + 0.3}]
 rect m1 0.5 [expr {$ntap_y - 0.2}] [expr {$row_width - 0.5}] [expr {$ntap_y + 0.2}]
 rect nsc 0.55 [expr {$ntap_y - 0.15}] [expr {$row_width - 0.55}] [expr {$ntap_y + 0.15}]
 
-# Paint the tracks, refusing two nets on one line; signal nets are drawn at the minimum width for less capacitance
+puts "rx_eq: painting [dict size $tracks] tracks, [dict size $buses] buses and [llength $vias] vias"
+
+# Paint the tracks and refuse two nets on one line. Signal nets are drawn at the minimum width for less capacitance.
 set thin_nets {outn outp hp hp_ref in vref}
 proc wire_width {net} {
     return [expr {$net in $::thin_nets ? 0.2 : 0.3}]
@@ -539,7 +541,6 @@ proc port_label {name layer x y} {
     port make $port_index
 }
 
-set bus_start [expr {$ring_left + 2.0}]
 port_label in m4 [tcl::mathfunc::min {*}[dict get $buses in]] [dict get $bus_y in]
 port_label vref m4 [tcl::mathfunc::max {*}[dict get $buses vref]] [dict get $bus_y vref]
 for {set code 14} {$code >= 0} {incr code -1} {
@@ -561,5 +562,5 @@ foreach cell [concat [dict values $cells] rx_eq] {
 }
 gds write rx_eq.gds
 cd $root
-puts "rx_eq: [llength $vias] vias, $instance_count devices, written to $out"
+puts "rx_eq: [llength [cellname list childinst rx_eq]] instances placed, rx_eq.mag and rx_eq.gds written to $out"
 quit -noprompt
