@@ -165,14 +165,14 @@ set row_width [expr {[llength $columns] * $column_width}]
 
 # Set the track offsets in a column. outn takes the track next to the devices and runs beside vref.
 # Neither output runs beside the input that drives it, because that coupling is in antiphase and cancels gain at 1 GHz.
-set left_slots [dict create hp 0.4 in 1.35 outp 2.3 hp_ref 3.25 vref 4.2 outn 5.15 \
+set left_slots [dict create hp 0.4 in 1.2 outp 2.0 hp_ref 2.8 vref 3.6 outn 5.15 \
     iref 2.05 t 2.6 t_b 3.15 unit 3.7 hp_bias 4.25]
 set device_x 6.25
 set res_slots {7.55 8.5 9.45 10.4}
 set vss_slot 11.1
 set vdd_slot 11.7
 
-# Set the heights of the strips, bands and buses, with the outputs 1.4 um from the other buses
+# Set the heights of the strips, bands and buses, with the outputs 2 um from the other buses
 set tie_bottom 0.6
 set band [dict create tail1 4.2 tail2 6.4 switch1 8.6 switch2 10.8 ninv 13.0 pinv 16.6 \
     pair1 37.0 pair2 39.2 pair3 41.4 pair4 43.6]
@@ -181,9 +181,9 @@ set well_bottom 14.2
 set well_top 18.0
 set res_y 27.2
 set bus_y [dict create iref 1.8 hp_bias 2.4 tail_fixed 3.0 vdd 3.6 \
-    outn 45.4 vref 46.8 hp_ref 47.8 source_fixed_ref 48.7 source_fixed_in 49.6 \
-    hp 50.6 in 51.6 outp 53.0]
-set tie_top 54.2
+    outn 45.4 vref 47.4 hp_ref 48.3 source_fixed_ref 49.2 source_fixed_in 50.1 \
+    hp 51.0 in 51.9 outp 53.9]
+set tie_top 55.1
 
 # Size the side blocks and the ring
 set side_width 44.0
