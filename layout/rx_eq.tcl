@@ -168,6 +168,9 @@ set row_width [expr {[llength $columns] * $column_width}]
 set left_slots [dict create hp 0.4 in 1.2 outp 2.0 hp_ref 2.8 vref 3.6 outn 5.15 \
     iref 2.05 t 2.6 t_b 3.15 unit 3.7 hp_bias 4.25]
 set device_x 6.25
+
+# Place the pairs that drive outp next to its track, to keep their drain stubs short
+set ref_pair_x 3.0
 set res_slots {7.55 8.5 9.45 10.4}
 set vss_slot 11.1
 set vdd_slot 11.7
@@ -256,11 +259,12 @@ proc unit_column {column_x code} {
     # Draw the direct and high-pass pairs
     mos pair $x [dict get $band pair1] [list outn [slot $column_x outn]] \
         [list in [slot $column_x in]] [list source_direct_in_$code $r0]
-    mos pair $x [dict get $band pair2] [list outp [slot $column_x outp]] \
+    set x_ref [expr {$column_x + $::ref_pair_x}]
+    mos pair $x_ref [dict get $band pair2] [list outp [slot $column_x outp]] \
         [list vref [slot $column_x vref]] [list source_direct_ref_$code $r1]
     mos pair $x [dict get $band pair3] [list outn [slot $column_x outn]] \
         [list hp [slot $column_x hp]] [list source_peak_in_$code $r2]
-    mos pair $x [dict get $band pair4] [list outp [slot $column_x outp]] \
+    mos pair $x_ref [dict get $band pair4] [list outp [slot $column_x outp]] \
         [list hp_ref [slot $column_x hp_ref]] [list source_peak_ref_$code $r3]
     foreach net {outn outp in vref hp hp_ref iref} {
         bus $net [slot $column_x $net]
@@ -303,7 +307,7 @@ proc fixed_column {column_x bias resistor} {
     # Draw the pair of the fixed path
     mos pair $x [dict get $band pair1] [list outn [slot $column_x outn]] \
         [list in [slot $column_x in]] [list source_fixed_in $r0]
-    mos pair $x [dict get $band pair2] [list outp [slot $column_x outp]] \
+    mos pair [expr {$column_x + $::ref_pair_x}] [dict get $band pair2] [list outp [slot $column_x outp]] \
         [list vref [slot $column_x vref]] [list source_fixed_ref $r1]
     bus source_fixed_in $r0
     bus source_fixed_ref $r1
