@@ -44,36 +44,50 @@ within a column. C3, C4 and C5 came out of LVS as seven capacitors against
 four. A metal5 strap and a TopMetal1 strap now join the two columns of each
 array.
 
-Bus coupling
-------------
+Output wiring
+-------------
 
 The first floorplan ran all signal buses 0.3 um apart on metal4, with the two
 outputs side by side and each output beside its own input. The extracted block
 gave -0.68 dB of peaking at code 15 at slow, against 9.06 dB on the schematic.
 ``outn`` and ``outp`` carried 65 fF to each other, and ``in`` 31 fF to
-``outp``, which cancels gain because it is in antiphase with the pair's drain
-current. The buses are now 1 um apart (the outputs 1.4 um), drawn at the
-minimum width, and ordered so that an output lies only beside the gate net of
-the other half. The columns are 12.3 um wide instead of 13.5 um, and ``outn``
-has the track next to the devices. Peaking at code 15 rose to 6.76 dB.
+``outp``. With the wiring capacitance of the two outputs taken out of the
+extracted netlist by hand, the same block gave 9.21 dB, and with that of
+``hp`` and ``hp_ref`` taken out instead, 7.46 dB, so nearly all the loss was on
+the outputs.
 
-+------------------------------------------------+------------------+
-| Step                                           | Code 15, slow    |
-+================================================+==================+
-| Buses 0.3 um apart, outputs side by side       | -0.68 dB         |
-+------------------------------------------------+------------------+
-| Buses across the resistors, 2 um apart         | 4.81 dB          |
-+------------------------------------------------+------------------+
-| Buses above the pairs, outputs beside the      | 6.06 dB          |
-| other half's gate net                          |                  |
-+------------------------------------------------+------------------+
-| Narrower columns, outputs 1.4 um from the rest | 6.26 dB          |
-+------------------------------------------------+------------------+
-| Signal wires at the minimum width              | 6.42 dB          |
-+------------------------------------------------+------------------+
-| ``outn`` next to the devices                   | 6.76 dB          |
-+------------------------------------------------+------------------+
+The buses now run above the pairs at the minimum width, 0.9 um apart and the
+outputs 2 um from the rest. ``outn`` runs beside ``vref`` and ``outp`` beside
+``in``, which drives it in phase. ``outn`` has the track next to the devices,
+and the pairs that drive ``outp`` sit beside its track, so every drain stub is
+short. The columns are 12.3 um wide instead of 13.5 um.
 
-The bus band itself must stay short, because the pairs must lie within 20 um
-of the tie strip above it (LU.b). Buses across the resistors, where there is
-room, made the tracks from the pairs 20 um long and cost more than they saved.
++----------------------------------------------------+-----------------+
+| Step                                               | Code 15, slow   |
++====================================================+=================+
+| Buses 0.3 um apart, outputs side by side           | -0.68 dB        |
++----------------------------------------------------+-----------------+
+| Buses across the resistors, 2 um apart             | 4.81 dB         |
++----------------------------------------------------+-----------------+
+| Buses above the pairs, 1 um apart, outputs beside  | 6.06 dB         |
+| the other half's gate net                          |                 |
++----------------------------------------------------+-----------------+
+| Narrower columns, outputs 1.4 um from the rest     | 6.26 dB         |
++----------------------------------------------------+-----------------+
+| Signal wires at the minimum width                  | 6.42 dB         |
++----------------------------------------------------+-----------------+
+| ``outn`` next to the devices                       | 6.76 dB         |
++----------------------------------------------------+-----------------+
+| Outputs 2 um from the rest                         | 6.92 dB         |
++----------------------------------------------------+-----------------+
+| ``outp`` pairs beside their track                  | 7.11 dB         |
++----------------------------------------------------+-----------------+
+
+Two steps did not help and were withdrawn. Output buses on metal5 gave
+7.06 dB, because Magic gives them more capacitance to the substrate and less
+to ``in``. A 10.6 um column with the PMOS sources dropped straight onto the
+n-well tie gave 6.74 dB instead of 6.76 dB.
+
+The bus band must stay short, because the pairs must lie within 20 um of the
+tie strip above it (LU.b). Buses across the resistors, where there is room,
+made the tracks from the pairs 20 um long and cost more than they saved.
