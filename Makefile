@@ -126,13 +126,14 @@ model-plots: | .venv
 # Equaliser layout; Magic leaves EXTBlock off its rppd, so it is added to the GDS afterwards
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-layout: $(BUILD)/netlist/rx_eq.spice
+layout:
 	@mkdir -p $(BUILD)/layout
 	rm -f $(BUILD)/layout/rx_eq.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx_eq.tcl < /dev/null
 	@test -s $(BUILD)/layout/rx_eq.gds || { echo "layout: magic wrote no GDS"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/rx_eq.gds
 
+# Picture of the equaliser layout for the documents
 layout-png: layout
 	klayout -zz -r layout/rx_eq_png.py -rd gds=$(BUILD)/layout/rx_eq.gds -rd png=doc/plots/rx_eq_layout.png
 
