@@ -11,7 +11,7 @@ NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
 .PHONY: all netlists channel setup test lane lane-cost eq-codes demux-sweep logic-bench logic-model-test signoff clean layout layout-png
 
-all: netlists channel
+all: netlists channel layout
 
 netlists: $(NETLISTS)
 
@@ -43,6 +43,7 @@ test: all logic-bench logic-model-test
 	@echo "Open items (signoff/pending):"
 	@grep -v '^#' signoff/pending | grep . | sed 's/^/    /'
 	signoff run $(CONFIG) -j $(JOBS)
+	signoff run signoff/rx_eq.toml -j $(JOBS)
 
 lane: all logic-bench
 	signoff sim $(CONFIG) lane --corner typical --out $(BUILD)/lane-typical
@@ -131,6 +132,7 @@ layout:
 	rm -f $(BUILD)/layout/rx_eq.gds
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx_eq.tcl < /dev/null
 	@test -s $(BUILD)/layout/rx_eq.gds || { echo "layout: magic wrote no GDS"; exit 1; }
+	@test -x "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/rx_eq.gds
 
 # Picture of the equaliser layout for the documents
