@@ -165,7 +165,7 @@ set row_width [expr {[llength $columns] * $column_width}]
 
 # Set the track offsets in a column. outn takes the track next to the devices and runs beside vref.
 # Neither output runs beside the input that drives it, because that coupling is in antiphase and cancels gain at 1 GHz.
-set left_slots [dict create hp 0.4 in 1.2 outp 2.0 hp_ref 2.8 vref 3.6 outn 5.15 \
+set left_slots [dict create vref 0.4 hp_ref 1.4 outp 2.4 in 3.4 outn 4.4 hp 5.4 \
     iref 2.05 t 2.6 t_b 3.15 unit 3.7 hp_bias 4.25]
 set device_x 6.25
 
@@ -184,8 +184,8 @@ set well_bottom 14.2
 set well_top 18.0
 set res_y 27.2
 set bus_y [dict create iref 1.8 hp_bias 2.4 tail_fixed 3.0 vdd 3.6 \
-    outn 45.4 vref 47.4 hp_ref 48.3 source_fixed_ref 49.2 source_fixed_in 50.1 \
-    hp 51.0 in 51.9 outp 53.9]
+    outn 45.4 hp 47.4 in 48.3 source_fixed_in 49.2 source_fixed_ref 50.1 \
+    vref 51.0 hp_ref 51.9 outp 53.9]
 set tie_top 55.1
 
 # Size the side blocks and the ring
