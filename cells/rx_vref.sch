@@ -76,11 +76,11 @@ C {sg13g2_pr/rppd.sym} 1800 60 0 0 {name=R6 w=1u l=22.8u model=rppd body=vss spi
 C {lab_pin.sym} 1800 30 0 0 {name=l31 lab=eq_mid2}
 C {lab_pin.sym} 1800 90 0 0 {name=l32 lab=vref_eq}
 T {matches R3} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 60 0 0 {name=C11 model=cap_cmim w=11.7u l=11.7u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 60 0 0 {name=C11 model=cap_cmim w=11.3u l=11.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 30 0 0 {name=l33 lab=vref_eq}
 C {lab_pin.sym} 2100 90 0 0 {name=l34 lab=vddt}
-T {3% more area than C12, as for C7} 2140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 60 0 0 {name=C12 model=cap_cmim w=11.3u l=11.3u m=1 spiceprefix=X}
+T {about 14 fF under the first cut, which the equaliser's drawn vref wiring gives towards vddt} 2140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 60 0 0 {name=C12 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 30 0 0 {name=l35 lab=vref_eq}
 C {lab_pin.sym} 2400 90 0 0 {name=l36 lab=vss}
-T {the vss side of the last section} 2440 40 0 0 0.2 0.2 {}
+T {the vss side of the last section, about 42 fF under the first cut, which the equaliser's drawn vref wiring gives towards vss} 2440 40 0 0 0.2 0.2 {}

@@ -185,8 +185,8 @@ set well_top 18.0
 set res_y 27.2
 set bus_y [dict create iref 1.8 hp_bias 2.4 tail_fixed 3.0 vdd 3.6 \
     outn 45.4 hp 47.4 in 48.3 source_fixed_in 49.2 source_fixed_ref 50.1 \
-    vref 51.0 hp_ref 51.9 outp 53.9]
-set tie_top 55.1
+    vref 51.0 vddt 51.9 vss 51.9 hp_ref 52.8 outp 54.8]
+set tie_top 56.0
 
 # Size the side blocks and the ring
 set side_width 44.0
@@ -362,7 +362,9 @@ proc dummy_column {column_x} {
     tie_down vss $vss $tie_top
 }
 
-# Place the row
+# Place the row. The line between vref and hp_ref is vss under the first ten columns and vddt beyond,
+# so that hp_ref sees the same share of vddt as hp does through in.
+set shield_split 10
 puts "rx_eq: drawing [llength $columns] columns of $column_width um"
 set index 0
 foreach column $columns {
@@ -374,6 +376,9 @@ foreach column $columns {
         fixed2 { fixed_column $column_x {diode bias} ref }
         fixed3 { fixed_column $column_x {diode none} "" }
         default { unit_column $column_x $column }
+    }
+    if {$index < $shield_split} {
+        bus vss [expr {$column_x + $vss_slot}]
     }
     incr index
 }
@@ -462,6 +467,12 @@ set vddt_point {}
 foreach {net x y} [cap_block cap_ref $centre_x 27.5 hp_ref vddt 1] {
     if {$net eq "vddt"} {
         set vddt_point [list $x $y]
+
+        # Run vddt along the row between vref and hp_ref
+        set shield_x [expr {$x + 2.0}]
+        rect m5 $x [expr {$y - 0.5}] [expr {$shield_x + 0.3}] [expr {$y + 0.5}]
+        plate_to_bus vddt $shield_x $y
+        dict lappend buses vddt [expr {$shield_split * $column_width + 0.5}]
     } else {
         plate_to_bus $net $x $y
     }
