@@ -163,8 +163,8 @@ set column_width 12.3
 set columns {dummy 13 11 9 7 5 3 1 fixed0 fixed1 0 fixed2 fixed3 2 4 6 8 10 12 14 dummy}
 set row_width [expr {[llength $columns] * $column_width}]
 
-# Set the track offsets in a column. outn takes the track next to the devices and runs beside vref.
-# Neither output runs beside the input that drives it, because that coupling is in antiphase and cancels gain at 1 GHz.
+# Set the track offsets in a column, 1 um apart. in runs between the two outputs, and each output has
+# one high-pass net on its other side (outp hp_ref, outn hp), so vddt and vdd reach both outputs alike.
 set left_slots [dict create vref 0.4 hp_ref 1.4 outp 2.4 in 3.4 outn 4.4 hp 5.4 \
     iref 2.05 t 2.6 t_b 3.15 unit 3.7 hp_bias 4.25]
 set device_x 6.25
@@ -175,7 +175,8 @@ set res_slots {7.55 8.5 9.45 10.4}
 set vss_slot 11.1
 set vdd_slot 11.7
 
-# Set the heights of the strips, bands and buses, with the outputs 2 um from the other buses
+# Set the heights of the strips, bands and buses, with the outputs 2 um from the other buses.
+# vddt and vss share one line between vref and hp_ref, which keeps vref off hp_ref.
 set tie_bottom 0.6
 set band [dict create tail1 4.2 tail2 6.4 switch1 8.6 switch2 10.8 ninv 13.0 pinv 16.6 \
     pair1 37.0 pair2 39.2 pair3 41.4 pair4 43.6]
