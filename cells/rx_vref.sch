@@ -80,7 +80,7 @@ C {sg13g2_pr/cap_cmim.sym} 2100 60 0 0 {name=C11 model=cap_cmim w=11.3u l=11.3u 
 C {lab_pin.sym} 2100 30 0 0 {name=l33 lab=vref_eq}
 C {lab_pin.sym} 2100 90 0 0 {name=l34 lab=vddt}
 T {about 14 fF under the first cut, which the equaliser's drawn vref wiring gives towards vddt} 2140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 60 0 0 {name=C12 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 60 0 0 {name=C12 model=cap_cmim w=9.45u l=9.45u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 30 0 0 {name=l35 lab=vref_eq}
 C {lab_pin.sym} 2400 90 0 0 {name=l36 lab=vss}
-T {the vss side of the last section, about 42 fF under the first cut, which the equaliser's drawn vref wiring gives towards vss} 2440 40 0 0 0.2 0.2 {}
+T {the vss side of the last section, about 57 fF under the first cut, which the equaliser's drawn vref wiring gives towards vss} 2440 40 0 0 0.2 0.2 {}

@@ -186,8 +186,9 @@ set well_top 18.0
 set res_y 27.2
 set bus_y [dict create iref 1.8 hp_bias 2.4 tail_fixed 3.0 vdd 3.6 \
     outn 45.4 hp 47.4 in 48.3 source_fixed_in 49.2 source_fixed_ref 50.1 \
-    vref 51.0 vddt 51.9 vss 51.9 hp_ref 52.8 outp 54.8]
-set tie_top 56.0
+    vref 51.9 vddt 52.8 vss 52.8 hp_ref 53.7 outp 55.7]
+set shield_y 51.0
+set tie_top 56.9
 
 # Size the side blocks and the ring
 set side_width 44.0
@@ -381,8 +382,12 @@ foreach column $columns {
     if {$index < $shield_split} {
         bus vss [expr {$column_x + $vss_slot}]
     }
+    via via3 [expr {$column_x + $vss_slot}] $shield_y
     incr index
 }
+
+# Shield vref from the buses of the direct path with a vss line
+hwire m4 $shield_y [expr {$vss_slot - 0.15}] [expr {$column_x + $vss_slot + 0.15}] 0.3
 
 # Run a side resistor's ends to their buses, the top end through a jog to the right
 proc side_resistor {kind x y upper lower} {
