@@ -9,9 +9,9 @@ JOBS ?= $(shell nproc)
 
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 
-.PHONY: all netlists channel setup test lane lane-cost eq-codes demux-sweep logic-bench logic-model-test signoff clean layout layout-png
+.PHONY: all netlists channel setup test lane lane-cost eq-codes demux-sweep logic-bench logic-model-test signoff clean layout extracted layout-png
 
-all: netlists channel layout
+all: netlists channel extracted
 
 netlists: $(NETLISTS)
 
@@ -134,6 +134,11 @@ layout:
 	@test -s $(BUILD)/layout/rx_eq.gds || { echo "layout: magic wrote no GDS"; exit 1; }
 	@test -x "$(PYTHON_EXE)" || { echo "layout: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $(BUILD)/layout/rx_eq.gds
+
+# Extracted equaliser, its floating resistor bodies reduced
+extracted: layout $(BUILD)/netlist/rx_eq.spice
+	signoff extract layout/rx_eq_magic.toml rx_eq
+	tclsh layout/floating_bodies.tcl $(BUILD)/extracted/rx_eq.spice $(BUILD)/layout/rx_eq.spice
 
 # Picture of the equaliser layout for the documents
 layout-png: layout

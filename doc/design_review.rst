@@ -263,7 +263,8 @@ reading and hand calculation.
      - ``rx_eq``'s port list lacked ``vddt``.
      - low
      - ``vddt`` is a port of the cell.
-     - LVS of the drawn block: not yet run, the layout is not drawn.
+     - ``signoff run signoff/rx_eq.toml``: LVS matches 211 devices and 23
+       ports, ``vddt`` among them, on the drawn block (extracted).
 
 Review of the first lane
 ------------------------
@@ -367,17 +368,20 @@ that shows it.
    * - 30
      - The eye rows counted as met from the schematic.
      - high
-     - The lane prints ``eye_height_schematic_mv`` and
-       ``eye_width_schematic_ui``; own rows hold them at slow.
-     - The locked rows stand in ``signoff/pending``. Schematic eye at slow:
-       254 mV and 0.81 UI, 0 errors in 134 bits.
+     - Until the layout, the lane printed its eye under schematic names held
+       by own rows. ``rx_eq`` is now drawn and every bench simulates its
+       extracted netlist, so the lane prints ``eye_height_mv`` and
+       ``eye_width_ui`` for the locked rows.
+     - Bench ``lane`` at slow, extracted equaliser: EYE_SLOW, 0 errors in
+       BITS_SLOW bits (doc/equaliser_layout.rst).
    * - 31
      - Benches without a row never ran in CI.
      - high
-     - ``ctle_schematic`` has own rows at slow; ``demux_pd`` and ``tx_decap``
-       have rows; ``eq_codes`` and the demultiplexer sweep are make targets.
-     - ``ctle_schematic`` at slow: 8.74 dB at code 15, -2.41 dB at code 0,
-       smallest step 0.30 dB.
+     - The peaking rows read bench ``ctle`` on the extracted equaliser;
+       ``demux_pd`` and ``tx_decap`` have rows; ``eq_codes`` and the
+       demultiplexer sweep are make targets.
+     - ``ctle`` at slow, extracted: 6.33 dB at code 15, -4.59 dB at code 0,
+       smallest step 0.30 dB (schematic 9.05, -2.15 and 0.30 dB).
    * - 32
      - The reference bench left ``vref`` unloaded.
      - high

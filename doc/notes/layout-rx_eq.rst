@@ -243,3 +243,23 @@ capacitance of the reference-side devices carries the pad's data into it (note
 eq-reference-data), and the first floorplan's 9.7 fF to ``outn`` cancelled
 part of that in the opposite phase. The 4.9 fF to ``outp`` adds to it, in the
 same phase.
+
+Floating resistor bodies
+------------------------
+
+With the drawn block in every bench, the clean-clone CI run took 202.7 CPU
+minutes against 154.3 before. Bench ``eq_linearity`` took 533 CPU s at slow
+against about 40 s on the schematic, and ``eq_step``, ``vref``, ``vref_data``
+and the lane grew as well. Magic's netlist gives the body of every rppd a node
+of its own, 75 in all, which only capacitors reach (136 of its 879 fF), and
+signoff ties each such node to ground through 1e15 ohm. The operating point
+then needs gmin stepping, and the transient takes small steps on those nodes.
+
+``make extracted`` now takes Magic's netlist from ``signoff extract`` (through
+``layout/rx_eq_magic.toml``, which has no ``extracted`` key of its own) and
+removes each floating node by series reduction of its capacitors in
+``layout/floating_bodies.tcl``. The result, 748 fF of wiring, is the
+``extracted`` netlist of ``rx_eq`` in both configurations, and signoff checks
+that it matches the schematic and keeps at least half of Magic's capacitance.
+``eq_linearity`` at slow then took 52 CPU s with the same figure (7.51%), and
+``ctle`` gave the same peaking to five digits.

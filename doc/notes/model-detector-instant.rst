@@ -67,3 +67,14 @@ lane-line-start), the clean-clone CI run gave ``dll_pd_high_fraction`` 0.33,
 0.47 and 1.00 at typical, slow and fast, on trained ``qd`` 68, 60 and 46. The
 DLL dithers at typical and slow, and the fast corner, where half a code is
 about 5 ps, stays open as row ``lane_dll_dither_fast``.
+
+With the equaliser drawn and extracted, the typical corner fell off its lock
+again. On the first floorplan the lane at typical trained ``qd`` 68 and read
+33% ones. On the balanced floorplan the characterisation gave a detector
+instant of 75.1 ps against 74.8 ps and a clock arrival of 490 against 489 ps,
+training gave ``qd`` 67, and the detector read no ones. The clock path changed
+only by the trimmed last section of the equaliser's reference filter, which
+hangs on the clock pad, so the model's lock lay within a fraction of a code of
+the boundary between 67 and 68 and was kept only by chance. The typical corner
+is now listed apart as row ``lane_dll_dither_typical``. The repair is the one
+named above, a detector instant taken from the lane's own detector.

@@ -20,7 +20,7 @@ One data lane and its clock path are designed at transistor level. Leaf cells ar
 
 ## Results
 
-Every transistor figure below comes from the schematic netlists of the cells, simulated in ngspice 45 with the kit's models, by `signoff sim` of the bench named on the sources of this landing. Nothing is extracted yet. Figures marked "model" come from the statistical model, and "logic" figures from the logic bench on the model's tables. A lane run proves no low error rate: it compares the bits stated and no more, after 60 bits of start-up, with ngspice's devices silent. The rails ramp up from zero, the slow nodes of the front end start from the levels that a short characterisation of the front end alone gives, and the channel's skin rungs start with the DC current that the terminations draw at the clock pad's mean (`ottra/lane.py`, `startup`, note lane-line-start).
+Every transistor figure below comes from ngspice 45 with the kit's models, by `signoff sim` of the bench named on the sources of this landing. The equaliser `rx_eq` is drawn, and every bench with it simulates its extracted netlist (capacitance only). The other cells are simulated from their schematics, with estimated wire loads. Figures marked "model" come from the statistical model, and "logic" figures from the logic bench on the model's tables. A lane run proves no low error rate: it compares the bits stated and no more, after 60 bits of start-up, with ngspice's devices silent. The rails ramp up from zero, the slow nodes of the front end start from the levels that a short characterisation of the front end alone gives, and the channel's skin rungs start with the DC current that the terminations draw at the clock pad's mean (`ottra/lane.py`, `startup`, note lane-line-start).
 
 The lane takes its codes from training. Bench `lane` first characterises the blocks at its corner, builds the model's tables, and runs the logic bench's training case on them. The transistor lane then runs with the trained `qd` and with the `dsk` and `eq` of the physical lane whose package skew is least, because the transistor lane has none.
 
@@ -60,7 +60,9 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 
 ![Combiner output of the transistor lane at typical, with the CKD sampling instants](doc/plots/lane_eye_typical.png)
 
-The eye rows of the specification hold the slow corner with the equaliser extracted. The equaliser is not drawn yet, so the lane prints its eye as `eye_height_schematic_mv` and `eye_width_schematic_ui`, own rows hold those at slow with the specification's limits, and the two rows of the specification stay open until the layout.
+The equaliser is drawn in Magic by `layout/rx_eq.tcl` and signed off alone by `signoff/rx_eq.toml` (DRC, LVS, extraction and its peaking row). `doc/equaliser_layout.rst` gives its floorplan, its wiring capacitance, the peaking at every code on the schematic and extracted, the DAC's matching and the lane on the extracted block.
+
+![Layout of rx_eq, 21 columns of DAC units and fixed path between the two halves' loads and capacitors](doc/plots/rx_eq_layout.png)
 
 The model's pulse is taken with the lane's slicers on the combiner and the lane's multiplexer ahead of the driver, and its eye is measured as the lane measures the transistors', so the two eyes agree within 20% and training puts CKD within 0.1 UI of the transistor eye's centre (notes model-slicer-load, model-driver-input, model-eye-definition and model-delay-marker). With the channel's skin rungs started at their DC current, the phase detector reads 1 in 32% of the compared bits at typical and 47% at slow, so the held `qd` sits on the lane's lock there. At fast it reads 1 throughout, because half a code is about 5 ps there and the model's detector instant is not that close (note model-detector-instant). That row is open in `signoff/pending`.
 
@@ -70,14 +72,14 @@ The model's pulse is taken with the lane's slicers on the combiner and the lane'
 
 ## Getting started
 
-On a fresh machine with the tools below, two commands set everything up and run. The first builds the netlists, the channel model and the logic bench, trains the logic on the typical corner's model and runs the transistor lane on the codes it found; the second runs the tests and the whole sign-off.
+On a fresh machine with the tools below, two commands set everything up and run. The first builds the netlists, the equaliser's layout, the channel model and the logic bench, trains the logic on the typical corner's model and runs the transistor lane on the codes it found; the second runs the tests and the whole sign-off, `signoff/ottra.toml` and then `signoff/rx_eq.toml`.
 
 ```
 make lane
 make test
 ```
 
-The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45, xschem, Verilator 5, Icarus Verilog, tclsh, make, Python 3.11 with venv, and the IHP SG13G2 kit under `$PDK_ROOT`. Yosys with its built-in `read_slang` is needed only for `make rtl-cells`. `make setup` creates `.venv` from `requirements.txt` (NumPy, SciPy, scikit-rf, Matplotlib, pytest). `signoff run` prints its verdict on its last line, and only SIGNOFF PASS is signed off; while items stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45, xschem, Magic 8.3, Netgen, KLayout, Verilator 5, Icarus Verilog, tclsh, make, Python 3.11 with venv, a Python with the `klayout` module named by `$PYTHON_EXE`, and the IHP SG13G2 kit under `$PDK_ROOT`. Yosys with its built-in `read_slang` is needed only for `make rtl-cells`. `make setup` creates `.venv` from `requirements.txt` (NumPy, SciPy, scikit-rf, Matplotlib, pytest). `signoff run` prints its verdict on its last line, and only SIGNOFF PASS is signed off; while items stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
 
 Other targets:
 
@@ -85,6 +87,9 @@ Other targets:
 |---|---|
 | `make netlists` | netlists each leaf schematic into `build/netlist/` |
 | `make channel` | writes the channel ladder to `build/channel/channel.spice` |
+| `make layout` | draws `rx_eq` in Magic into `build/layout/rx_eq.gds` |
+| `make extracted` | extracts `rx_eq` with `signoff extract` and reduces its floating resistor bodies into `build/layout/rx_eq.spice`, the netlist that every bench simulates |
+| `make layout-png` | draws `doc/plots/rx_eq_layout.png` from that GDS with KLayout |
 | `make lane-cost` | runs a 24-bit lane at typical and prints CPU seconds a bit and the CPU seconds of the start-up characterisation |
 | `make eq-codes` | runs the equaliser's PRBS7 eye at every code at the three corners |
 | `make demux-sweep` | sweeps the data change of the demultiplexer over the bit at the three corners and prints the span that gives no error |
