@@ -5,7 +5,10 @@ The locked corners pair slow devices with low supply, high temperature and
 slow passives, and fast devices with the opposite. The crossings below pull
 those apart. Each block's shortest benches were run once at each crossing with
 ``signoff sim bench/crossed.toml BENCH --corner CROSSING``, on the schematic
-netlists, outside CI. A row that holds only at one locked corner (droop at
+netlists, outside CI. Once the equaliser was drawn, ``ctle``, ``eq_linearity``
+and ``eq_supply`` were run again on its extracted netlist, and their rows say
+so. The other benches with the equaliser in them (``eq_step``, ``vref``,
+``vref_data``) were not run again and show the schematic's figures. A row that holds only at one locked corner (droop at
 slow) is still shown against its limit here.
 
 .. list-table::
@@ -67,21 +70,21 @@ slow) is still shown against its limit here.
      - CKD -1.6 ps, duty 9.5 ps, met
      - not run
      - not run
-   * - ``ctle_schematic``, code 15, code 0, step
-     - 8.63, -2.49, 0.29 dB, met
-     - 8.33, -1.46, 0.22 dB, met
-     - 8.36, -1.54, 0.22 dB, met
-     - 8.59, -2.38, 0.29 dB, met
-   * - ``eq_linearity`` (10%)
-     - 5.3%
-     - **16.2%**
-     - 4.9%
-     - **23.6%**
-   * - ``eq_supply`` (20 dB)
-     - 23.2 dB
-     - 23.0 dB
-     - 22.7 dB
-     - 23.3 dB
+   * - ``ctle``, code 15, code 0, step, extracted
+     - 6.18, -4.69, 0.29 dB, met
+     - 6.52, -3.23, 0.23 dB, met
+     - 6.46, -3.39, 0.23 dB, met
+     - 6.21, -4.54, 0.28 dB, met
+   * - ``eq_linearity`` (10%), extracted
+     - 5.1%
+     - **16.0%**
+     - 4.7%
+     - **23.9%**
+   * - ``eq_supply`` (20 dB), extracted
+     - 22.2 dB
+     - 21.4 dB
+     - 21.5 dB
+     - 21.7 dB
    * - ``eq_step``
      - met
      - met (idle 0.91 uA)

@@ -247,10 +247,14 @@ reading and hand calculation.
      - The CI budget left out the faults and the drawn block's configuration.
      - medium
      - A CPU table with every bench and fault, faults aimed at short benches.
-     - ``.ci/run`` prints the CPU minutes of the whole run: 154.3 minutes
-       on the clean-clone run of this landing. The three faults rerun bench
-       ``driver`` (3 CPU s a corner), bench ``reset`` (2 CPU s) and bench
-       ``model`` (about 3 CPU minutes a corner), 542 s in all.
+     - ``.ci/run`` prints the CPU minutes of the whole run: 183.5 minutes
+       on the clean-clone run of this landing, against 154.3 before the
+       equaliser was drawn, because every bench with it now simulates its
+       extracted netlist and ``signoff/rx_eq.toml`` runs beside the models
+       configuration. The three faults of the models configuration rerun
+       bench ``driver`` (3 CPU s a corner), bench ``reset`` (2 CPU s) and
+       bench ``model`` (about 3 CPU minutes a corner), 475 s in all; the
+       layout fault reruns LVS in 3 s.
    * - 21
      - The transmit gearbox crossed from the word clock to the 250 MHz clock
        with neither a FIFO nor a synchroniser.
@@ -372,8 +376,8 @@ that shows it.
        by own rows. ``rx_eq`` is now drawn and every bench simulates its
        extracted netlist, so the lane prints ``eye_height_mv`` and
        ``eye_width_ui`` for the locked rows.
-     - Bench ``lane`` at slow, extracted equaliser: EYE_SLOW, 0 errors in
-       BITS_SLOW bits (doc/equaliser_layout.rst).
+     - Bench ``lane`` at slow, extracted equaliser: 208 mV and 0.86 UI,
+       0 errors in 136 bits (doc/equaliser_layout.rst).
    * - 31
      - Benches without a row never ran in CI.
      - high

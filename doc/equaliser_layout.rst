@@ -41,16 +41,16 @@ Sign-off of the block alone
 ``signoff run signoff/rx_eq.toml`` on this landing, which CI runs beside
 ``signoff/ottra.toml``.
 
-=============================================  ==================================
-Check                                          Result
-=============================================  ==================================
-DRC, the kit's KLayout deck                    no violation
-LVS, Magic and netgen                          211 devices and 23 ports match
-Extraction, capacitance only                   879 fF of wiring (``rx_eq.wiring_fF``)
-Area (``rx_eq.area_um2``)                      19,805 um²
-Peaking at code 15, slow, extracted            6.33 dB (row: at least 6)
-Planted fault ``layout_hp_cap_plates_swapped``  caught by LVS
-=============================================  ==================================
+================================================  ==========================================
+Check                                             Result
+================================================  ==========================================
+DRC, the kit's KLayout deck                       no violation
+LVS, Magic and netgen                             211 devices and 23 ports match
+Extraction, capacitance only                      748 fF of wiring (``rx_eq.wiring_fF``)
+Area (``rx_eq.area_um2``)                         19,805 um²
+Peaking at code 15, slow, extracted               6.33 dB (row: at least 6)
+Planted fault ``layout_hp_cap_plates_swapped``    caught by LVS
+================================================  ==========================================
 
 The planted fault is a patch to the layout script that swaps the plates of
 the high-pass capacitor C3, a slip that leaves the circuit's function in place
@@ -144,8 +144,8 @@ Lane on the extracted equaliser
 
 Bench ``lane`` characterises the blocks with the extracted ``rx_eq`` at its
 corner, trains the logic on the model built from them, and runs the
-transistor lane on the trained codes. Figures from the CI run of this
-landing:
+transistor lane on the trained codes. Figures from the clean-clone CI run of
+this landing, 60 start-up bits and the compared bits given:
 
 ==========================================  ===========  ===========  ===========
 Figure                                      Typical      Slow         Fast
@@ -157,11 +157,12 @@ Eye width                                   0.91 UI      0.86 UI      0.91 UI
 Energy per bit, lane and clock path         10.17 pJ     8.59 pJ      11.79 pJ
 Model's eye over the transistors'           13.1%        8.6%         12.8%
 DLL phase detector's share of ones          0            0.54         1.0
-CPU of the bench                            21 min       17 min       22 min
+CPU of the bench                            21.5 min     19.0 min     24.2 min
 ==========================================  ===========  ===========  ===========
 
-The eye rows hold the slow corner, 100 mV and 0.5 UI. The schematic equaliser
-gave 249 mV and 0.86 UI there, so the drawn block costs about 40 mV of eye
+The eye rows hold the slow corner, 100 mV and 0.5 UI. The schematic equaliser,
+with its estimated wire loads, gave 249 mV and 0.86 UI there in the CI run
+before the layout, so the drawn block costs about 40 mV of eye
 height at slow. The DLL's share of ones is open at typical and fast (rows
 ``lane_dll_dither_typical`` and ``lane_dll_dither_fast``, note
 model-detector-instant): the held ``qd`` sits one code from the lane's lock at

@@ -26,21 +26,23 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors through the channel, aggressors switching, trained codes | 0 in 134 bits at typical, 0 in 136 at slow, 0 in 134 at fast | 0 in at least 127 | bench `lane` |
-| Trained codes `qd`, `dsk`, `eq` (logic on the model's tables) | 68, 73, 10 at typical; 60, 54, 9 at slow; 46, 67, 11 at fast | | bench `lane` |
-| Energy per bit, lane and clock path | 10.20 pJ/bit at typical (8.59 at slow, 11.76 at fast) | at most 15 (stretch 10) | bench `lane` |
-| Eye at the combiner output, schematic equaliser | 249 mV and 0.86 UI at slow; 230 mV and 0.88 UI at typical, 207 mV and 0.88 UI at fast | at slow, extracted: 100 mV, 0.5 UI | bench `lane` |
-| Model's eye at the combiner, noise off, same bits, code and measure, against the transistors' | 270 mV, 17.3% over, at typical; 276 mV, 10.7% over at slow; 248 mV, 19.5% over at fast | at most 20% | bench `lane` |
-| CKD against the eye's centre, DLL phase detector's share of ones | -0.047 UI and 0.32 at typical, -0.071 UI and 0.47 at slow, -0.028 UI and 1.0 at fast | within 0.1 UI, 0.2 to 0.8 (own rows, the second open at fast) | bench `lane` |
-| `vref` minus the clock's mean at the first compared bit | 0.9 mV at typical, -0.1 mV at slow, 1.5 mV at fast | within 5 (own row) | bench `lane` |
+| PRBS7 errors through the channel, aggressors switching, trained codes | 0 in 136 bits at typical, 0 in 136 at slow, 0 in 134 at fast | 0 in at least 127 | bench `lane` |
+| Trained codes `qd`, `dsk`, `eq` (logic on the model's tables) | 67, 76, 12 at typical; 60, 55, 11 at slow; 46, 71, 13 at fast | | bench `lane` |
+| Energy per bit, lane and clock path | 10.17 pJ/bit at typical (8.59 at slow, 11.79 at fast) | at most 15 (stretch 10) | bench `lane` |
+| Eye at the combiner output, extracted equaliser | 208 mV and 0.86 UI at slow; 206 mV and 0.91 UI at typical, 192 mV and 0.91 UI at fast | at slow: at least 100 mV and 0.5 UI | bench `lane` |
+| Model's eye at the combiner, noise off, same bits, code and measure, against the transistors' | 233 mV, 13.1% over, at typical; 226 mV, 8.6% over at slow; 217 mV, 12.8% over at fast | at most 20% | bench `lane` |
+| CKD against the eye's centre, DLL phase detector's share of ones | -0.059 UI and 0 at typical, -0.091 UI and 0.54 at slow, -0.020 UI and 1.0 at fast | within 0.1 UI, 0.2 to 0.8 (own rows, the second open at typical and fast) | bench `lane` |
+| `vref` minus the clock's mean at the first compared bit | 0.9 mV at typical, -0.1 mV at slow, 1.6 mV at fast | within 5 (own row) | bench `lane` |
 | `vref` peak to peak over the compared bits | 3.0 mV at typical, 2.9 mV at slow, 3.6 mV at fast | at most 5 | bench `lane` |
-| CPU time of a lane corner | about 17.4, 15.3 and 19.7 CPU minutes at typical, slow and fast; at typical 239 s of characterisation and training, 107 s of start-up characterisation and 3.5 s a bit for 200 bits | at most 25 | bench `lane` |
+| CPU time of a lane corner | about 21.5, 19.0 and 24.2 minutes at typical, slow and fast; at typical 250 s of characterisation and training, 137 s of start-up characterisation and 4.2 s a bit for 196 bits | at most 25 | bench `lane` |
 | Reset to error-free, wake to error-free, codes changed by a wake (logic on the model) | 632, 30 and 0 at typical; 640, 30 and 0 at slow; 832, 30 and 0 at fast | at most 2,000, 32 and 0 | bench `model` |
 | Timing margin at 1e-12 (model estimate with 1.5 ps rms random jitter, 4 mV rms noise and the bank's supply noise) | 0.677 UI at typical, 0.675 UI at slow, 0.622 UI at fast | at least 0.3 (stretch) | bench `model` |
 | Logic bench failures and cases (nominal tables, lane skews over 1.2 UI) | 7 failed checks in 11 cases, all on the fast tables | 0 failures, at least 4 cases | bench `logic` |
 | Outputs unknown after reset, outputs checked | 0 of 3,053 | 0 | bench `reset` |
-| Peaking at 1 GHz, code 15 and code 0 | 8.74 and -2.41 dB, smallest step 0.30 dB | at least 6, at most 1, rising | bench `ctle_schematic`, slow |
-| Equaliser single-bit response, full swing against twice the half swing, codes 0, 8 and 15 | 7.5% at most (ratios 2.116, 2.018 and 1.992) | at most 10% (own row) | bench `eq_linearity`, slow |
+| Peaking at 1 GHz, code 15 and code 0, extracted equaliser | 6.33 and -4.59 dB, smallest step 0.30 dB (schematic 9.05 and -2.15 dB) | at least 6, at most 1, rising | bench `ctle`, slow |
+| Equaliser DAC, standard deviation of the 15 unit currents, 30 mismatch samples, extracted | 1.47 to 2.69% | at most 4% in every sample (own row) | bench `eq_units`, typical |
+| Equaliser layout, area and wiring capacitance | 19,805 um² and 748 fF (879 fF in Magic's netlist before its floating resistor bodies are reduced) | | `signoff/rx_eq.toml` |
+| Equaliser single-bit response, full swing against twice the half swing, codes 0, 8 and 15, extracted | 7.5% at most | at most 10% (own row) | bench `eq_linearity`, slow |
 | Deskew range, largest step, duty error | 614 ps at fast, 13.7 ps at slow, 6.2 ps at worst | at least 500, at most 20, at most 10 | bench `deskew` |
 | DLL lock of the quadrature line with the lane's loads, CKD against the ideal point, and the line's duty error | -5.2, 4.4 and 0.6 ps; duty 9.7, 24.0 and 7.0 ps at typical, slow and fast | within 50, at most 10 (own rows, the duty open at slow) | bench `deskew_qd` |
 | Slicer resolution of 25 mV | 331 ps at slow (242 at typical, 184 at fast) | at most 450 | bench `slicer` |
@@ -52,11 +54,11 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 | Driver impedance, pull-up and pull-down | 51.1 and 50.6 ohm (44.7 to 58.4 over corners) | 42 to 65 (own rows) | bench `driver` |
 | Clock receiver duty error, 0.6 V swing and the channel's swing | -1.5, 6.2 and -8.3 ps; 14.7, 37.7 and 4.2 ps at typical, slow and fast | within 10 (own rows, the second open at typical and slow) | benches `clkrx`, `clkrx_swing` |
 | Clock receiver duty error with the channel's swing, 30 mismatch samples | 21.5 ps mean, 39.5 ps standard deviation, 140 ps at three sigma | at most 20 at three sigma (own row, open) | bench `clkrx_mismatch`, typical |
-| `vref` settling to 2 mV and ripple, clock receiver and equaliser on it, the worse of `vref` and `vref_eq` | 32.9 ns and 0.41 mV at typical, 39.8 ns and 0.22 mV at slow, 27.7 ns and 0.78 mV at fast | at most 40 ns and 1 mV (own rows) | bench `vref` |
+| `vref` settling to 2 mV and ripple, clock receiver and extracted equaliser on it, the worse of `vref` and `vref_eq` | 32.8 ns and 0.42 mV at typical, 39.3 ns and 0.22 mV at slow, 27.7 ns and 0.79 mV at fast | at most 40 ns and 1 mV (own rows) | bench `vref` |
 | `vref` peak to peak, PRBS7 on the data line, every aggressor switching | 2.97, 3.04 and 2.94 mV, and 1.21, 1.27 and 1.28 mV less half of `vddt`, at typical, slow and fast | at most 5 mV (own rows) | bench `vref_data` |
 | Peak impedance of `vddt`, 17 `rx_decap` units against the package | 72.7 mohm at 163 MHz, 30.8 mohm at 1 GHz, at typical | at most 80 (own row) | bench `vddt_rail` |
-| Equaliser rejection of `vddt` | 26.0, 22.5 and 22.0 dB at typical, slow and fast | at least 20 (own row) | bench `eq_supply` |
-| CPU time of the whole CI | 154.3 CPU minutes | near 160 | `.ci/run` on a clean clone |
+| Equaliser rejection of `vddt` and `vdd`, extracted, worst of codes 0 and 15 | 22.6, 21.4 and 21.4 dB at typical, slow and fast | at least 20 (own row) | bench `eq_supply` |
+| CPU time of the whole CI | 183.5 CPU minutes | near 160 | `.ci/run` on a clean clone |
 
 ![Combiner output of the transistor lane at typical, with the CKD sampling instants](doc/plots/lane_eye_typical.png)
 
@@ -64,7 +66,7 @@ The equaliser is drawn in Magic by `layout/rx_eq.tcl` and signed off alone by `s
 
 ![Layout of rx_eq, 21 columns of DAC units and fixed path between the two halves' loads and capacitors](doc/plots/rx_eq_layout.png)
 
-The model's pulse is taken with the lane's slicers on the combiner and the lane's multiplexer ahead of the driver, and its eye is measured as the lane measures the transistors', so the two eyes agree within 20% and training puts CKD within 0.1 UI of the transistor eye's centre (notes model-slicer-load, model-driver-input, model-eye-definition and model-delay-marker). With the channel's skin rungs started at their DC current, the phase detector reads 1 in 32% of the compared bits at typical and 47% at slow, so the held `qd` sits on the lane's lock there. At fast it reads 1 throughout, because half a code is about 5 ps there and the model's detector instant is not that close (note model-detector-instant). That row is open in `signoff/pending`.
+The model's pulse is taken with the lane's slicers on the combiner and the lane's multiplexer ahead of the driver, and its eye is measured as the lane measures the transistors', so the two eyes agree within 20% and training puts CKD within 0.1 UI of the transistor eye's centre (notes model-slicer-load, model-driver-input, model-eye-definition and model-delay-marker). With the equaliser extracted, the phase detector reads 1 in 54% of the compared bits at slow, so the held `qd` sits on the lane's lock there. At typical the trained `qd` (67) is one code early and the detector reads no ones, where the first floorplan's run trained 68 and read 33%, and at fast it reads 1 throughout, because half a code is 5 to 8 ps and the model's detector instant is not that close (note model-detector-instant). Both corners are open in `signoff/pending`.
 
 ![Bathtub of the worst lane at slow, model estimate](doc/plots/model_bathtub_slow.png)
 
