@@ -61,11 +61,12 @@ dict set cells tail [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 1 nf 1 m
 # Move the narrow inverter device's gate contact 0.18 um out, because its drain and gate vias crowd each other otherwise
 dict set cells ninv [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.3 l 0.13 nf 1 m 1 botc 0 gate_to_polycont 0.40]
 dict set cells pinv [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.6 l 0.13 nf 1 m 1 botc 0]
-dict set cells res_unit [magic::gencell_makecell sg13g2::rppd w 0.5 l 15.5 m 1 bar 0 guard 0]
-dict set cells res_fixed [magic::gencell_makecell sg13g2::rppd w 0.5 l 3.65 m 1 bar 0 guard 0]
-dict set cells res_load [magic::gencell_makecell sg13g2::rppd w 1 l 7.55 m 1 bar 0 guard 0]
-dict set cells res_hp [magic::gencell_makecell sg13g2::rppd w 1 l 3.5 m 1 bar 0 guard 0]
-dict set cells res_bias [magic::gencell_makecell sg13g2::rppd w 0.5 l 14.5 m 1 bar 0 guard 0]
+set resistors [dict create res_unit {0.5 15.5} res_fixed {0.5 3.65} res_load {1.0 7.55} \
+    res_hp {1.0 3.5} res_bias {0.5 14.5}]
+dict for {kind size} $resistors {
+    lassign $size width length
+    dict set cells $kind [magic::gencell_makecell sg13g2::rppd w $width l $length m 1 bar 0 guard 0]
+}
 dict set cells cap_hp [magic::gencell_makecell sg13g2::cap_cmim w 5.75 l 5.75 nx 2 ny 2]
 dict set cells cap_ref [magic::gencell_makecell sg13g2::cap_cmim w 5.75 l 5.75 nx 2 ny 1]
 dict set cells cap_bias [magic::gencell_makecell sg13g2::cap_cmim w 18 l 18 nx 1 ny 1]
@@ -144,7 +145,7 @@ proc dummy_mos {kind x y vss_x} {
 
 # Find the resistor ends, half the length plus 0.28 um from the centre
 proc res_ends {kind y} {
-    set length [dict get {res_unit 15.5 res_fixed 3.65 res_load 7.55 res_hp 3.5 res_bias 14.5} $kind]
+    set length [lindex [dict get $::resistors $kind] 1]
     set half [expr {$length / 2 + 0.28}]
     return [list [expr {$y + $half}] [expr {$y - $half}]]
 }
@@ -152,7 +153,7 @@ proc res_ends {kind y} {
 # Place a resistor and widen its end pads, because the generator's metal2 there is under the minimum area
 proc resistor {kind x y} {
     place $kind $x $y
-    set half [expr {[dict get {res_unit 0.5 res_fixed 0.5 res_load 1.0 res_hp 1.0 res_bias 0.5} $kind] / 2 - 0.07}]
+    set half [expr {[lindex [dict get $::resistors $kind] 0] / 2 - 0.07}]
     foreach end [res_ends $kind $y] {
         rect m2 [expr {$x - $half}] [expr {$end - 0.25}] [expr {$x + $half}] [expr {$end + 0.25}]
     }

@@ -12,13 +12,16 @@ SCRIPT = ROOT / "layout" / "floating_bodies.tcl"
 HEAD = ".subckt cell a b c vss\nX1 a b vss rppd l=1u w=0.5u\n"
 
 
-def reduce(tmp_path, body):
-    source = tmp_path / "magic.spice"
-    source.write_text(HEAD + body + ".ends cell\n")
-    target = tmp_path / "reduced.spice"
+def run(source, target):
     print(f"reducing {source.name}")
-    result = subprocess.run(["tclsh", str(SCRIPT), str(source), str(target)], capture_output=True, text=True)
-    return result, target
+    return subprocess.run(["tclsh", str(SCRIPT), str(source), str(target)], capture_output=True, text=True)
+
+
+def reduce(tmp_path, body, ends=".ends cell\n"):
+    source = tmp_path / "magic.spice"
+    source.write_text(HEAD + body + ends)
+    target = tmp_path / "reduced.spice"
+    return run(source, target), target
 
 
 def capacitors(target):
@@ -60,8 +63,7 @@ def test_netlist_without_floating_nodes_keeps_its_capacitors(tmp_path):
 
 
 def test_missing_netlist_fails(tmp_path):
-    result = subprocess.run(["tclsh", str(SCRIPT), str(tmp_path / "gone.spice"), str(tmp_path / "out.spice")],
-                            capture_output=True, text=True)
+    result = run(tmp_path / "gone.spice", tmp_path / "out.spice")
     assert result.returncode != 0
     assert not (tmp_path / "out.spice").exists()
 
@@ -73,8 +75,6 @@ def test_garbled_value_fails(tmp_path):
 
 
 def test_netlist_without_ends_fails(tmp_path):
-    source = tmp_path / "magic.spice"
-    source.write_text(HEAD + "C1 a vss 1e-15\n")
-    result = subprocess.run(["tclsh", str(SCRIPT), str(source), str(tmp_path / "out.spice")],
-                            capture_output=True, text=True)
+    result, target = reduce(tmp_path, "C1 a vss 1e-15\n", ends="")
     assert result.returncode != 0
+    assert not target.exists()
