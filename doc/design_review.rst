@@ -247,13 +247,13 @@ reading and hand calculation.
      - The CI budget left out the faults and the drawn block's configuration.
      - medium
      - A CPU table with every bench and fault, faults aimed at short benches.
-     - ``.ci/run`` prints the CPU minutes of the whole run: 183.5 minutes
+     - ``.ci/run`` prints the CPU minutes of the whole run: 174.2 minutes
        on the clean-clone run of this landing, against 154.3 before the
        equaliser was drawn, because every bench with it now simulates its
        extracted netlist and ``signoff/rx_eq.toml`` runs beside the models
        configuration. The three faults of the models configuration rerun
        bench ``driver`` (3 CPU s a corner), bench ``reset`` (2 CPU s) and
-       bench ``model`` (about 3 CPU minutes a corner), 475 s in all; the
+       bench ``model`` (about 3 CPU minutes a corner), 630 s in all; the
        layout fault reruns LVS in 3 s.
    * - 21
      - The transmit gearbox crossed from the word clock to the 250 MHz clock

@@ -157,7 +157,7 @@ Eye width                                   0.91 UI      0.86 UI      0.91 UI
 Energy per bit, lane and clock path         10.17 pJ     8.59 pJ      11.79 pJ
 Model's eye over the transistors'           13.1%        8.6%         12.8%
 DLL phase detector's share of ones          0            0.54         1.0
-CPU of the bench                            21.5 min     19.0 min     24.2 min
+CPU of the bench                            19.0 min     16.7 min     20.7 min
 ==========================================  ===========  ===========  ===========
 
 The eye rows hold the slow corner, 100 mV and 0.5 UI. The schematic equaliser,

@@ -34,7 +34,7 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 | CKD against the eye's centre, DLL phase detector's share of ones | -0.059 UI and 0 at typical, -0.091 UI and 0.54 at slow, -0.020 UI and 1.0 at fast | within 0.1 UI, 0.2 to 0.8 (own rows, the second open at typical and fast) | bench `lane` |
 | `vref` minus the clock's mean at the first compared bit | 0.9 mV at typical, -0.1 mV at slow, 1.6 mV at fast | within 5 (own row) | bench `lane` |
 | `vref` peak to peak over the compared bits | 3.0 mV at typical, 2.9 mV at slow, 3.6 mV at fast | at most 5 | bench `lane` |
-| CPU time of a lane corner | about 21.5, 19.0 and 24.2 minutes at typical, slow and fast; at typical 250 s of characterisation and training, 137 s of start-up characterisation and 4.2 s a bit for 196 bits | at most 25 | bench `lane` |
+| CPU time of a lane corner | about 19.0, 16.7 and 20.7 minutes at typical, slow and fast; at typical 223 s of characterisation and training, 128 s of start-up characterisation and 3.9 s a bit for 196 bits | at most 25 | bench `lane` |
 | Reset to error-free, wake to error-free, codes changed by a wake (logic on the model) | 632, 30 and 0 at typical; 640, 30 and 0 at slow; 832, 30 and 0 at fast | at most 2,000, 32 and 0 | bench `model` |
 | Timing margin at 1e-12 (model estimate with 1.5 ps rms random jitter, 4 mV rms noise and the bank's supply noise) | 0.677 UI at typical, 0.675 UI at slow, 0.622 UI at fast | at least 0.3 (stretch) | bench `model` |
 | Logic bench failures and cases (nominal tables, lane skews over 1.2 UI) | 7 failed checks in 11 cases, all on the fast tables | 0 failures, at least 4 cases | bench `logic` |
@@ -58,7 +58,7 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 | `vref` peak to peak, PRBS7 on the data line, every aggressor switching | 2.97, 3.04 and 2.94 mV, and 1.21, 1.27 and 1.28 mV less half of `vddt`, at typical, slow and fast | at most 5 mV (own rows) | bench `vref_data` |
 | Peak impedance of `vddt`, 17 `rx_decap` units against the package | 72.7 mohm at 163 MHz, 30.8 mohm at 1 GHz, at typical | at most 80 (own row) | bench `vddt_rail` |
 | Equaliser rejection of `vddt` and `vdd`, extracted, worst of codes 0 and 15 | 22.6, 21.4 and 21.4 dB at typical, slow and fast | at least 20 (own row) | bench `eq_supply` |
-| CPU time of the whole CI | 183.5 CPU minutes | near 160 | `.ci/run` on a clean clone |
+| CPU time of the whole CI | 174.2 CPU minutes | near 160 | `.ci/run` on a clean clone |
 
 ![Combiner output of the transistor lane at typical, with the CKD sampling instants](doc/plots/lane_eye_typical.png)
 
