@@ -52,7 +52,14 @@ X15 pattern en hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi outp15 outn15 pad15 
 
 .control
 set num_threads=1
-tran 25p 200n
+
+* Start the operating point from gmin stepping, because plain Newton iterations
+* never converge on this deck, and solve with KLU, which finds the same answer faster
+option noopiter klu
+
+* Let the step grow to 100 ps between edges and in idle, which the rows do not feel.
+* The eye is still read on the 25 ps grid.
+tran 25p 200n 0 100p
 
 * Check the line levels
 meas tran pad_high max v(pad0) from=5n to=60n
