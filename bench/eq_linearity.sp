@@ -9,8 +9,9 @@ Ven en_source 0 {vdd}
 Ren en_source en 1k
 
 * One 0 bit in an idle line of 1s, with 50 ps edges: the driver goes to 0, or to vdd/2 for half the swing
-Vfull full 0 PWL(0 {vdd} 5n {vdd} 5.05n 0 5.5n 0 5.55n {vdd})
-Vhalf half 0 PWL(0 {vdd} 5n {vdd} 5.05n {vdd/2} 5.5n {vdd/2} 5.55n {vdd})
+* The bit starts 0.5 ns after the operating point, because the line is already settled there.
+Vfull full 0 PWL(0 {vdd} 0.5n {vdd} 0.55n 0 1n 0 1.05n {vdd})
+Vhalf half 0 PWL(0 {vdd} 0.5n {vdd} 0.55n {vdd/2} 1n {vdd/2} 1.05n {vdd})
 
 * One code: driver, line, termination, reference, bias and the slicers' load
 * The line is a 50 ohm driver into shunt RC branches fitted to 6 dB at 1 GHz
@@ -57,7 +58,13 @@ Xhalf15 half en hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi outp_half15 outn_ha
 
 .control
 set num_threads=1
-tran 5p 9n
+
+* Start the operating point from gmin stepping, because plain Newton iterations
+* never converge on this deck, and solve with KLU, which finds the same answer faster
+option noopiter klu
+
+* Run 3.5 ns of response on steps of up to 10 ps, read on a 5 ps grid
+tran 5p 4n 0 10p
 linearize
 
 * Compare the full-swing response with twice the half-swing one, each from its level before the bit
@@ -65,11 +72,11 @@ let worst = 0
 foreach n 0 8 15
   let full = v(outp_full$n) - v(outn_full$n)
   let half = v(outp_half$n) - v(outn_half$n)
-  meas tran base_full$n avg full from=4n to=5n
-  meas tran base_half$n avg half from=4n to=5n
+  meas tran base_full$n avg full from=0 to=0.5n
+  meas tran base_half$n avg half from=0 to=0.5n
   let response_full = full - base_full$n
   let response_half = half - base_half$n
-  let window = (time ge 5n) * (time le 8.5n)
+  let window = (time ge 0.5n) * (time le 4n)
   let peak_full = vecmax(abs(response_full) * window)
   let peak_half = vecmax(abs(response_half) * window)
   let error = 100 * vecmax(abs(response_full - 2 * response_half) * window) / peak_full
