@@ -5,14 +5,16 @@ Vss vss 0 0
 Vhigh hi 0 {vdd}
 Vlow lo 0 0
 
-* One case on its own rails, so that one AC source drives it: the driver, vddt or vdd.
+* Rails and drivers, each given its AC in turn below
 * The data and clock pads sit between the termination and a 50 ohm driver at vdd/2, so both move
-* half a volt per volt of vddt. The reference comes from the reference block on the clock pad.
-.subckt supply_case t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 outp outn vss signal=0 rail=0 core=0
-Vt vddt 0 dc {vdd} ac {rail}
-Vc vdd 0 dc {vdd} ac {core}
-Vd drive 0 dc {vdd/2} ac {signal}
+* half a volt per volt of vddt.
+Vt vddt 0 dc {vdd} ac 0
+Vc vdd 0 dc {vdd} ac 0
+Vd drive 0 dc {vdd/2} ac 0
 Vk clock_drive 0 dc {vdd/2}
+
+* One code: pads, termination, the reference block on the clock pad, bias and the slicers' load
+.subckt supply_case t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 outp outn vddt vdd drive clock_drive vss
 Rd drive pad 50
 Xterm pad vddt vss rx_term
 Rk clock_drive clock 50
@@ -30,30 +32,52 @@ Xsln outn vss cparasitic C=20f
 Xwn outn vss cparasitic C=10f
 .ends supply_case
 
-* Codes 0 and 15, AC on the driver, on vddt and on vdd
-Xsignal0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo outp_signal0 outn_signal0 vss supply_case signal=1
-Xvddt0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo outp_vddt0 outn_vddt0 vss supply_case rail=1
-Xvdd0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo outp_vdd0 outn_vdd0 vss supply_case core=1
-Xsignal15 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi outp_signal15 outn_signal15 vss supply_case signal=1
-Xvddt15 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi outp_vddt15 outn_vddt15 vss supply_case rail=1
-Xvdd15 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi outp_vdd15 outn_vdd15 vss supply_case core=1
+* Codes 0 and 15
+X0 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo outp0 outn0 vddt vdd drive clock_drive vss supply_case
+X15 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi outp15 outn15 vddt vdd drive clock_drive vss supply_case
 
 .control
 set num_threads=1
 
-* Sweep to 3 GHz
+* Start the operating point from gmin stepping, because plain Newton iterations
+* never converge on this deck, and solve with KLU, which finds the same answer faster
+option noopiter klu
+
+* Keep each run's gains outside its own plot
+let signal0 = 0
+let signal15 = 0
+let termination0 = 0
+let termination15 = 0
+let core0 = 0
+let core15 = 0
+
+* Sweep to 3 GHz with AC on the driver
+alter vd acmag = 1
 ac dec 20 1e3 3e9
+let signal0 = db(v(outp0) - v(outn0))
+let signal15 = db(v(outp15) - v(outn15))
+
+* Move the AC to vddt
+alter vd acmag = 0
+alter vt acmag = 1
+ac dec 20 1e3 3e9
+let termination0 = db(v(outp0) - v(outn0))
+let termination15 = db(v(outp15) - v(outn15))
+
+* Move the AC to vdd
+alter vt acmag = 0
+alter vc acmag = 1
+ac dec 20 1e3 3e9
+let core0 = db(v(outp0) - v(outn0))
+let core15 = db(v(outp15) - v(outn15))
 
 * Compare rail and signal gain at every frequency, both per volt at the source
 let worst = 100
 foreach n 0 15
-  let signal = db(v(outp_signal$n) - v(outn_signal$n))
-  let termination = db(v(outp_vddt$n) - v(outn_vddt$n))
-  let core = db(v(outp_vdd$n) - v(outn_vdd$n))
-  let margin_termination = vecmin(signal - termination)
-  let margin_core = vecmin(signal - core)
-  let termination_high = vecmax(termination)
-  let core_high = vecmax(core)
+  let margin_termination = vecmin(signal$n - termination$n)
+  let margin_core = vecmin(signal$n - core$n)
+  let termination_high = vecmax(termination$n)
+  let core_high = vecmax(core$n)
   echo vddt_gain_code{$n}_db = $&termination_high
   echo vdd_gain_code{$n}_db = $&core_high
   echo vddt_rejection_code{$n}_db = $&margin_termination
