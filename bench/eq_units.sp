@@ -26,6 +26,10 @@ Xpeak hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi outp15 outn15 hi vdd vss unit
 
 .control
 set num_threads=1
+
+* Start the operating point from gmin stepping, because plain Newton iterations
+* never converge on this deck
+option noopiter
 op
 
 * Collect each unit's drop across its two degeneration resistors
