@@ -59,7 +59,11 @@ Xldb qdb vdd vss flop_load
 
 .control
 set num_threads=1
-tran 2p 46.2n
+
+* Run the whole pattern with steps of up to 5 ps
+* Against 2 ps steps no bit changed and the kick moved by at most 3 uV at
+* the three corners. Steps of 10 ps moved it by 18 uV at slow.
+tran 2p 46.2n 0 5p
 
 * Stop without figures unless the transient reached its end
 let finished = time[length(time) - 1] gt 46.1e-9

@@ -46,8 +46,9 @@ Xloadn q_load q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 set num_threads=1
 
 * Time ck to the SR latch output on edges 3 (+25 mV) and 4 (-25 mV)
+* Steps of up to 5 ps move the resolution time by at most 0.2 ps against 2 ps.
 echo slicer: resolving 25 mV of either sign
-tran 2p 4.2n
+tran 2p 4.2n 0 5p
 let half = supply / 2
 let resolve_pos = -1
 let resolve_neg = -1

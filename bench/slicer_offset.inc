@@ -6,6 +6,8 @@
 * level at which the first decision after a 0 turns to 1, as a slow ramp from
 * below would find it. The search state is kept in shell variables, because
 * every tran opens a new plot that hides the vectors of the last one.
+* Steps are limited to 10 ps. Against 2 ps steps this moves the threshold of a
+* mismatch sample by up to 55 uV, about a ninth of what the search resolves.
 set search_low = -64e-3
 set search_high = 64e-3
 set search_step = 0
@@ -16,7 +18,7 @@ while $search_step < 8
   alterparam second = $search_level
   alterparam third = $search_level
   reset
-  tran 2p 2.15n
+  tran 2p 2.15n 0 10p
   let decided = -10
   meas tran decided find v(xdut.lq) at=2.1n
   if decided < -1
