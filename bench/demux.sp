@@ -91,14 +91,16 @@ alterparam tbase = 550p
 alterparam tsep = 50p
   reset
   save vdd ckd ck500 ck250 d0 d1 d2 d3 q00 q01 q02 q03 q10 q11 q12 q13 q20 q21 q22 q23 q30 q31 q32 q33 i(Vdiv)
-  tran 20p 40n
+  tran 20p 36n
 
   * find the reference edges and each stream's change time
+  * The words are read from the first ck250 edge after 6 ns. The first is read
+  * two ck250 periods after the reset is released, when every output holds data.
   let half = v(vdd)[0] / 2
-  meas tran tck when v(ckd)=half rise=10
-  meas tran t250 when v(ck250)=half rise=1 td=10n
+  meas tran tck when v(ckd)=half rise=6
+  meas tran t250 when v(ck250)=half rise=1 td=6n
   meas tran t500 when v(ck500)=half rise=1 td=$&tck
-  meas tran idiv avg i(Vdiv) from=12n to=36n
+  meas tran idiv avg i(Vdiv) from=8n to=32n
   meas tran tch0 when v(d0)=half cross=1 td=$&tck
   meas tran tch1 when v(d1)=half cross=1 td=$&tck
   meas tran tch2 when v(d2)=half cross=1 td=$&tck

@@ -27,7 +27,9 @@ Xw250 ck250 vss cparasitic C=50f
 .control
 set num_threads=1
 save vdd ckd rstb ck500
-tran 5p 22.5n
+
+* Every sample sits at a rail, so steps of up to 20 ps leave it there
+tran 5p 22.5n 0 20p
 
 * compare ck500 with the expected state at each sample time
 compose times values 2.1n 6.98n 10.4n 14.4n 14.9n 15.9n 17.4n 19.95n 20.9n 21.95n
