@@ -123,8 +123,10 @@ def supplies(level):
         "vm_vddt vddt vddt_lane 0",
         "",
         "* bank decoupling of the other sixteen lanes, both dies",
-        *(f"xdecap_tx{index} vddtx vsstx decap" for index in range(16)),
-        *(f"xdecap_rx{index} vddt 0 rx_decap" for index in range(1, 17)),
+        "* Each is one instance of m=16, which ngspice solves as sixteen in parallel for a sixteenth",
+        "* of the device evaluations.",
+        "xdecap_tx vddtx vsstx decap m=16",
+        "xdecap_rx vddt 0 rx_decap m=16",
         "",
         "* victim's own vddt decoupling, behind its ammeter so that its leakage counts",
         "xdecap_rx0 vddt_lane 0 rx_decap",
@@ -229,6 +231,9 @@ def deck(plan, header, netlist, receiver=None, stop=None, initial=None, vectors=
         lines += [f".ic v({node})={value:.6f}" for node, value in initial.items()]
     lines += [
         "",
+        "* KLU takes the same time points as Sparse at a quarter of its factor and solve time. The run",
+        "* skips the operating point, which is where KLU failed on the lane.",
+        ".options klu",
         f".tran {STEP:.3e} {stop:.4e} 0 {LONGEST_STEP:.3e} uic",
         ".control",
         "set num_threads=1",

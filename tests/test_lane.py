@@ -300,3 +300,11 @@ def test_model_eye_is_compared_on_the_transistor_eye_bits(tmp_path):
         lane.model_eye_error(tmp_path, 5, sent, 0.0, 10, 60)
     with pytest.raises(ValueError):
         lane.model_eye_error(tmp_path, 5, sent, 0.12, 10, len(sent))
+
+
+def test_deck_runs_on_klu_with_the_bank_decoupling_as_one_instance_each():
+    plan = lane.Plan("typical", 1.2, 60, 132, {"eq": 4, "dsk": 59, "qd": 0, "iref_ua": 50})
+    full, _ = lane.deck(plan, "header.spice", "cells.spice")
+    assert full.count("\n.options klu\n") == 1
+    assert "\nxdecap_tx vddtx vsstx decap m=16\n" in full and "\nxdecap_rx vddt 0 rx_decap m=16\n" in full
+    assert "\nxdecap_rx0 vddt_lane 0 rx_decap\n" in full and "xdecap_tx1 " not in full
