@@ -42,10 +42,16 @@ MARGIN_BITS = 8
 FRONT_END_CELLS = ("rx_term", "rx_vref", "rx_bias", "rx_eq", "rx_clkrx")
 FRONT_END = "rx_front"
 CHECK_TIME = 3e-9
-IC_TOLERANCE = 2e-3
-IC_PASSES = 3
+CHECK_WINDOW = 1e-9
+CHECK_MARGIN = 50e-12
+IC_TOLERANCE = 0.5e-3
+IC_PASSES = 4
 IC_STEP = 0.1
 FAST_SLOPE = 0.2
+
+# Give the quiet start-up runs a 100 ps step. They only feed the first response of the passes,
+# and their levels at the check move by 0.2 mV at most against a 20 ps step.
+QUIET_LONGEST_STEP = 100e-12
 
 
 @dataclasses.dataclass
@@ -160,28 +166,9 @@ def receiver_line(plan, receiver=None):
 RX_OUTPUTS = [*(f"rxd{bit}" for bit in range(WORD)), *(f"rxe{bit}" for bit in range(WORD))]
 
 
-def deck(plan, header, netlist, receiver=None, stop=None, initial=None, vectors=None, output="lane.txt"):
-    """The lane's deck; `receiver` names a cut-down rx_lane in a file of its own, and `initial`
-    maps node names to their voltages at the start."""
-    sent = prbs(7, plan.words * WORD, plan.victim_seed)
-    stop = plan.stop if stop is None else stop
-    levels = [f".include {plan.level_folder / (level + '.spice')}" for level in LEVELS]
-    if receiver:
-        levels = levels[:-1] + [f".include {receiver}"]
+def transmit_side(plan, sent):
+    """Transmit clocks and words, the victim transmitter, both channels and the bank drivers."""
     lines = [
-        f"* OTTRA lane at {plan.corner}",
-        f".include {header}",
-        f".include {netlist}",
-        *levels,
-        f".include {ROOT / 'build' / 'channel' / 'channel.spice'}",
-        f".include {ROOT / 'bench' / 'package.spice'}",
-        "",
-        "* board supplies and package, ramped up from zero",
-        *supplies(RAMP),
-        "",
-        "* static levels",
-        *static_levels(plan, RAMP),
-        "",
         "* transmit clocks",
         clock("ck1g", "ck1g", 1e9, plan.clock_delay, plan),
         clock("ck1gb", "ck1gb", 1e9, plan.clock_delay, plan, invert=True),
@@ -220,7 +207,40 @@ def deck(plan, header, netlist, receiver=None, stop=None, initial=None, vectors=
         else:
             lines.append(aggressor(f"o{index}", f"pad_o{index}", bits, plan))
             lines.append(f"rterm_o{index} pad_o{index} vddt {TERMINATION_OHM:g}")
-    lines += [
+    return lines
+
+
+def held_pads(level):
+    """Both pads ramped with the rails to `level` and held there, for the quiet start-up runs."""
+    ramp = RAMP.replace("{vdd}", f"{level:.6f}")
+    return ["* pads held at the clock's mean", f"vpad_clk pad_clk 0 {ramp}", f"vpad_data pad_data 0 {ramp}"]
+
+
+def deck(plan, header, netlist, receiver=None, stop=None, initial=None, vectors=None, output="lane.txt",
+         pad_level=None):
+    """The lane's deck; `receiver` names a cut-down rx_lane in a file of its own, `initial` maps
+    node names to their voltages at the start, and `pad_level` holds both pads at that level in
+    place of the transmitter, the channels and the bank drivers."""
+    sent = prbs(7, plan.words * WORD, plan.victim_seed)
+    stop = plan.stop if stop is None else stop
+    levels = [f".include {plan.level_folder / (level + '.spice')}" for level in LEVELS]
+    if receiver:
+        levels = levels[:-1] + [f".include {receiver}"]
+    lines = [
+        f"* OTTRA lane at {plan.corner}",
+        f".include {header}",
+        f".include {netlist}",
+        *levels,
+        f".include {ROOT / 'build' / 'channel' / 'channel.spice'}",
+        f".include {ROOT / 'bench' / 'package.spice'}",
+        "",
+        "* board supplies and package, ramped up from zero",
+        *supplies(RAMP),
+        "",
+        "* static levels",
+        *static_levels(plan, RAMP),
+        "",
+        *(transmit_side(plan, sent) if pad_level is None else held_pads(pad_level)),
         "",
         "* victim receiver",
         receiver_line(plan, FRONT_END if receiver else None),
@@ -234,7 +254,7 @@ def deck(plan, header, netlist, receiver=None, stop=None, initial=None, vectors=
         "* KLU takes the same time points as Sparse at a quarter of its factor and solve time. The run",
         "* skips the operating point, which is where KLU failed on the lane.",
         ".options klu",
-        f".tran {STEP:.3e} {stop:.4e} 0 {LONGEST_STEP:.3e} uic",
+        f".tran {STEP:.3e} {stop:.4e} 0 {LONGEST_STEP if pad_level is None else QUIET_LONGEST_STEP:.3e} uic",
         ".control",
         "set num_threads=1",
         "run",
@@ -399,7 +419,7 @@ def startup(plan, header, netlist, folder):
 
     # Find the clock pad's mean with the transmitter running
     settled, window = 4e-9, 4e-9
-    deck_text, _ = deck(plan, header, netlist, receiver, stop=settled + window + 0.5e-9, vectors=["v(pad_clk)"],
+    deck_text, _ = deck(plan, header, netlist, receiver, stop=settled + window + CHECK_MARGIN, vectors=["v(pad_clk)"],
                         output="pads.txt")
     (folder / "pads.sp").write_text(deck_text)
     run_ngspice(folder, "pads")
@@ -417,27 +437,33 @@ def startup(plan, header, netlist, folder):
     target = printed_levels(run_ngspice(folder, "operating"), levels)
     print(f"lane: start-up, vref {target.get('xrx.vref', float('nan')):.4f} V at the operating point", flush=True)
 
-    # Find how each start level moves every level at the check, one run a level
     vectors = [f"v({level})" for level in levels]
 
-    def check(start, name):
+    def check(start, name, quiet=False):
         initial = {node: start[level] for node, level in slow.items()}
-        deck_text, _ = deck(plan, header, netlist, receiver, stop=CHECK_TIME + 1.5e-9, initial=initial,
-                            vectors=vectors, output=f"{name}.txt")
+        deck_text, _ = deck(plan, header, netlist, receiver, stop=CHECK_TIME + CHECK_WINDOW + CHECK_MARGIN,
+                            initial=initial, vectors=vectors, output=f"{name}.txt",
+                            pad_level=pad_mean if quiet else None)
         (folder / f"{name}.sp").write_text(deck_text)
         run_ngspice(folder, name)
         waves = read_waves(folder / f"{name}.txt", vectors)
-        return np.array([measure.mean(waves["time"], waves[f"v({level})"], CHECK_TIME, CHECK_TIME + 1e-9) - target[level]
-                         for level in levels]), initial
+        return np.array([measure.mean(waves["time"], waves[f"v({level})"], CHECK_TIME, CHECK_TIME + CHECK_WINDOW)
+                         - target[level] for level in levels]), initial
 
+    # Check the start from the operating point with the transmitter running
     base = np.array([target[level] for level in levels])
     error, _ = check(dict(zip(levels, base)), "check")
     print("lane: start-up from the operating point, " + offsets(levels, error), flush=True)
+
+    # Find how each start level moves every level at the check, one run a level. These runs hold
+    # the pads at the clock's mean instead of running the transmitter and the channels, which makes
+    # each a fraction of a full check. The passes below correct what that leaves out.
+    quiet, _ = check(dict(zip(levels, base)), "quiet", quiet=True)
     response = np.zeros((len(levels), len(levels)))
     for index, level in enumerate(levels):
         moved = base.copy()
         moved[index] += IC_STEP
-        response[:, index] = (check(dict(zip(levels, moved)), f"check_{index}")[0] - error) / IC_STEP
+        response[:, index] = (check(dict(zip(levels, moved)), f"quiet_{index}", quiet=True)[0] - quiet) / IC_STEP
 
     # Leave a fast level at its operating point, because the data sets it by the check and its
     # start moves no level there
@@ -448,20 +474,33 @@ def startup(plan, header, netlist, folder):
     fast = [levels[index] for index in range(len(levels)) if index not in settling]
     print(f"lane: start-up, fast levels {', '.join(fast) or 'none'}", flush=True)
 
-    # Step the slow levels to cancel what the ramping rails couple into them
+    # Step the slow levels to cancel what the ramping rails couple into them, and correct the
+    # response after each pass by Broyden's update from the step taken and the change it made
     start = base.copy()
     initial = {node: start[levels.index(level)] for node, level in slow.items()}
     if not settling:
         return initial, 0.0
     block = response[np.ix_(settling, settling)]
     for attempt in range(IC_PASSES):
-        start[settling] -= np.linalg.lstsq(block, error[settling], rcond=None)[0]
+        step = -np.linalg.lstsq(block, error[settling], rcond=None)[0]
+        start[settling] += step
+        before = error[settling]
         error, initial = check(dict(zip(levels, start)), "check")
+        block = broyden(block, step, error[settling] - before)
         worst = max(settling, key=lambda index: abs(error[index]))
         print(f"lane: start-up pass {attempt + 1}, " + offsets(levels, error), flush=True)
         if abs(error[worst]) < IC_TOLERANCE:
             break
     return initial, float(error[worst])
+
+
+def broyden(matrix, step, change):
+    """The matrix corrected so that it maps `step` onto `change`, with the least change to it."""
+    step, change = np.asarray(step, dtype=float), np.asarray(change, dtype=float)
+    size = step @ step
+    if size == 0:
+        return matrix
+    return matrix + np.outer(change - matrix @ step, step) / size
 
 
 def offsets(levels, error):

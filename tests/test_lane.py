@@ -308,3 +308,35 @@ def test_deck_runs_on_klu_with_the_bank_decoupling_as_one_instance_each():
     assert full.count("\n.options klu\n") == 1
     assert "\nxdecap_tx vddtx vsstx decap m=16\n" in full and "\nxdecap_rx vddt 0 rx_decap m=16\n" in full
     assert "\nxdecap_rx0 vddt_lane 0 rx_decap\n" in full and "xdecap_tx1 " not in full
+
+
+def test_quiet_deck_holds_the_pads_in_place_of_the_transmit_side(tmp_path):
+    plan = lane.Plan("typical", 1.2, 60, 132, {"eq": 4, "dsk": 59, "qd": 0, "iref_ua": 50})
+    quiet, _ = lane.deck(plan, "header.spice", "cells.spice", receiver=tmp_path / "rx_front.spice", stop=4.05e-9,
+                         vectors=["v(xrx.vref)"], output="quiet.txt", pad_level=0.9875)
+    assert "vpad_clk pad_clk 0 pwl(0 0 0.2n 0 2.2n 0.987500)" in quiet
+    assert "vpad_data pad_data 0 pwl(0 0 0.2n 0 2.2n 0.987500)" in quiet
+    for card in ("xtx ", "xch_data ", "xch_clk ", "vck1g ", "vd0 ", "bup_n0 ", "rterm_o4 "):
+        assert f"\n{card}" not in quiet
+    assert "\nxdecap_rx0 " in quiet and " rx_front\n" in quiet and quiet.count("\n.options klu\n") == 1
+    full, _ = lane.deck(plan, "header.spice", "cells.spice")
+    assert "\nxtx " in full and "\nxch_clk " in full and "vpad_clk" not in full
+    assert " 0 2.000e-11 uic\n" in full and " 0 1.000e-10 uic\n" in quiet
+
+
+def test_broyden_maps_the_step_onto_the_change():
+    matrix = np.array([[1.0, 0.2], [0.0, 0.5]])
+    step = np.array([0.3, -0.1])
+    change = np.array([0.4, 0.1])
+    updated = lane.broyden(matrix, step, change)
+    assert updated @ step == pytest.approx(change, abs=1e-12)
+
+    # A direction at right angles to the step keeps its old image
+    across = np.array([0.1, 0.3])
+    assert updated @ across == pytest.approx(matrix @ across, abs=1e-12)
+
+    # A scaled column from the quiet runs is corrected to the true one
+    true = np.array([[2.0, 0.0], [0.0, 0.5]])
+    corrected = lane.broyden(np.eye(2) * [1.0, 0.5], np.array([1.0, 0.0]), true @ [1.0, 0.0])
+    assert corrected == pytest.approx(true)
+    assert lane.broyden(matrix, np.zeros(2), change) is matrix
