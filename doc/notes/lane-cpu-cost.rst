@@ -15,3 +15,6 @@ because ngspice found no operating point at the slow corner, and so it takes
 140 bits of start-up for ``vref`` and the equaliser's bias node to settle,
 then 136 bits and 24 bits of margin for the pipeline's latency: a corner
 simulates 304 bits, about 25 CPU minutes, and compares about 150.
+
+The bench later moved to a 20 ps step, and to KLU once it no longer looked for
+an operating point. Note lane-cpu-profile gives where the time goes now.
