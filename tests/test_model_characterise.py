@@ -303,6 +303,46 @@ def test_slicers_on_the_combiner_are_half_evaluating_half_reset(tmp_path, monkey
         characterise.combiner_slicers(netlist, "")
 
 
+def failing_run(messages):
+    """A stand-in for spice.run_once that fails with the given messages in turn and then
+    passes, recording every deck it was given."""
+    decks = []
+
+    def run_once(deck, folder, name):
+        decks.append(deck)
+        if len(decks) <= len(messages):
+            error = SimulationError(messages[len(decks) - 1])
+            error.seconds = 1.0
+            raise error
+        return 2.0
+    return run_once, decks
+
+
+def test_run_drops_source_stepping_then_klu_when_the_operating_point_fails(monkeypatch):
+    print("spice: an operating point that was not found is tried again without each shortcut")
+    deck = f"title\n.options klu\n{spice.SOURCE_STEPPING}\n.tran 1p 1n\n.end\n"
+    run_once, decks = failing_run(["The operating point could not be simulated"] * 2)
+    monkeypatch.setattr(spice, "run_once", run_once)
+    assert spice.run(deck, ".", "deck") == pytest.approx(4.0)
+    assert spice.SOURCE_STEPPING in decks[0] and ".options klu" in decks[0]
+    assert spice.SOURCE_STEPPING not in decks[1] and ".options klu" in decks[1]
+    assert ".options klu" not in decks[2] and len(decks) == 3
+
+
+def test_run_passes_other_failures_through_at_once(monkeypatch):
+    deck = f"title\n.options klu\n{spice.SOURCE_STEPPING}\n.end\n"
+    run_once, decks = failing_run(["Timestep too small"])
+    monkeypatch.setattr(spice, "run_once", run_once)
+    with pytest.raises(SimulationError, match="Timestep"):
+        spice.run(deck, ".", "deck")
+    assert len(decks) == 1
+    run_once, decks = failing_run(["operating point"] * 3)
+    monkeypatch.setattr(spice, "run_once", run_once)
+    with pytest.raises(SimulationError):
+        spice.run(deck, ".", "deck")
+    assert len(decks) == 3
+
+
 def test_rail_noise_is_the_worse_pad():
     times = np.arange(0, 80e-9, 10e-12)
     window = times > characterise.RAIL_START

@@ -52,20 +52,33 @@ def thermometer(code, size, high="hi", low="lo"):
     return [high if index < code else low for index in range(size)]
 
 
+# A deck whose operating point is unique can ask for source stepping alone, which
+# takes a tenth of the iterations of ngspice's gmin stepping on the equaliser deck.
+# Where latches are held, each method may leave them in another state.
+SOURCE_STEPPING = ".options gminsteps=0 srcsteps=1"
+
+
 def run(deck, folder, name):
     """Run `deck` in `folder` on one thread; returns the CPU seconds it took.
 
-    KLU finds most operating points far faster than the default solver but fails
-    some, so a deck whose operating point KLU could not find is run once more
-    without it.
+    A deck whose operating point was not found is run again without source
+    stepping, and then without KLU, which finds most operating points far faster
+    than the default solver but fails some.
     """
-    try:
-        return run_once(deck, folder, name)
-    except SimulationError as error:
-        if ".options klu" not in deck or "operating point" not in str(error):
-            raise
-        first = error.seconds
-    return first + run_once(deck.replace(".options klu\n", ""), folder, name)
+    seconds = 0.0
+    for fallback in (None, SOURCE_STEPPING + "\n", ".options klu\n"):
+        if fallback is not None:
+            if fallback not in deck:
+                continue
+            deck = deck.replace(fallback, "")
+        try:
+            return seconds + run_once(deck, folder, name)
+        except SimulationError as error:
+            if "operating point" not in str(error):
+                raise
+            seconds += error.seconds
+            failure = error
+    raise failure
 
 
 def run_once(deck, folder, name):
