@@ -296,11 +296,21 @@ def test_slicers_on_the_combiner_are_half_evaluating_half_reset(tmp_path, monkey
     level.write_text(".subckt rx_lane vdd_rx vss\n" + "\n".join(slicers) + "\n.ends rx_lane\n")
     monkeypatch.setattr(characterise, "LANE_LEVEL", level)
     lines = characterise.combiner_slicers(netlist, "_q")
-    assert lines[0] == "xslice_evaluate_q cmbp_q cmbn_q hi lo slice_evaluate_q vdd 0 rx_slicer m=2"
+    assert lines[0] == "xslice_evaluate_q cmbp_q cmbn_q slice_ck slice_ckb slice_evaluate_q vdd 0 rx_slicer m=2"
     assert lines[2] == "xslice_reset_q cmbp_q cmbn_q lo hi slice_reset_q vdd 0 rx_slicer m=2"
     level.write_text(".subckt rx_lane vdd_rx vss\n" + "\n".join(slicers[:3]) + "\n.ends rx_lane\n")
     with pytest.raises(SimulationError):
         characterise.combiner_slicers(netlist, "")
+
+
+def test_clock_pad_mean_takes_the_last_span_only():
+    print("characterise: the clock pad's mean over the run's last 10 ns")
+    times = np.arange(0, 20e-9, STEP)
+    pad = square(times, 1e-9, 0.5e-9, high=0.6) + 0.6
+    pad[times < 10e-9] = 1.2
+    assert characterise.clock_pad_mean(times, pad) == pytest.approx(0.9, abs=2e-3)
+    narrow = square(times, 1e-9, 0.5e-9, high=0.6, width=0.25e-9) + 0.6
+    assert characterise.clock_pad_mean(times, narrow) == pytest.approx(0.75, abs=2e-3)
 
 
 def failing_run(messages):

@@ -23,7 +23,9 @@ SOURCE_OHM = 100.0
 # switching step drops out of the difference. A slot holds MEASURED_UI of the
 # response, and the rest of the span is the exponential fitted to its last
 # FIT_UI, because full slots would double the run's CPU time.
-SETTLE = 14e-9
+# The clock pad is held at its mean and every slicer is reset at the operating
+# point, so the run starts settled and the first slot follows after SETTLE.
+SETTLE = 1e-9
 LAUNCH = 0.8e-9
 MEASURED_UI = 8
 FIT_UI = 3
@@ -34,6 +36,10 @@ LONGEST_STEP = 40e-12
 # so that the driver's input crosses near the launch.
 MUX_LEAD = 0.15e-9
 LANE_LEVEL = spice.ROOT / "spice" / "rx_lane.spice"
+
+# The evaluating slicers on the combiner start reset and evaluate from SLICER_START on,
+# because held evaluating from the operating point their latches have no unique state.
+SLICER_START = 20e-12
 
 # Delay sweep: every line on the same code, a code each window. A window must
 # hold a whole edge through the slowest stage after the code settles, so three
@@ -142,8 +148,18 @@ FRONT_END = ("rx_term", "rx_vref", "rx_bias", "rx_eq")
 
 # The reference filters start at about the clock's mean, because from the static
 # pad of the operating point they would take some 40 ns to settle at slow. The
-# delay sweep starts them at the mean that the equaliser run measured.
+# delay sweep starts them at the mean that the clock run measured.
 REFERENCE_START = "{0.75*vdd}"
+
+# The clock run's pad mean moves by less than 0.1 mV from 20 to 94 ns at typical.
+CLOCK_STOP = 20e-9
+CLOCK_MEAN_SPAN = 10e-9
+
+
+def clock_pad_mean(times, pad):
+    """Mean of the clock pad over the run's last CLOCK_MEAN_SPAN."""
+    ending = times > times[-1] - CLOCK_MEAN_SPAN
+    return float(np.trapezoid(pad[ending], times[ending]) / (times[ending][-1] - times[ending][0]))
 
 
 def reference_start(netlist, lines, level=REFERENCE_START):
@@ -188,15 +204,14 @@ def front_end(netlist, suffix, code_nets):
     return shared, own
 
 
-def eq_codes_deck(header, netlist, channel_spice):
-    """Single-bit response at the combiner for every code, against a quiet copy."""
-    stop = SETTLE + CODES * SLOT
-    code_nets = [f"eqt{index}" for index in range(EQ_UNITS)]
-    wave, inverse = clock_wave(stop)
+def clock_deck(header, netlist):
+    """The forwarded clock's pad with the references on it, for the pad's mean, and the
+    driver's impedance with its pad held at half the supply."""
+    wave, inverse = clock_wave(CLOCK_STOP)
+    shared, _ = front_end(netlist, "", ["lo"] * EQ_UNITS)
     lines = [
-        "OTTRA model: single-bit response at the combiner, every eq code",
+        "OTTRA model: mean of the forwarded clock at its pad, and the driver's impedance",
         *spice.header_lines(header, netlist),
-        f".include {channel_spice}",
         "",
         *supplies(),
         "",
@@ -206,6 +221,43 @@ def eq_codes_deck(header, netlist, channel_spice):
         f"rck1g ck1g_source ck1g {SOURCE_OHM:g}",
         f"vck1gb ck1gb_source 0 {wave}",
         f"rck1gb ck1gb_source ck1gb {SOURCE_OHM:g}",
+        instance("xclock_mux", "tx_mux2", netlist,
+                 {"d0": "vdd", "d1": "0", "ck": "ck1g", "ckb": "ck1gb", "q": "clock_launch",
+                  "vdd": "vdd", "vss": "0"}),
+        instance("xclock_driver", "tx_sst", netlist,
+                 {"d": "clock_launch", "en": "hi", "pad": "clock_tx", "vdd": "vdd", "vss": "0"}),
+        "",
+        "* clock pad and the references on it",
+        "* Only the pad's mean is taken, so its line is the ladder's DC resistance.",
+        *dc_line("clock_line", "clock_tx", "pad_clk"),
+        *shared,
+        reference_start(netlist, shared),
+        "",
+        "* driver impedance with the pad held at half the supply",
+        instance("xpullup", "tx_sst", netlist, {"d": "hi", "en": "hi", "pad": "pad_up", "vdd": "vdd", "vss": "0"}),
+        "vforce_up pad_up 0 {vdd/2}",
+        instance("xpulldown", "tx_sst", netlist, {"d": "lo", "en": "hi", "pad": "pad_down", "vdd": "vdd", "vss": "0"}),
+        "vforce_down pad_down 0 {vdd/2}",
+        "",
+        ".options klu",
+        *spice.transient("5p", f"{CLOCK_STOP:.4e}", f"{LONGEST_STEP:.0e}", "clock.txt", CLOCK_VECTORS),
+    ]
+    return "\n".join(lines) + "\n"
+
+
+CLOCK_VECTORS = ["v(pad_clk)", "i(vforce_up)", "i(vforce_down)"]
+
+
+def eq_codes_deck(header, netlist, channel_spice, clock_mean):
+    """Single-bit response at the combiner for every code, against a quiet copy."""
+    stop = SETTLE + CODES * SLOT
+    code_nets = [f"eqt{index}" for index in range(EQ_UNITS)]
+    lines = [
+        "OTTRA model: single-bit response at the combiner, every eq code",
+        *spice.header_lines(header, netlist),
+        f".include {channel_spice}",
+        "",
+        *supplies(),
         "",
         "* thermometer code, one more unit at the start of each slot",
     ]
@@ -238,15 +290,14 @@ def eq_codes_deck(header, netlist, channel_spice):
     lines += [
         "",
         "* clock pad and the references on it, which both copies share",
-        "* Only the mean of the clock pad matters here, so its line is the ladder's DC resistance.",
-        instance("xclock_mux", "tx_mux2", netlist,
-                 {"d0": "vdd", "d1": "0", "ck": "ck1g", "ckb": "ck1gb", "q": "clock_launch",
-                  "vdd": "vdd", "vss": "0"}),
-        instance("xclock_driver", "tx_sst", netlist,
-                 {"d": "clock_launch", "en": "hi", "pad": "clock_tx", "vdd": "vdd", "vss": "0"}),
-        *dc_line("clock_line", "clock_tx", "pad_clk"),
+        "* The pad is held at the clock's mean, so that the references start settled. The clock's",
+        "* ripple on vref_eq, under 1 mV, is left out.",
+        f"vclock_pad pad_clk 0 {clock_mean:.6f}",
         *shared,
-        reference_start(netlist, shared),
+        "",
+        "* clock of the evaluating slicers",
+        f"vslice_ck slice_ck 0 pwl(0 0 {SLICER_START:.4e} {{vdd}})",
+        f"vslice_ckb slice_ckb 0 pwl(0 {{vdd}} {SLICER_START:.4e} 0)",
     ]
     for suffix, drive in (("", "data"), ("_q", "data_q")):
         lines += [
@@ -268,13 +319,8 @@ def eq_codes_deck(header, netlist, channel_spice):
 
     lines += [
         "",
-        "* driver impedance with the pad held at half the supply",
-        instance("xpullup", "tx_sst", netlist, {"d": "hi", "en": "hi", "pad": "pad_up", "vdd": "vdd", "vss": "0"}),
-        "vforce_up pad_up 0 {vdd/2}",
-        instance("xpulldown", "tx_sst", netlist, {"d": "lo", "en": "hi", "pad": "pad_down", "vdd": "vdd", "vss": "0"}),
-        "vforce_down pad_down 0 {vdd/2}",
-        "",
         ".options klu",
+        spice.SOURCE_STEPPING,
         *spice.transient("5p", f"{stop:.4e}", f"{LONGEST_STEP:.0e}", "pulses.txt", PULSE_VECTORS),
     ]
     return "\n".join(lines) + "\n", launches
@@ -286,13 +332,13 @@ def eq_codes_deck(header, netlist, channel_spice):
 # tail 60 ps shorter than in the lane.
 def combiner_slicers(netlist, suffix):
     """The slicers of rx_lane on the combiner of the copy `suffix`, half of them held
-    evaluating and half reset."""
+    evaluating from SLICER_START on and half reset."""
     _, found = spice.instances(LANE_LEVEL, "rx_lane")
     count = sum(1 for _, nets, cell in found if cell == "rx_slicer" and "cmbp" in nets)
     if count == 0 or count % 2:
         raise SimulationError(f"rx_lane holds {count} slicers on the combiner, where an even number is expected")
     lines = []
-    for state, (clock, inverse) in (("evaluate", ("hi", "lo")), ("reset", ("lo", "hi"))):
+    for state, (clock, inverse) in (("evaluate", ("slice_ck", "slice_ckb")), ("reset", ("lo", "hi"))):
         lines += [
             instance(f"xslice_{state}{suffix}", "rx_slicer", netlist,
                      {"inp": f"cmbp{suffix}", "inn": f"cmbn{suffix}", "ck": clock, "ckb": inverse,
@@ -302,8 +348,7 @@ def combiner_slicers(netlist, suffix):
     return lines
 
 
-PULSE_VECTORS = ["v(cmbp)", "v(cmbn)", "v(cmbp_q)", "v(cmbn_q)", "v(data)", "v(pad_data)",
-                 "v(pad_clk)", "i(vforce_up)", "i(vforce_down)", "v(data_tx)"]
+PULSE_VECTORS = ["v(cmbp)", "v(cmbn)", "v(cmbp_q)", "v(cmbn_q)", "v(data)", "v(pad_data)", "v(data_tx)"]
 
 
 CLOCK_CELLS = ("rx_term", "rx_vref", "rx_bias", "rx_clkrx", "rx_dly", "rx_dly_stage", "rx_ckbuf",
@@ -923,22 +968,25 @@ def characterise(folder, corner, vdd, temp_c, header, netlist, channel_spice, sa
     folder = Path(folder)
     seconds = {}
 
-    say(f"characterise: {corner}, equaliser codes 0 to {CODES - 1}")
-    text, launches = eq_codes_deck(header, netlist, channel_spice)
-    seconds["equaliser"] = spice.run(text, folder, "equaliser")
-    times, waves = spice.read(folder / "pulses.txt", PULSE_VECTORS, last=SETTLE + CODES * SLOT)
-    bases, pulses = pulses_from(times, waves, launches, vdd)
+    say(f"characterise: {corner}, the clock pad's mean and the driver's impedance")
+    seconds["clock"] = spice.run(clock_deck(header, netlist), folder, "clock")
+    times, waves = spice.read(folder / "clock.txt", CLOCK_VECTORS, last=CLOCK_STOP)
     pullup = vdd / 2 / float(np.median(waves["i(vforce_up)"][times > 1e-9]))
     pulldown = -vdd / 2 / float(np.median(waves["i(vforce_down)"][times > 1e-9]))
     if not (10 < pullup < 200 and 10 < pulldown < 200):
         raise SimulationError(f"driver impedance {pullup:.3g} and {pulldown:.3g} ohm is out of reason")
-    pad = waves["v(pad_data)"]
-    idle = float(np.median(pad[(times > SETTLE - 2e-9) & (times < SETTLE)]))
-    ending = times > times[-1] - 10e-9
-    clock_mean = float(np.trapezoid(waves["v(pad_clk)"][ending], times[ending]) / (times[ending][-1] - times[ending][0]))
+    clock_mean = clock_pad_mean(times, waves["v(pad_clk)"])
+    say(f"characterise: driver {pullup:.1f} and {pulldown:.1f} ohm, clock pad mean {clock_mean * 1e3:.1f} mV, "
+        f"{seconds['clock']:.0f} CPU s")
+
+    say(f"characterise: equaliser codes 0 to {CODES - 1}")
+    text, launches = eq_codes_deck(header, netlist, channel_spice, clock_mean)
+    seconds["equaliser"] = spice.run(text, folder, "equaliser")
+    times, waves = spice.read(folder / "pulses.txt", PULSE_VECTORS, last=SETTLE + CODES * SLOT)
+    bases, pulses = pulses_from(times, waves, launches, vdd)
+    idle = float(np.median(waves["v(pad_data)"][times < SETTLE]))
     swing = vdd - idle
-    say(f"characterise: driver {pullup:.1f} and {pulldown:.1f} ohm, pad swing {swing * 1e3:.0f} mV, "
-        f"clock pad mean {clock_mean * 1e3:.0f} mV, {seconds['equaliser']:.0f} CPU s")
+    say(f"characterise: pad swing {swing * 1e3:.0f} mV, {seconds['equaliser']:.0f} CPU s")
 
     say("characterise: line delays against code")
     text = delay_deck(header, netlist, channel_spice, clock_mean)
