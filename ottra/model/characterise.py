@@ -695,7 +695,7 @@ def sampler_deck(header, netlist):
     lines += [
         "",
         ".options klu",
-        *spice.transient("2p", f"{SAMPLER_STOP:.4e}", "10p", "sampler.txt", vectors),
+        *spice.transient("2p", f"{SAMPLER_STOP:.4e}", f"{LONGEST_STEP:.0e}", "sampler.txt", vectors),
     ]
     return "\n".join(lines) + "\n", vectors
 
