@@ -408,6 +408,8 @@ def delay_deck(header, netlist, channel_spice, reference=None):
     # leave out the dividers that no clock buffer drives
     buffered = {net for line in copied if line.endswith(" rx_ckbuf") for net in line.split()[2:4]}
     copied = [line for line in copied if not line.endswith(" rx_div2") or line.split()[1] in buffered]
+    # leave out the data pad's termination, which nothing of the clock path sees
+    copied = [line for line in copied if "pad_data" not in line.split()[1:-1]]
     used = {net for line in copied for net in line.split()[1:-1]}
 
     lines = [
@@ -419,10 +421,6 @@ def delay_deck(header, netlist, channel_spice, reference=None):
         *reference_current("iref"),
         "",
         *clock_path(netlist, stop=stop, marker=MARKER),
-        "",
-        "* quiet data pad, a driver holding 0 on a line that carries DC alone",
-        instance("xdriver", "tx_sst", netlist, {"d": "lo", "en": "hi", "pad": "data_tx", "vdd": "vdd", "vss": "0"}),
-        *dc_line("data_line", "data_tx", "pad_data"),
         "",
         "* thermometer codes, a step more in each window",
         f"* codes {', '.join(str(code) for code in DELAY_CODES)}, each window's units in {RAMP_GROUPS} groups",
