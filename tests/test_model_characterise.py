@@ -296,11 +296,61 @@ def test_slicers_on_the_combiner_are_half_evaluating_half_reset(tmp_path, monkey
     level.write_text(".subckt rx_lane vdd_rx vss\n" + "\n".join(slicers) + "\n.ends rx_lane\n")
     monkeypatch.setattr(characterise, "LANE_LEVEL", level)
     lines = characterise.combiner_slicers(netlist, "_q")
-    assert lines[0] == "xslice_evaluate_q cmbp_q cmbn_q hi lo slice_evaluate_q vdd 0 rx_slicer m=2"
+    assert lines[0] == "xslice_evaluate_q cmbp_q cmbn_q slice_ck slice_ckb slice_evaluate_q vdd 0 rx_slicer m=2"
     assert lines[2] == "xslice_reset_q cmbp_q cmbn_q lo hi slice_reset_q vdd 0 rx_slicer m=2"
     level.write_text(".subckt rx_lane vdd_rx vss\n" + "\n".join(slicers[:3]) + "\n.ends rx_lane\n")
     with pytest.raises(SimulationError):
         characterise.combiner_slicers(netlist, "")
+
+
+def test_clock_pad_mean_takes_the_last_span_only():
+    print("characterise: the clock pad's mean over the run's last 10 ns")
+    times = np.arange(0, 20e-9, STEP)
+    pad = square(times, 1e-9, 0.5e-9, high=0.6) + 0.6
+    pad[times < 10e-9] = 1.2
+    assert characterise.clock_pad_mean(times, pad) == pytest.approx(0.9, abs=2e-3)
+    narrow = square(times, 1e-9, 0.5e-9, high=0.6, width=0.25e-9) + 0.6
+    assert characterise.clock_pad_mean(times, narrow) == pytest.approx(0.75, abs=2e-3)
+
+
+def failing_run(messages):
+    """A stand-in for spice.run_once that fails with the given messages in turn and then
+    passes, recording every deck it was given."""
+    decks = []
+
+    def run_once(deck, folder, name):
+        decks.append(deck)
+        if len(decks) <= len(messages):
+            error = SimulationError(messages[len(decks) - 1])
+            error.seconds = 1.0
+            raise error
+        return 2.0
+    return run_once, decks
+
+
+def test_run_drops_source_stepping_then_klu_when_the_operating_point_fails(monkeypatch):
+    print("spice: an operating point that was not found is tried again without each shortcut")
+    deck = f"title\n.options klu\n{spice.SOURCE_STEPPING}\n.tran 1p 1n\n.end\n"
+    run_once, decks = failing_run(["The operating point could not be simulated"] * 2)
+    monkeypatch.setattr(spice, "run_once", run_once)
+    assert spice.run(deck, ".", "deck") == pytest.approx(4.0)
+    assert spice.SOURCE_STEPPING in decks[0] and ".options klu" in decks[0]
+    assert spice.SOURCE_STEPPING not in decks[1] and ".options klu" in decks[1]
+    assert ".options klu" not in decks[2] and len(decks) == 3
+
+
+def test_run_passes_other_failures_through_at_once(monkeypatch):
+    deck = f"title\n.options klu\n{spice.SOURCE_STEPPING}\n.end\n"
+    run_once, decks = failing_run(["Timestep too small"])
+    monkeypatch.setattr(spice, "run_once", run_once)
+    with pytest.raises(SimulationError, match="Timestep"):
+        spice.run(deck, ".", "deck")
+    assert len(decks) == 1
+    run_once, decks = failing_run(["operating point"] * 3)
+    monkeypatch.setattr(spice, "run_once", run_once)
+    with pytest.raises(SimulationError):
+        spice.run(deck, ".", "deck")
+    assert len(decks) == 3
 
 
 def test_rail_noise_is_the_worse_pad():
