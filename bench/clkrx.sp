@@ -34,7 +34,7 @@ Xload_wire load vss cparasitic c=5f
 
 .control
 set num_threads=1
-tran 1p 40n 0 2p
+tran 1p 37n 0 3p
 let half = 0.5 * v(vdd)[0]
 let mid = 0.75 * v(vdd)[0]
 

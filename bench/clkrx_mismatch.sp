@@ -34,7 +34,7 @@ Xload_wire load vss cparasitic c=5f
 
 .control
 set num_threads=1
-tran 2p 24n 0 4p
+tran 2p 24n 0 8p
 .include bench/clkrx_duty.inc
 .endc
 .end
