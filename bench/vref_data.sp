@@ -133,7 +133,7 @@ Xwn outn vss cparasitic C=10f
 
 .control
 set num_threads=1
-tran 5p 150n 0 10p
+tran 5p 150n 0 20p
 linearize
 
 * Read both references over 200 bits after 50 ns
