@@ -49,7 +49,7 @@ Iprobe probe 0 dc 12m
 
 .control
 set num_threads=1
-tran 5p 90n 0 10p
+tran 5p 80n 0 10p
 linearize
 let rx_term_ohm = (v(vddt)[0] - v(probe)[0]) / 12m
 

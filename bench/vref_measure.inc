@@ -44,4 +44,10 @@ let error_mv = 1e3 * error_high
 if abs(error_low) > abs(error_high)
   let error_mv = 1e3 * error_low
 end
+
+* Refuse a run that ends before the settling does
+if settle_ns > 1e9 * (stop - 10n)
+  echo vref: the run ends before the settling does
+  quit 1
+end
 unlet input_high input_low output_high output_low

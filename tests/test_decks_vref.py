@@ -55,3 +55,10 @@ def test_missing_output_fails(tmp_path):
     code, output = run_deck(text, tmp_path, "vref_missing")
     assert code != 0
     assert "settle_ns =" not in output
+
+
+def test_run_shorter_than_the_settling_fails(tmp_path):
+    text = CASE.read_text().replace("tran 2p 80n 0 5p uic", "tran 2p 30n 0 5p uic")
+    code, output = run_deck(text, tmp_path, "vref_short")
+    assert code != 0
+    assert "settle_ns =" not in output
