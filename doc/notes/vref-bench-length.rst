@@ -71,7 +71,7 @@ CPU seconds (user and system) of ``signoff sim`` at one corner:
 ==============  ===============  ===============  ===============
 Bench           typical          slow             fast
 ==============  ===============  ===============  ===============
-``vref``        335 to 205       329 to 190       356 to 187
+``vref``        335 to 205       356 to 190       329 to 187
 ``vref_data``   498 to 236       481 to 236       472 to 221
 ==============  ===============  ===============  ===============
 
