@@ -20,16 +20,16 @@ Xlckb ckb vss cparasitic C=40f
 
 .control
 set num_threads=1
-tran 1p 6.5n
+tran 1p 2.5n
 
-* measure the fourth rising and falling edges
+* measure the second rising and falling edges, one cycle after the operating point
 let half = v(vdd)[0] / 2
-meas tran tin_r when v(in)=half rise=4
-meas tran tin_f when v(in)=half fall=4
-meas tran tck_r when v(ck)=half rise=4
-meas tran tck_f when v(ck)=half fall=4
-meas tran tckb_r when v(ckb)=half rise=4
-meas tran tckb_f when v(ckb)=half fall=4
+meas tran tin_r when v(in)=half rise=2
+meas tran tin_f when v(in)=half fall=2
+meas tran tck_r when v(ck)=half rise=2
+meas tran tck_f when v(ck)=half fall=2
+meas tran tckb_r when v(ckb)=half rise=2
+meas tran tckb_f when v(ckb)=half fall=2
 
 * report skew and delay
 let skew_r = abs(tck_r - tckb_f)
