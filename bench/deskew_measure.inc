@@ -4,9 +4,13 @@
 * Code k switches stage (k-1) mod 8 at warmup + k periods. The edge taken is
 * the first to reach that stage after the switch has settled, and it must clear
 * the next stage before the next switch, so it sees exactly code k everywhere.
+* Every search opens 100 ps early and skips a crossing found before the time
+* it is after, because ngspice 45 misplaces a crossing that falls between the
+* first two points of a search.
 let half = vdd / 2
 let settle = 250p
 let margin = 100p
+let lead = 100p
 let cross = vector(10)
 let rise = vector(129)
 let fall = vector(129)
@@ -28,8 +32,14 @@ while code <= 128
     else
       set edge = fall
     end
+    let opening = start + settle
+    let early = opening - lead
     let found = -1
-    meas tran found when node$&anchor=$&half $edge=1 td=$&start+$&settle
+    meas tran found when node$&anchor=$&half $edge=1 td=$&early
+    if found < opening
+      let found = -1
+      meas tran found when node$&anchor=$&half $edge=2 td=$&early
+    end
     if found < 0
       echo deskew: no $edge edge at node $&anchor for code $&code
       quit 1
@@ -50,9 +60,9 @@ while code <= 128
     let node = anchor + 1
     while node <= 9
       let found = -1
-      let after = cross[node - 1]
+      let after = cross[node - 1] - lead
       meas tran found when node$&node=$&half $edge=1 td=$&after
-      if found < 0 | found > cross[node - 1] + 0.9n
+      if found < cross[node - 1] | found > cross[node - 1] + 0.9n
         echo deskew: lost the $edge edge at node $&node for code $&code
         quit 1
       end

@@ -35,10 +35,14 @@ let replica10 = v(replica)
 * Follow one rising and one falling edge through each path for every 16th
 * code. The edge taken is the first to enter after the step has settled, and
 * it must leave before the next step.
+* Every search opens 100 ps early and skips a crossing found before the time
+* it is after, because ngspice 45 misplaces a crossing that falls between the
+* first two points of a search.
 let half = supply / 2
 let first = 0
 let settle = 250p
 let margin = 100p
+let lead = 100p
 let qd_rise = vector(9)
 let qd_fall = vector(9)
 let line_rise = vector(9)
@@ -68,8 +72,14 @@ while group <= 8
       else
         set edge = fall
       end
+      let opening = start + settle
+      let early = opening - lead
       let found = -1
-      meas tran found when $target$&first=$&half $edge=1 td=$&start+$&settle
+      meas tran found when $target$&first=$&half $edge=1 td=$&early
+      if found < opening
+        let found = -1
+        meas tran found when $target$&first=$&half $edge=2 td=$&early
+      end
       if found < 0
         echo deskew_qd: no $edge edge into $target for code $&code
         quit 1
@@ -79,8 +89,9 @@ while group <= 8
       let node = 1
       while node <= 10
         let found = -1
-        meas tran found when $target$&node=$&half $edge=1 td=$&exit
-        if found < 0 | found > exit + 0.9n
+        let after = exit - lead
+        meas tran found when $target$&node=$&half $edge=1 td=$&after
+        if found < exit | found > exit + 0.9n
           echo deskew_qd: lost the $edge edge at $target node $&node for code $&code
           quit 1
         end
@@ -189,14 +200,30 @@ while $runs < 6
   save cke ckd ckeb_pd replica pd
   tran 20p 8n
   let half = supply / 2
+  let lead = 100p
   let cke_edge = -1
   let ckd_edge = -1
   let replica_edge = -1
   let ckeb_edge = -1
   let level = -10
-  meas tran cke_edge when v(cke)=$&half rise=1 td=6.2n
-  meas tran ckd_edge when v(ckd)=$&half rise=1 td=$&cke_edge
-  meas tran replica_edge when v(replica)=$&half rise=1 td=6.2n
+
+  * Take the first edges after 6.2 ns, opening each search early as above
+  meas tran cke_edge when v(cke)=$&half rise=1 td=6.1n
+  if cke_edge < 6.2n
+    let cke_edge = -1
+    meas tran cke_edge when v(cke)=$&half rise=2 td=6.1n
+  end
+  let window = cke_edge - lead
+  meas tran ckd_edge when v(ckd)=$&half rise=1 td=$&window
+  if ckd_edge < cke_edge
+    let ckd_edge = -1
+    meas tran ckd_edge when v(ckd)=$&half rise=2 td=$&window
+  end
+  meas tran replica_edge when v(replica)=$&half rise=1 td=6.1n
+  if replica_edge < 6.2n
+    let replica_edge = -1
+    meas tran replica_edge when v(replica)=$&half rise=2 td=6.1n
+  end
   let before = replica_edge - 0.5n
   let after = replica_edge + 450p
   meas tran ckeb_edge when v(ckeb_pd)=$&half rise=1 td=$&before
