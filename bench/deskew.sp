@@ -3,7 +3,11 @@ Deskew line code sweep
 .include spice/rx_dly.spice
 .csparam vdd={vdd}
 .csparam warmup=5n
-.csparam period=2.2n
+.csparam period=1.7n
+.csparam growth=3p
+
+* Solve with KLU, which takes about a tenth less CPU here than Sparse
+.option klu
 
 * Feed the supplies
 * The supply net is not named vdd, which ngspice would wrap in braces on the
@@ -38,7 +42,7 @@ xckwire ck vss cparasitic c=20f
 set num_threads=1
 save in out xline.n1 xline.n2 xline.n3 xline.n4 xline.n5 xline.n6 xline.n7 xline.n8
 echo deskew: stepping the code from 0 to 128 under a running clock
-tran 20p 288.8n
+tran 20p 249.2n
 echo deskew: transient done, timing 129 codes
 
 * Name the line's stage nodes in order

@@ -1,9 +1,10 @@
 * Deskew line delay against code
 
 * Follow one rising and one falling edge through the line for each code.
-* Code k switches stage (k-1) mod 8 at warmup + k periods. The edge taken is
-* the first to reach that stage after the switch has settled, and it must clear
-* the next stage before the next switch, so it sees exactly code k everywhere.
+* Code k switches stage (k-1) mod 8 and is held for one period plus k times
+* the growth. The edge taken is the first to reach that stage after the switch
+* has settled, and it must clear the next stage before the next switch, so it
+* sees exactly code k everywhere.
 * Every search opens 100 ps early and skips a crossing found before the time
 * it is after, because ngspice 45 misplaces a crossing that falls between the
 * first two points of a search.
@@ -16,6 +17,8 @@ let rise = vector(129)
 let fall = vector(129)
 let code = 0
 while code <= 128
+  let switched = warmup + code * period + growth * code * (code - 1) / 2
+  let next_switch = switched + period + growth * code
   if code = 0
     let stage = -1
     let anchor = 0
@@ -23,7 +26,7 @@ while code <= 128
   else
     let stage = code - 1 - 8 * floor((code - 1) / 8)
     let anchor = stage
-    let start = warmup + code * period
+    let start = switched
   end
   let polarity = 0
   while polarity < 2
@@ -70,7 +73,7 @@ while code <= 128
       let node = node + 1
     end
     if code < 128 & stage < 7
-      if cross[stage + 2] + margin > warmup + (code + 1) * period
+      if cross[stage + 2] + margin > next_switch
         echo deskew: the $edge edge for code $&code is overtaken by the next step
         quit 1
       end

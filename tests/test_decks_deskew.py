@@ -75,3 +75,13 @@ def test_line_without_a_stage_node_fails(tmp_path):
     code, output = run_deck(garbled, tmp_path)
     assert code != 0
     assert "range_ps" not in output
+
+
+def test_steps_closer_than_the_line_allows_fail(tmp_path):
+    deck = (CASES / "deskew_line_stage3.sp").read_text().replace(".csparam period=1.7n", ".csparam period=1n")
+    hurried = tmp_path / "deskew_line_hurried.sp"
+    hurried.write_text(deck)
+    code, output = run_deck(hurried, tmp_path)
+    assert code != 0
+    assert "overtaken by the next step" in output
+    assert "range_ps" not in output

@@ -4,7 +4,8 @@ Deskew measurement on a line with a slow unit in stage 6
 .param unit0=2p unit1=2p unit2=2p unit3=2p unit4=2p unit5=2p unit6=3p unit7=2p
 .csparam vdd={vdd}
 .csparam warmup=5n
-.csparam period=2.2n
+.csparam period=1.7n
+.csparam growth=3p
 
 * Stand in for the kit's resistor behind each code bit
 .subckt rppd a b sub w=1u l=1u b=0 m=1
@@ -87,7 +88,7 @@ xline in out
 
 .control
 set num_threads=1
-tran 2p 288.8n
+tran 2p 249.2n
 let node0 = v(in)
 let node1 = v(xline.n1)
 let node2 = v(xline.n2)
