@@ -6,9 +6,6 @@ Deskew line code sweep
 .csparam period=1.7n
 .csparam growth=3p
 
-* Solve with KLU, which takes about a tenth less CPU here than Sparse
-.option klu
-
 * Feed the supplies
 * The supply net is not named vdd, which ngspice would wrap in braces on the
 * line's instance of more than 100 ports.

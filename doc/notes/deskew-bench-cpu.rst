@@ -17,3 +17,59 @@ With only 100 ps between a step and the edge taken, an edge that followed the
 step closely was still disturbed by the charge of the newly switched unit, and
 single steps at the slow corner read up to 2.5 ps high or low. The bench now
 waits 250 ps.
+
+Shorter holds
+-------------
+
+The bench later took 150 to 250 CPU s a corner, depending on the load of the
+machine. The edge taken for a code waits out the 250 ps settle and up to one
+clock period for its second polarity, and must then clear two stages. At slow
+those two stages take 190 ps at code 1 and up to 570 ps near code 128
+(schematic), so the fixed 2.2 ns was needed only there. Code k is now held
+for 1.7 ns plus 3 ps for each unit that is on (``period`` and ``growth`` in the
+deck). That leaves at least 138 ps more than the worst wait, the two stages
+and the bench's own 100 ps margin need at slow, and the transient ends at
+249.2 ns instead of 288.8 ns. The time points and Newton iterations fell by
+12%.
+
+The 128 code bits are now driven through ideal 1 kohm resistors. The kit's
+``rppd`` model had taken a quarter of the CPU, and with the same schedule no
+code's delay moved by more than 0.2 ps without it.
+
+Two other changes were tried and left out. A longest time step of 40 ps
+instead of 20 ps saved 29% of the time points but moved the largest step at
+typical from 9.15 to 19.07 ps and the largest duty error from 3.5 to 12.4 ps.
+KLU gave the same waveforms as Sparse and no saving, because loading the
+devices takes nearly nine tenths of the time.
+
+With the time points in new places, a single code's rise or fall delay moves
+by 0.3 to 0.4 ps rms and by up to 2 ps, which is the bench's own noise. The
+rows' figures, each the largest or smallest over 129 codes, moved within it.
+
+.. list-table:: Bench ``deskew`` before and after, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Largest step
+     - Largest duty error
+     - CPU s
+   * - typical
+     - 981.43 and 981.38 ps
+     - 9.15 and 9.20 ps
+     - 3.50 and 3.20 ps
+     - 149 and 98
+   * - slow
+     - 1543.50 and 1543.50 ps
+     - 13.65 and 13.65 ps
+     - 6.21 and 5.78 ps
+     - 166 and 85
+   * - fast
+     - 614.18 and 614.03 ps
+     - 6.45 and 6.90 ps
+     - 2.85 and 2.24 ps
+     - 153 and 103
+
+The CPU figures come from runs at a load of about five on the eight cores.
+The old deck took 245 CPU s at typical at a load of six and a half and 149 s
+at four and a half, so only runs made at about the same load are compared.

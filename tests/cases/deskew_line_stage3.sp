@@ -7,11 +7,6 @@ Deskew measurement on a line with a slow unit in stage 3
 .csparam period=1.7n
 .csparam growth=3p
 
-* Stand in for the kit's resistor behind each code bit
-.subckt rppd a b sub w=1u l=1u b=0 m=1
-r1 a b 1k
-.ends
-
 * Stand in for a delay stage
 * A steep comparator charges one RC node, so the delay is R C ln 2 and every
 * bit that is on adds one switched capacitor and exactly one unit of delay.
