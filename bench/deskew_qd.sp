@@ -7,9 +7,9 @@ DLL on the quadrature line and its replica with the lane's loads
 .csparam period=4.5n
 
 * Go straight to source stepping for each operating point. Direct iteration and
-* gmin stepping fail on this deck's latches at every corner and cost about 80 s
-* of CPU each time. KLU takes about a tenth less CPU here than Sparse.
-.option gminsteps=0 noopiter klu
+* gmin stepping fail on this deck's latches at every corner and cost up to 80 s
+* of CPU each time.
+.option gminsteps=0 noopiter
 
 * Feed the supplies
 * The supply net is not named vdd, which ngspice would wrap in braces on the
