@@ -49,7 +49,9 @@ def main():
     if model.qd is not None:
         print(f"pairing_margin_ps = {model.pairing_margin * 1e12:.1f}")
         print(f"dll_lock_code = {bank.lock_code(model.qd, model.replica)}")
-    print(f"characterisation_cpu_s = {seconds:.1f}", flush=True)
+    print(f"characterisation_cpu_s = {seconds:.1f}")
+    usage = os.times()
+    print(f"bench_cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.1f}", flush=True)
     if failure is not None:
         say(failure)
         return 1
