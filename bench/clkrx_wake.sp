@@ -48,7 +48,7 @@ Xrx5 pad vref en_in5 ck5 vdd vss receiver
 
 .control
 set num_threads=1
-tran 2p 85n 0 5p
+tran 2p 85n 0 8p
 let half = 0.5 * v(vdd)[0]
 let mid = 0.75 * v(vdd)[0]
 let last = length(time) - 1

@@ -8,7 +8,8 @@ the 85 ns is the 20 ns clock stop and the 35 ns wait after it, where
 receivers 1 to 4 are disabled and nothing switches.
 
 The longest step is now 5 ps in ``clkrx_wake`` and ``clkrx_swing``, 3 ps in
-``clkrx`` and 8 ps in ``clkrx_mismatch``, which had 4 ps. ``clkrx`` and
+``clkrx`` and 8 ps in ``clkrx_mismatch``, which had 4 ps. ``clkrx_wake`` has
+since gone to 8 ps (note rxclk-wake-step). ``clkrx`` and
 ``clkrx_swing`` end at 37 ns, just after cycle 36, which is the last edge that
 they time. The figures below are from ``signoff sim`` on the schematic.
 
