@@ -136,8 +136,29 @@ set num_threads=1
 tran 5p 150n 0 20p
 linearize
 
-* Read both references over 200 bits after 50 ns
-let window = time ge 50n
+* Refuse a missing reference
+let found = 0
+if length(v(vref)) > 100
+  if length(v(vref_eq)) = length(v(vref))
+    if length(v(vddt)) = length(v(vref))
+      let found = 1
+    end
+  end
+end
+if found = 0
+  echo vref_data: a reference or the rail is missing
+  quit 1
+end
+
+* Refuse a run that stops before the 200 bits after 50 ns
+let stop = time[length(time) - 1]
+if stop lt 149.999n
+  echo vref_data: the run stops before its 200 bits are read
+  quit 1
+end
+
+* Read both references over those 200 bits
+let window = (time ge 50n) * (time le 150n)
 let clock_ref = v(vref)
 let eq_ref = v(vref_eq)
 let rail = v(vddt)

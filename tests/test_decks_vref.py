@@ -1,4 +1,4 @@
-"""Known answers for the reference settling and ripple measurement"""
+"""Known answers for the reference settling, ripple and peak-to-peak measurements"""
 
 import math
 import re
@@ -9,6 +9,8 @@ from decks import run_text as run_deck, figure
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "vref_rc.sp"
+DATA_CASE = ROOT / "tests" / "cases" / "vref_data_known.sp"
+DATA_BENCH = ROOT / "bench" / "vref_data.sp"
 
 
 def with_params(**values):
@@ -62,3 +64,36 @@ def test_run_shorter_than_the_settling_fails(tmp_path):
     code, output = run_deck(text, tmp_path, "vref_short")
     assert code != 0
     assert "settle_ns =" not in output
+
+
+def data_deck(case=None, control=None):
+    """The stand-in circuit under the control block of bench vref_data."""
+    bench = DATA_BENCH.read_text()
+    block = bench[bench.index(".control"):bench.index(".endc") + len(".endc")]
+    return (case or DATA_CASE.read_text()) + "\n" + (control or block) + "\n\n.end\n"
+
+
+def test_data_window_of_a_known_rail_and_ripple(tmp_path):
+    code, output = run_deck(data_deck(), tmp_path, "vref_data_known")
+    assert code == 0
+    assert figure(output, "vref_pp_mv") == pytest.approx(3.0, abs=0.02)
+    assert figure(output, "vref_beside_rail_pp_mv") == pytest.approx(1.0, abs=0.02)
+    assert figure(output, "vddt_pp_mv") == pytest.approx(4.0, abs=0.02)
+    assert figure(output, "vref_eq_pp_mv") == pytest.approx(2.0, abs=0.02)
+    assert abs(figure(output, "vref_eq_beside_rail_pp_mv")) < 0.01
+
+
+def test_data_run_shorter_than_its_bits_fails(tmp_path):
+    bench = DATA_BENCH.read_text()
+    block = bench[bench.index(".control"):bench.index(".endc") + len(".endc")]
+    assert "tran 5p 150n" in block
+    code, output = run_deck(data_deck(control=block.replace("tran 5p 150n", "tran 5p 120n")), tmp_path, "vref_data_short")
+    assert code != 0
+    assert "vref_pp_mv =" not in output
+
+
+def test_data_missing_reference_fails(tmp_path):
+    case = DATA_CASE.read_text().replace("Bref vref 0", "Bref vref_gone 0")
+    code, output = run_deck(data_deck(case=case), tmp_path, "vref_data_missing")
+    assert code != 0
+    assert "vref_pp_mv =" not in output

@@ -44,7 +44,8 @@ and the clock pad's mean still rises as the channel's slowest section settles
 (note vref-rail-decoupling). The mean of ``vref`` over 10 ns goes from
 925.9 mV at 50 ns to 926.8 mV at 140 ns, and ``vref`` reads 3.30 mV peak to
 peak over 200 bits from 45 ns, against 2.97 mV from 50 ns. An earlier window
-or a closer start would therefore change what both rows read.
+or a closer start would therefore change what both rows read (note
+vref-data-start).
 
 Its longest step is now 20 ps. Both rows are peak to peak, so an offset of
 ``vref`` such as the one that 20 ps steps leave in bench ``vref`` does not
