@@ -35,6 +35,13 @@ with 10 ps steps) then fell under the 2 mV band, and the settling read
 period when a peak near 2 mV crosses the band. A 15 ps step kept every figure
 but saved only 4% of the CPU.
 
+Nothing runs before the settling that the rows do not read. Both starts begin
+at ``t = 0``, and the operating point takes 1.7 of 189 CPU s at slow. The
+transient takes 8,969 time points in 80 ns, nearly all at the 10 ps cap, and
+loading the devices takes 154 s of it. A ``save`` of the eight vectors that
+the measure reads gave 112 CPU s against 116 s, which the load of the machine
+hides, so it was left out.
+
 Data run
 --------
 

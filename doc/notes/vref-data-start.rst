@@ -3,8 +3,9 @@ Data run started at the clock's mean
 
 Bench ``vref_data`` reads ``vref`` over 200 bits from 50 to 150 ns. A start
 closer to the running state was tried so that the window could begin at 20 ns
-and the run end at 120 ns, about 20% less CPU. It was set aside, because both
-rows then read far less than they do now.
+and the run end at 120 ns, which took 103 CPU s against 135 s for the deck as
+it is (slow, side by side). It was set aside, because both rows then read far
+less than they do now.
 
 Cause
 -----
