@@ -30,8 +30,8 @@ Vsign sign vss pulse(1 -1 1.1n 20p 20p 980p 2n)
 Vamp amp vss pwl(0 1m 6.1n 1m 6.12n 2m 10.1n 2m 10.12n 5m 14.1n 5m 14.12n 10m 18.1n 10m 18.12n 20m
 + 22.1n 20m 22.12n 50m 26.1n 50m 26.12n 100m 30.1n 100m 30.12n 200m 34.1n 200m 34.12n 300m 38.1n 300m 38.12n 0)
 
-* Hold +10 mV in cycles 38 to 41 and -10 mV in cycles 42 to 45 for the kick
-Vquiet quiet vss pwl(0 0 38.1n 0 38.12n 10m 42.1n 10m 42.12n -10m)
+* Hold +10 mV in cycles 38 and 39 and -10 mV in cycles 40 and 41 for the kick
+Vquiet quiet vss pwl(0 0 38.1n 0 38.12n 10m 40.1n 10m 40.12n -10m)
 Bp inp_src vss v={vcm}+0.5*(v(amp)*v(sign)+v(quiet))
 Bn inn_src vss v={vcm}-0.5*(v(amp)*v(sign)+v(quiet))
 
@@ -63,10 +63,10 @@ set num_threads=1
 * Run the whole pattern with steps of up to 5 ps
 * Against 2 ps steps no bit changed and the kick moved by at most 3 uV at
 * the three corners. Steps of 10 ps moved it by 18 uV at slow.
-tran 2p 46.2n 0 5p
+tran 2p 42.2n 0 5p
 
 * Stop without figures unless the transient reached its end
-let finished = time[length(time) - 1] gt 46.1e-9
+let finished = time[length(time) - 1] gt 42.1e-9
 if finished eq 0
   echo the transient stopped early, no figures
   quit 1
@@ -135,9 +135,12 @@ foreach phase qe qd qeb qdb
 end
 
 * Take the kick as the peak deviation of inp-inn from the held input
+* Read each polarity over the cycle after the one in which it settles. The first
+* cycle at +10 mV, after the 300 mV steps, holds the peak at every corner, and
+* later cycles repeat lower (about 0.5 mV at slow).
 let input_diff = v(inp) - v(inn)
-let high = input_diff[floor((39.1e-9 - time[0])/grid),floor((42.1e-9 - time[0])/grid)]
-let low = input_diff[floor((43.1e-9 - time[0])/grid),floor((46.1e-9 - time[0])/grid)]
+let high = input_diff[floor((39.1e-9 - time[0])/grid),floor((40.1e-9 - time[0])/grid)]
+let low = input_diff[floor((41.1e-9 - time[0])/grid),floor((42.1e-9 - time[0])/grid)]
 let kick = vector(4)
 let kick[0] = vecmax(high) - 10e-3
 let kick[1] = 10e-3 - vecmin(high)

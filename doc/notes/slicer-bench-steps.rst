@@ -109,3 +109,32 @@ the retimer's point count is given as well.
      - every corner
      - at least 23,100
      - 10,629
+
+Kick window
+-----------
+
+The ``retimer`` bench held +10 mV and then -10 mV for four cycles each and read
+the kick over the last three cycles of each. The peak comes from the first of
+those cycles at +10 mV, the one after the 300 mV steps. At slow it reached
+1.378 mV there, against 0.50 to 0.61 mV in every later cycle of either
+polarity. Each polarity is now held for two cycles and read over the second,
+so the run ends at 42.2 ns instead of 46.2 ns. The cycles before the peak are
+the same as before, so the figure does not move at any corner, and the bits
+checked are the same 144.
+
+=====================================  ===========================  ===========================
+Figure                                 Before, typical, slow, fast  After, typical, slow, fast
+=====================================  ===========================  ===========================
+Kick (mV)                              1.9094, 1.3780, 1.6474       1.9094, 1.3780, 1.6474
+Bits lost, 5 to 300 mV and 1 to 2 mV   0 and 0 of 144 at each       0 and 0 of 144 at each
+=====================================  ===========================  ===========================
+
+The figures come from ``signoff sim signoff/ottra.toml retimer --corner
+CORNER`` on the schematic, before at slow and, at typical and fast, from the
+table above. The cycle peaks come from a copy of the slow deck that wrote
+``inp - inn``.
+
+A copy of the slow deck before and after, run straight in ngspice one after the
+other on the shared machine, took 46.2 and 40.1 CPU s (10,629 and 9,709 time
+points). The whole ``signoff sim`` command took 35.5 s before, on a quieter
+machine, and 36.6, 41.1 and 40.7 s after at typical, slow and fast.
