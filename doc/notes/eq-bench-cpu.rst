@@ -54,3 +54,23 @@ Note that the idle current is still falling when ``eq_step`` reads it
 so the figure depends on the state that idle starts from. Running idle and
 wake on their own from an operating point with the line settled, in place of
 after the PRBS, raised it by 0.8% at typical, so they stay in the same run.
+
+Windows of eq_step
+------------------
+
+``eq_step`` keeps its 200 ns, because each of its windows sets a row. The
+common mode is averaged over one PRBS7 period (5 to 64 ns). The idle current
+is averaged 74 to 84 ns after ``en`` falls, and it is still falling there. At
+slow, extracted, the supply current of code 0, averaged over two steps, falls
+from 0.26 uA at 140 ns to 0.22 uA at 150 ns, so an earlier window would read a
+higher current and a later one a lower. Note that with 100 ps steps in idle
+the current alternates between about 0.17 and 0.35 uA from one point to the
+next, and only its average is meaningful.
+
+The wake is timed against the common mode averaged over the last 10 ns, and
+that average still moves by 0.2 to 1.5 mV from 180 to 190 ns to 190 to 200 ns.
+Ending the run at 190 ns, with the final value taken from 180 to 190 ns, moved
+the wake of codes 0, 8 and 15 from 14.199, 13.546 and 12.533 ns to 14.160,
+13.670 and 12.708 ns at slow, against the 2.4 ps that the step size moves it.
+The figures come from a copy of the slow deck that also wrote the common mode
+and the supply currents (2,538 time points, 846 of them in idle).
