@@ -85,7 +85,7 @@ def figures(times, waves):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        times, waves = channel.read_table(folder / "phase.txt", COLUMNS)
+        times, waves = channel.read_table(folder / "phase.txt", COLUMNS, last=RUNS * RUN)
         results = figures(times, waves)
     except (channel.ChannelError, measure.MeasurementError) as error:
         print(f"demux_phase: {error}")

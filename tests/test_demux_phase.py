@@ -78,3 +78,28 @@ def test_a_missing_or_garbled_file_fails(tmp_path, monkeypatch, capsys):
     assert "demux_phase:" in capsys.readouterr().out
     with pytest.raises(channel.ChannelError):
         channel.read_table(tmp_path / "phase.txt", demux_phase.COLUMNS)
+
+
+def write_table(path, times, waves, keep):
+    rows = np.column_stack([times[keep], *(waves[name][keep] for name in demux_phase.COLUMNS)])
+    np.savetxt(path, rows, header=" ".join(["time", *demux_phase.COLUMNS]), comments="")
+
+
+def test_a_whole_run_gives_the_rows(tmp_path, monkeypatch, capsys):
+    times, waves = waves_of(LAGS)
+    times, waves = np.append(times, demux_phase.RUNS * demux_phase.RUN), {
+        name: np.append(values, values[-1]) for name, values in waves.items()}
+    write_table(tmp_path / "phase.txt", times, waves, times <= demux_phase.RUNS * demux_phase.RUN)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert demux_phase.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["demux_phase_setup_ps"]) == pytest.approx(1750, abs=15)
+    assert float(printed["demux_phase_hold_ps"]) == pytest.approx(2250, abs=15)
+
+
+def test_a_run_that_stops_early_fails(tmp_path, monkeypatch, capsys):
+    times, waves = waves_of(LAGS)
+    write_table(tmp_path / "phase.txt", times, waves, times < demux_phase.RUNS * demux_phase.RUN - 1e-9)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert demux_phase.main() == 1
+    assert "stops at" in capsys.readouterr().out
