@@ -17,8 +17,8 @@ Xcn1 ck_pre ck_src vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 Xcp2 ckd ck_pre vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 Xcn2 ckd ck_pre vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
-* reset released at 2.2 ns
-Vrst rst_src vss pwl(0 0 2.2n 0 2.25n {vdd})
+* reset released at 0.2 ns
+Vrst rst_src vss pwl(0 0 0.2n 0 0.25n {vdd})
 Xrp1 rst_pre rst_src vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xrn1 rst_pre rst_src vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 Xrp2 rstb rst_pre vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
@@ -91,16 +91,17 @@ alterparam tbase = 550p
 alterparam tsep = 50p
   reset
   save vdd ckd ck500 ck250 d0 d1 d2 d3 q00 q01 q02 q03 q10 q11 q12 q13 q20 q21 q22 q23 q30 q31 q32 q33 i(Vdiv)
-  tran 20p 36n
+  tran 20p 33.2n
 
   * find the reference edges and each stream's change time
-  * The words are read from the first ck250 edge after 6 ns. The first is read
+  * The words are read from the first ck250 edge after 4 ns. The first is read
   * two ck250 periods after the reset is released, when every output holds data.
   let half = v(vdd)[0] / 2
-  meas tran tck when v(ckd)=half rise=6
-  meas tran t250 when v(ck250)=half rise=1 td=6n
+  let t250 = 0
+  meas tran tck when v(ckd)=half rise=4
+  meas tran t250 when v(ck250)=half rise=1 td=4n
   meas tran t500 when v(ck500)=half rise=1 td=$&tck
-  meas tran idiv avg i(Vdiv) from=8n to=32n
+  meas tran idiv avg i(Vdiv) from=6n to=30n
   meas tran tch0 when v(d0)=half cross=1 td=$&tck
   meas tran tch1 when v(d1)=half cross=1 td=$&tck
   meas tran tch2 when v(d2)=half cross=1 td=$&tck
@@ -122,6 +123,19 @@ alterparam tsep = 50p
   let lag = tch3 - tck
   let ph = 1e12 * (lag - 1n * floor(lag / 1n))
   set phase3v = $&ph
+
+  * Stop without figures unless the run holds the last word
+  * A failed meas leaves t250 at 0. At the slow corner the run ends 0.45 ns
+  * after the last sample.
+  let last_sample = t250 + 26n
+  if t250 eq 0
+    echo no ck250 edge after 4 ns, no figures
+    quit 1
+  end
+  if time[length(time) - 1] lt last_sample + 20p
+    echo the transient ends before the last word, no figures
+    quit 1
+  end
   linearize q00 q01 q02 q03 q10 q11 q12 q13 q20 q21 q22 q23 q30 q31 q32 q33
 
   * stream 0: sample each word mid-way between ck250 rising edges

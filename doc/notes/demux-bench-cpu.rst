@@ -34,7 +34,8 @@ the 72 ns instead of 4,975, but rejected 437 and took more CPU time (186 against
 hold from 2223.0 to 2224.6 ps at typical, where the four runs agree within
 0.2 ps. Its runs cannot be shorter either. Each window covers one period
 of the pattern on every output (about 12 ns), and in run 3 the late 250 MHz divider
-is released only 1.4 ns before its window opens.
+is released only 1.4 ns before its window opens. Two later attempts at a
+shorter run are in the note Demultiplexer phase bench kept at 72 ns.
 
 Results
 -------
@@ -88,3 +89,37 @@ Run one after the other with ngspice alone, the old and new ``demux`` decks took
    * - ``demux_phase``
      - 217.7, 203.1, 239.5
      - unchanged
+
+Reset at 0.2 ns
+---------------
+
+``demux`` then still held its dividers in reset for the first 2.2 ns, where
+nothing is read. It now releases them at 0.2 ns, at the same point of the CKD
+period, and looks for the first ck250 edge from 4 ns, so that every edge,
+window and word moves 2 ns earlier. The run ends at 33.2 ns, 0.45 ns after the
+last word is sampled at slow. The divider current is averaged from 6 to 30 ns,
+over the same six ck250 periods, and each stream is still compared over seven
+words, on the 28 bits that come two bits earlier in the stream. The run stops
+without figures when it finds no ck250 edge after 4 ns or ends before the last
+word, and a copy of the slow deck cut to 5 ns and to 30 ns stopped at each
+check.
+
+=============================  ================  ================  ================
+Figure                         typical           slow              fast
+=============================  ================  ================  ================
+``demux_errors``, bits         0 and 0 of 112    0 and 0 of 112    0 and 0 of 112
+``demux_ck500_delay_ps``       175.32, 175.32    248.69, 248.68    130.72, 131.42
+``demux_divider_current_ua``   193.66, 193.62    182.56, 182.55    207.80, 207.85
+=============================  ================  ================  ================
+
+Each cell gives the figure before and after the change, from ``signoff sim
+signoff/ottra.toml demux --corner CORNER`` on the schematic. The figures
+before at typical and fast are those of the table above. The ``ck500`` delay at
+fast moves between the same two values as in the first cut, where the time
+points happen to fall near that edge, and no row reads it.
+
+A copy of each slow deck, run straight in ngspice one after the other on the
+shared machine, took 75.0 CPU s before and 65.1 s after (9,578 and 8,862
+transient iterations, 2,616 and 2,406 time points). The whole ``signoff sim``
+command took 63.5 s before, on a quieter machine, and 40.8, 51.3 and 62.9 s
+after at slow, typical and fast.
