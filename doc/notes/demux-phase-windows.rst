@@ -42,7 +42,10 @@ the other on the shared machine, the shorter deck took 103.7 and 126.4 CPU s
 and the old one 89.5 and 122.5 s. The same windows with the 110 pattern left
 three outputs without a change in run 2, three in run 3 and one in run 4, so
 they would need at least a word more in three runs, which leaves at most 2.6 ns
-of the 14.6 ns saved.
+of the 14.6 ns saved. With 110, runs of 14, 17, 16 and 15 ns (62 ns in all) read
+from 1.5 ns after each start still left ``rxd0`` without a change in run 3,
+because which bits repeat after a release depends on where the previous run
+stopped.
 
 =========  =========================  =========================
 Corner     Setup, 72 ns and 57.4 ns   Hold, 72 ns and 57.4 ns
