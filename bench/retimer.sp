@@ -135,9 +135,9 @@ foreach phase qe qd qeb qdb
 end
 
 * Take the kick as the peak deviation of inp-inn from the held input
-* Read each polarity over the cycle after the one in which it settles. The first
-* cycle at +10 mV, after the 300 mV steps, holds the peak at every corner, and
-* later cycles repeat lower (about 0.5 mV at slow).
+* Read each polarity over the cycle after the one in which it settles. The cycle
+* read at +10 mV, 1 ns after the 300 mV steps end, holds the peak at every
+* corner, and later cycles repeat lower (about 0.5 mV at slow).
 let input_diff = v(inp) - v(inn)
 let high = input_diff[floor((39.1e-9 - time[0])/grid),floor((40.1e-9 - time[0])/grid)]
 let low = input_diff[floor((41.1e-9 - time[0])/grid),floor((42.1e-9 - time[0])/grid)]

@@ -114,8 +114,8 @@ Kick window
 -----------
 
 The ``retimer`` bench held +10 mV and then -10 mV for four cycles each and read
-the kick over the last three cycles of each. The peak comes from the first of
-those cycles at +10 mV, the one after the 300 mV steps. At slow it reached
+the kick over the last three cycles of each. The peak comes from the first
+cycle read at +10 mV, 1 ns after the 300 mV steps end. At slow it reached
 1.378 mV there, against 0.50 to 0.61 mV in every later cycle of either
 polarity. Each polarity is now held for two cycles and read over the second,
 so the run ends at 42.2 ns instead of 46.2 ns. The cycles before the peak are
