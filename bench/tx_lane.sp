@@ -52,8 +52,8 @@ rterm_data pad_data vddt 50
 cpad_clk pad_clk 0 200f
 rterm_clk pad_clk vddt 50
 
-* Steps of up to 5 ps move the pad edges by under 0.1 ps against 2 ps
-.tran 2p 22n 0 5p
+* Steps of up to 7 ps move the pad edges by 0.12 ps at most against 2 ps
+.tran 2p 22n 0 7p
 
 * supply and termination energy over the 32 bits from 4.5 ns
 .meas tran supply_charge integ i(vsup) from=4.5n to=20.5n
