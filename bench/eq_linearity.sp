@@ -63,8 +63,8 @@ set num_threads=1
 * never converge on this deck, and solve with KLU, which finds the same answer faster
 option noopiter klu
 
-* Run 3.5 ns of response on steps of up to 10 ps, read on a 5 ps grid
-tran 5p 4n 0 10p
+* Run 3.5 ns of response on steps of up to 15 ps, read on a 5 ps grid
+tran 5p 4n 0 15p
 linearize
 
 * Compare the full-swing response with twice the half-swing one, each from its level before the bit
