@@ -40,8 +40,15 @@ Seed 15 moves by 156 uV and crosses the 4.5 mV boundary of the eight-step
 search, which is three times what a change of the longest step from 2 to
 10 ps moved any sample (note slicer-bench-steps). A real decision leaves an
 imbalance of ``sn`` and ``rn`` at the next edge (note slicer-decision-memory),
-which an operating point with the latch held does not, so the -40 mV cycle
-stays.
+and an operating point with the latch held probably leaves none, so the
+-40 mV cycle stays.
+
+Ending each run at 1.8 ns and reading ``lq`` at 1.75 ns, as ``ck`` falls,
+gave the same offsets for the nominal run and all 30 samples and cut the
+samples' CPU from 156 to 140 s. It was not kept either. Near its threshold
+(seed 27 at 9.5 mV) ``lq`` was still rising through 0.69 V at 1.75 ns, only
+0.09 V above the level that decides, where the read at 2.1 ns finds it at the
+rail. A read at 1.9 ns would save under a tenth of a sample.
 
 With ``option noopiter`` the first operating point of the nominal run took
 57 Newton iterations instead of 158 and gave the same solution and offset.
