@@ -42,6 +42,10 @@ Xdut inp inn ck ckb q vdd_dut vss rx_slicer
 Xloadp q_load q vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
 Xloadn q_load q vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
 
+* Start every operating point from gmin stepping, because plain Newton
+* iterations spend 100 steps on this deck before they hand over to it
+.option noopiter
+
 .control
 set num_threads=1
 

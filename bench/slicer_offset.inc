@@ -2,7 +2,7 @@
 
 * Bisect the input offset over +-64 mV in eight steps
 * Each step drives -40 mV to leave a 0 in the latch, then holds the level
-* under test, and reads lq just before the third clock edge. The figure is the
+* under test, and reads lq 0.3 ns before the third clock edge. The figure is the
 * level at which the first decision after a 0 turns to 1, as a slow ramp from
 * below would find it. The search state is kept in shell variables, because
 * every tran opens a new plot that hides the vectors of the last one.
@@ -18,9 +18,9 @@ while $search_step < 8
   alterparam second = $search_level
   alterparam third = $search_level
   reset
-  tran 2p 2.15n 0 10p
+  tran 2p 1.95n 0 10p
   let decided = -10
-  meas tran decided find v(xdut.lq) at=2.1n
+  meas tran decided find v(xdut.lq) at=1.9n
   if decided < -1
     echo slicer: no decision read at step $search_step
     quit 1

@@ -1,5 +1,5 @@
-Slicer offset search started from a held latch
-==============================================
+Slicer offset runs, shorter and started from gmin stepping
+==========================================================
 
 Each of the eight offset runs of bench ``slicer`` takes 2.15 ns. Its first
 cycle only decides -40 mV to leave a 0 in the SR latch, and the level under
@@ -44,13 +44,49 @@ and an operating point with the latch held probably leaves none, so the
 -40 mV cycle stays.
 
 Ending each run at 1.8 ns and reading ``lq`` at 1.75 ns, as ``ck`` falls,
-gave the same offsets for the nominal run and all 30 samples and cut the
-samples' CPU from 156 to 140 s. It was not kept either. Near its threshold
-(seed 27 at 9.5 mV) ``lq`` was still rising through 0.69 V at 1.75 ns, only
-0.09 V above the level that decides, where the read at 2.1 ns finds it at the
-rail. A read at 1.9 ns would save under a tenth of a sample.
+gave the same offsets for the nominal run and all 30 samples, but it was not
+kept either. Near its threshold (seed 27 at 9.5 mV) ``lq`` was still rising
+through 0.69 V at 1.75 ns, only 0.09 V above the level that decides.
 
-With ``option noopiter`` the first operating point of the nominal run took
-57 Newton iterations instead of 158 and gave the same solution and offset.
-Over the nine operating points of a sample that saves about 900 of 10,500
-iterations, under a tenth, so the deck is left as it was.
+Kept
+----
+
+Each run now ends at 1.95 ns and reads ``lq`` at 1.9 ns, 0.3 ns before the
+third edge, where every read of the nominal run and the 30 samples lay within
+0.1 V of a rail. Every operating point now starts from gmin stepping
+(``.option noopiter`` in the netlist, so that it holds across ``reset``).
+Plain Newton iterations spent their limit of 100 before gmin stepping took
+over, so each operating point took 158 iterations, and with the option it
+takes about 57 and finds the same solution. A nominal run at typical now
+takes 9,133 instead of 10,522 iterations.
+
+Figures come from ``signoff sim signoff/ottra.toml slicer --corner CORNER
+-j 1`` on the schematic. The offsets of all 30 samples and the resolution of
+each sample are the same to the printed digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - Resolution of 25 mV (ps)
+     - typical, slow, fast
+     - 242.109, 330.655, 183.57
+     - 242.109, 330.655, 183.572
+   * - Offset sigma, 30 samples (mV)
+     - typical
+     - 5.543065
+     - 5.543065
+   * - Offset without mismatch (mV)
+     - typical, slow, fast
+     - -0.25 at each
+     - -0.25 at each
+   * - CPU of the nominal run and 30 samples (s)
+     - typical
+     - 156.4
+     - 148.2
+
+The CPU figures are single runs on the shared machine, whose load moves them
+by 10 to 15%, so the iteration count is the firmer measure of the cut.
