@@ -3,7 +3,7 @@ Droop and DAC unit benches left as they are
 
 Bench ``droop`` took 25.4 CPU s at slow (``signoff sim signoff/ottra.toml
 droop --corner slow -j 1``, schematic). Its 156 ns transient took 19,658 time
-points and 63,056 Newton iterations, and loading the device models took 27 of
+points and 63,056 Newton iterations, and evaluating the devices took 27 of
 its 30 s in a direct ngspice run. The four pattern windows fill the run except
 for 3 ns at the start and 2 ns between windows, about 6% of it, and the start
 carries the ringing that the step pattern's window opens on. KLU in place of
