@@ -83,15 +83,23 @@ let threshold = 0.75*v(vdd)[0]
 let step = time[1]-time[0]
 
 * find the forwarded clock edge that starts the first word
+let points = length(time)
 let n = floor(4.3e-9/step)
-while v(pad_clk)[n] gt threshold
+while v(pad_clk)[n] gt threshold and n lt points-1
   let n = n+1
 end
-while v(pad_clk)[n] lt threshold
+while v(pad_clk)[n] lt threshold and n lt points-1
   let n = n+1
 end
 let clock_edge = time[n]
 print clock_edge
+
+* refuse a run that ends before the last bit, because a read past the end gives no error
+let last_index = floor((clock_edge+250e-12+31*500e-12)/step+0.5)
+if last_index gt points-1
+  echo tx_lane: the run ended before the last bit was read
+  quit 1
+end
 
 * sample each bit half a UI after its clock edge
 compose expected values 0 1 1 0 1 0 0 1 0 0 1 1 1 1 0 0 1 0 1 0 0 1 0 1 1 1 1 1 0 0 0 0
