@@ -45,9 +45,10 @@ Short runs
 
 A read of ``v(pad_data)`` past the last time point gives no error in ngspice,
 so a run that ended inside the last word would still have compared all 32
-bits. A run cut to 19 ns compared them and stopped without a failure, and a
-run that ended before the first clock edge would have searched for it past
-the end. The deck now bounds both searches for the clock edge by the number
+bits. The deck cut to 19 ns, which ends before the last four bits are read,
+reported 0 errors in 32 bits at typical and exited without a failure. A run
+that ended before the first clock edge would have searched for it past the
+end. The deck now bounds both searches for the clock edge by the number
 of points, and stops with an error when the last bit's read lies past the
 end. Runs ended at 4.5 and 19 ns now fail, and the full run gives the same
 clock edge (4.820 ns at typical) and 0 errors.
