@@ -30,9 +30,11 @@ Xwire ck vss cparasitic c=10f
 Xload_wire load vss cparasitic c=5f
 
 * Start the filters 14 ns into their settling from the mid level
-* The duty still moves by 0.2 ps a cycle 18 ns after a start with vref at the mid
-* level, where the row times it. The values are the filter nodes of such a run at
-* 14 ns (typical), each moved by its share of the sample's own DC pad offset.
+* The filters settle with a time constant of about 8 ns, so the duty still moves
+* by 0.2 ps a cycle when the row times it, 18 ns after a start with vref at the
+* mid level and vref_eq at the pad's DC level. The values below are the state of
+* such a run at 14 ns (typical), and each follows the pad's own DC offset in a
+* mismatch sample by the share that it has taken up by then.
 .param pad_error=0
 .ic v(xvref.mid1)={0.75*vdd+3.46e-3+0.68*pad_error} v(xvref.mid2)={0.75*vdd+0.75e-3+0.69*pad_error}
 + v(vref)={0.75*vdd-1.05e-3+0.62*pad_error} v(xvref.eq_mid1)={0.75*vdd+0.63e-3+0.76*pad_error}

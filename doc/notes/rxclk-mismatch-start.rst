@@ -17,9 +17,9 @@ source and termination resistors set each sample's pad level within about
 1 mV and the filters follow it. The deck therefore reads the pad's offset
 from the divider's mid level in a DC operating point first, and moves each
 node by the share of that offset that it has taken up at 14 ns (0.47 to
-0.86, fitted on samples 3, 15 and 16). A start at 16 ns moved the nominal
-duty by 0.06 ps, because the clock gate opens only after the first two cycles
-and the cycles timed then follow it too closely. Steps of 10 and 12 ps moved it by 0.05 and -0.14 ps, so 8 ps stays.
+0.86, fitted on samples 3, 15 and 16). Starting later than 14 ns moved the
+nominal duty by 0.06 ps at 16 ns, while the gate opens after the first two
+cycles. Steps of 10 and 12 ps moved it by 0.05 and -0.14 ps, so 8 ps stays.
 
 The figures come from ``signoff sim signoff/ottra.toml clkrx_mismatch
 --corner typical -j 1`` on the schematic.
@@ -33,7 +33,7 @@ The figures come from ``signoff sim signoff/ottra.toml clkrx_mismatch
    * - ``clkrx_mismatch_duty_ps``, nominal sample
      - 15.560
      - 15.559
-   * - Duty at three sigma over 30 samples
+   * - Duty, 3 sigma about the mean of 30 samples
      - 139.730 ps
      - 139.732 ps
    * - Largest move of a sample
