@@ -47,6 +47,4 @@ With steps of 7 and 9 ps in place of 8 ps, the old deck moved samples 3, 15
 and 16 by 0.03 to 0.14 ps, so the new start stays within the step's own
 noise. The start holds at typical alone, where the row's samples are run. At
 another corner the filters start a few millivolts away from their state at
-14 ns, and the nominal duty moves from 40.32 to 38.27 ps at slow and from
-4.49 to 5.22 ps at fast, so figures of this bench from other corners are not
-comparable with those of the 24 ns deck.
+14 ns and the figure is not comparable.
