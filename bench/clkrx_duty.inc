@@ -1,4 +1,4 @@
-* Clock receiver duty cycle of ck over cycles 1 and 4 after 4 ns, against the pad
+* Clock receiver duty cycle of ck over cycles 1 and 4 after 18 ns, against the pad
 
 * Preset every time, because a failed meas keeps the old value
 let ck_rise = -1
@@ -11,13 +11,13 @@ let pad_rise = -1
 let half = 0.5 * v(vdd)[0]
 let mid = 0.75 * v(vdd)[0]
 
-* Time the first and fourth cycles after 4 ns
-meas tran ck_rise when v(ck)=$&half rise=1 td=4n
+* Time the first and fourth cycles after 18 ns
+meas tran ck_rise when v(ck)=$&half rise=1 td=18n
 meas tran ck_fall when v(ck)=$&half fall=1 td=$&ck_rise
-meas tran ck_rise_next when v(ck)=$&half rise=2 td=4n
-meas tran ck_rise_b when v(ck)=$&half rise=4 td=4n
+meas tran ck_rise_next when v(ck)=$&half rise=2 td=18n
+meas tran ck_rise_b when v(ck)=$&half rise=4 td=18n
 meas tran ck_fall_b when v(ck)=$&half fall=1 td=$&ck_rise_b
-meas tran ck_rise_b_next when v(ck)=$&half rise=5 td=4n
+meas tran ck_rise_b_next when v(ck)=$&half rise=5 td=18n
 let pad_start = ck_rise - 1n
 meas tran pad_rise when v(pad)=$&mid rise=1 td=$&pad_start
 

@@ -9,7 +9,7 @@ Vck ck 0 pulse(0 {vdd} 0.6n 20p 20p {high-20p} 1n)
 
 .control
 set num_threads=1
-tran 2p 10n 0 4p
+tran 2p 24n 0 4p
 .include bench/clkrx_duty.inc
 .endc
 
