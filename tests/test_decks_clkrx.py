@@ -34,6 +34,13 @@ def test_stopped_clock_fails(tmp_path):
     assert "clkrx_mismatch_duty_ps =" not in output
 
 
+def test_run_ending_inside_the_window_fails(tmp_path):
+    text = CASE.read_text().replace("tran 2p 24n 0 4p", "tran 2p 22n 0 4p")
+    code, output = run_deck(text, tmp_path, "clkrx_duty_short")
+    assert code != 0
+    assert "clkrx_mismatch_duty_ps =" not in output
+
+
 def test_missing_clock_fails(tmp_path):
     text = CASE.read_text().replace("Vck ck 0", "Vck ck_gone 0")
     code, output = run_deck(text, tmp_path, "clkrx_duty_missing")
