@@ -5,7 +5,10 @@ save cke ckd ckd_line replica replica_line ckeb_pd pd
 + xqd.n1 xqd.n2 xqd.n3 xqd.n4 xqd.n5 xqd.n6 xqd.n7 xqd.n8
 + xreplica.n1 xreplica.n2 xreplica.n3 xreplica.n4 xreplica.n5 xreplica.n6 xreplica.n7 xreplica.n8
 echo deskew_qd: stepping the code by 16 from 0 to 128 under a running clock
-tran 20p 45.5n
+
+* End the sweep just after the detector's last reading
+let sweep_end = warmup + 9 * period - 0.25n
+tran 20p $&sweep_end
 echo deskew_qd: transient done, timing 9 codes on both lines
 
 * Name both paths' nodes in order, from clock buffer output to clock buffer output
@@ -198,7 +201,10 @@ while $runs < 6
   alterparam code = $held
   reset
   save cke ckd ckeb_pd replica pd
-  tran 20p 8n
+
+  * Stop just after the detector's reading, which comes at most 7.65 ns in
+  echo deskew_qd: holding code $held
+  tran 20p 7.7n
   let half = supply / 2
   let lead = 100p
   let cke_edge = -1
