@@ -5,6 +5,7 @@ Deskew line code sweep
 .csparam warmup=5n
 .csparam period=1.7n
 .csparam growth=3p
+.csparam short_hold=1.2n
 
 * Feed the supplies
 * The supply net is not named vdd, which ngspice would wrap in braces on the
@@ -39,7 +40,7 @@ xckwire ck vss cparasitic c=20f
 set num_threads=1
 save in out xline.n1 xline.n2 xline.n3 xline.n4 xline.n5 xline.n6 xline.n7 xline.n8
 echo deskew: stepping the code from 0 to 128 under a running clock
-tran 20p 249.2n
+tran 20p 238.82n
 echo deskew: transient done, timing 129 codes
 
 * Name the line's stage nodes in order

@@ -7,15 +7,28 @@ import pytest
 from decks import run_file
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
+DECK = ROOT / "tests" / "cases" / "deskew_line_units.sp"
 
-# Stand-in stages of 10 ps, each unit 2 ps, one stage with 3 ps units; nine stages in all
+# Stand-in stages of 10 ps with 2 ps units, 3 ps units in stage 3 and 4 ps units in stage 6
+UNIT_PS = [2.0, 2.0, 2.0, 3.0, 2.0, 2.0, 4.0, 2.0]
 BASE_PS = 9 * 10.0
-RANGE_PS = 7 * 16 * 2.0 + 16 * 3.0
+RANGE_PS = 16 * sum(UNIT_PS)
+WHOLE_RUN = "tran 2p 238.82n"
 
 
 def run_deck(deck, folder):
     return run_file(deck, folder, timeout=600)
+
+
+def run_variant(folder, name, *changes):
+    """Run the stand-in deck with some of its lines changed."""
+    text = DECK.read_text()
+    for old, new in changes:
+        assert old in text, f"the stand-in deck has no {old!r}"
+        text = text.replace(old, new)
+    deck = folder / f"deskew_line_{name}.sp"
+    deck.write_text(text)
+    return run_deck(deck, folder)
 
 
 def figures(output):
@@ -26,62 +39,90 @@ def figures(output):
     return found
 
 
+def step_room(output):
+    found = re.findall(r"^deskew: least room before a step (\S+) ps and after a short hold (\S+) ps$",
+                       output, re.MULTILINE)
+    assert len(found) == 1, "the room before the steps is not reported once"
+    return float(found[0][0]), float(found[0][1])
+
+
 def code_delays(output):
     rows = re.findall(r"^deskew: code (\d+) rise (\S+) ps fall (\S+) ps$", output, re.MULTILINE)
     return {int(code): (float(rise), float(fall)) for code, rise, fall in rows}
 
 
-@pytest.fixture(scope="module", params=["stage3", "stage6"])
-def stand_in(request, tmp_path_factory):
-    folder = tmp_path_factory.mktemp(request.param)
-    code, output = run_deck(CASES / f"deskew_line_{request.param}.sp", folder)
+@pytest.fixture(scope="module")
+def stand_in(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("units")
+    code, output = run_deck(DECK, folder)
     assert code == 0, output[-2000:]
-    slow_stage = int(request.param[-1])
-    return slow_stage, figures(output), code_delays(output)
+    return figures(output), code_delays(output), step_room(output)
 
 
 def test_range_and_end_delays(stand_in):
-    _, found, _ = stand_in
+    found, _, _ = stand_in
     assert found["delay0_ps"] == pytest.approx(BASE_PS, abs=2.0)
     assert found["range_ps"] == pytest.approx(RANGE_PS, abs=3.0)
     assert found["delay128_ps"] == pytest.approx(BASE_PS + RANGE_PS, abs=4.0)
 
 
 def test_largest_and_smallest_step(stand_in):
-    _, found, _ = stand_in
-    assert found["max_step_ps"] == pytest.approx(3.0, abs=0.3)
-    assert found["min_step_ps"] == pytest.approx(2.0, abs=0.3)
+    found, _, _ = stand_in
+    assert found["max_step_ps"] == pytest.approx(max(UNIT_PS), abs=0.3)
+    assert found["min_step_ps"] == pytest.approx(min(UNIT_PS), abs=0.3)
 
 
-def test_slow_steps_sit_on_their_stage(stand_in):
-    slow_stage, _, delays = stand_in
+def test_every_step_sits_on_its_stage(stand_in):
+    _, delays, _ = stand_in
     assert sorted(delays) == list(range(129))
     for code in range(1, 129):
         step = sum(delays[code]) / 2 - sum(delays[code - 1]) / 2
-        expected = 3.0 if (code - 1) % 8 == slow_stage else 2.0
-        assert step == pytest.approx(expected, abs=0.3), f"code {code}"
+        assert step == pytest.approx(UNIT_PS[(code - 1) % 8], abs=0.3), f"code {code}"
+
+
+def test_room_before_the_steps(stand_in):
+    # Worked out from the clock's crossings, the switch times and the stand-in's
+    # delays: the long holds leave least after code 5 and the short ones after code 8
+    _, _, (long_room, short_room) = stand_in
+    assert long_room == pytest.approx(349.0, abs=5.0)
+    assert short_room == pytest.approx(47.0, abs=5.0)
 
 
 def test_symmetric_line_has_no_duty_error(stand_in):
-    _, found, _ = stand_in
+    found, _, _ = stand_in
     assert found["max_duty_error_ps"] < 0.5
 
 
 def test_line_without_a_stage_node_fails(tmp_path):
-    deck = (CASES / "deskew_line_stage3.sp").read_text().replace("xstage4 n4 n5", "xstage4 n4 m5")
-    deck = deck.replace("xstage5 n5 n6", "xstage5 m5 n6")
-    garbled = tmp_path / "deskew_line_garbled.sp"
-    garbled.write_text(deck)
-    code, output = run_deck(garbled, tmp_path)
+    code, output = run_variant(tmp_path, "garbled",
+                               ("xstage4 n4 n5", "xstage4 n4 m5"),
+                               ("xstage5 n5 n6", "xstage5 m5 n6"),
+                               (WHOLE_RUN, "tran 2p 8n"))
     assert code != 0
+    assert "deskew: lost the rise edge at node 5 for code 0" in output
     assert "range_ps" not in output
 
 
 def test_steps_closer_than_the_line_allows_fail(tmp_path):
-    deck = (CASES / "deskew_line_stage3.sp").read_text().replace(".csparam period=1.7n", ".csparam period=1n")
-    hurried = tmp_path / "deskew_line_hurried.sp"
-    hurried.write_text(deck)
-    code, output = run_deck(hurried, tmp_path)
+    code, output = run_variant(tmp_path, "hurried",
+                               (".csparam period=1.7n", ".csparam period=1n"),
+                               (WHOLE_RUN, "tran 2p 10n"))
     assert code != 0
-    assert "overtaken by the next step" in output
+    assert "deskew: the fall edge for code 1 is overtaken by the next step" in output
+    assert "range_ps" not in output
+
+
+def test_run_that_ends_before_the_last_code_fails(tmp_path):
+    code, output = run_variant(tmp_path, "short", (WHOLE_RUN, "tran 2p 30n"))
+    assert code != 0
+    assert re.search(r"^deskew: no (rise|fall) edge at node \d for code \d+$", output, re.MULTILINE)
+    assert "range_ps" not in output
+
+
+def test_step_onto_stage_zero_too_early_fails(tmp_path):
+    code, output = run_variant(tmp_path, "early",
+                               (".csparam short_hold=1.2n", ".csparam short_hold=0.3n"),
+                               (WHOLE_RUN, "tran 2p 25n"))
+    assert code != 0
+    assert "deskew: the rise edge for code 8 is overtaken by the next step" in output
     assert "range_ps" not in output

@@ -73,3 +73,59 @@ rows' figures, each the largest or smallest over 129 codes, moved within it.
 The CPU figures come from runs at a load of about five on the eight cores.
 The old deck took 245 CPU s at typical at a load of six and a half and 149 s
 at four and a half, so only runs made at about the same load are compared.
+
+Short hold after stage 7
+------------------------
+
+Code k changes stage (k-1) mod 8, and the next step changes the stage after
+it, so the edge taken for a code must clear two stages before that step.
+When the changed stage is stage 7, the next step falls on stage 0, which the
+edge left six stages earlier. The 16 codes that end on stage 7 are now held
+for 1.2 ns instead of 1.7 ns plus 3 ps a unit (``short_hold`` in the deck),
+and the transient ends at 238.82 ns instead of 249.2 ns.
+
+The bench now checks every code against the stage that the next step loads,
+stage 0 included, and prints the least room left before a step. The edge of
+a code that ends on stage 7 reaches that stage at most 1.25 ns after the step
+and left stage 0 six stage delays before. Those six stages take about 320 ps
+at fast with code 8, so at least 170 ps remain whatever the clock's phase.
+
+.. list-table:: Bench ``deskew`` with the short hold, schematic
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - Largest step
+     - Largest duty error
+     - Least room, long and short holds
+   * - typical
+     - 981.38 and 981.43 ps
+     - 9.20 and 9.10 ps
+     - 3.20 and 4.00 ps
+     - 244 and 462 ps
+   * - slow
+     - 1543.50 and 1543.40 ps
+     - 13.65 and 13.45 ps
+     - 5.78 and 5.84 ps
+     - 167 and 776 ps
+   * - fast
+     - 614.03 and 614.13 ps
+     - 6.90 and 6.30 ps
+     - 2.24 and 3.42 ps
+     - 265 and 338 ps
+
+The new schedule puts the time points elsewhere, and single codes' rise minus
+fall moved by 0.55 to 0.73 ps rms. The largest changes were 2.0 ps at
+typical, 4.7 ps at slow (code 122) and 2.1 ps at fast. No group of codes
+moved on average, and the codes on stages 7 and 0 moved by less than 0.2 ps
+in the mean. For comparison, a rerun of the old deck at fast with a longest
+step of 19.9 ps instead of 20 ps moved single codes by 0.39 ps rms and up to
+1.3 ps. The largest duty errors at typical (code 15) and fast (code 23) rose
+within this noise, and every row keeps its margin. The new deck at fast with
+a 19.9 ps step gave 2.62 ps, with code 23 back at 2.31 ps, so in four runs
+that differ only in their time points the figure at fast lay between 2.24
+and 3.42 ps.
+
+At slow the run takes 15456 time points and 58511 Newton iterations instead
+of 16069 and 60875, 3.8% fewer. Run in turn on the same machine, the two decks
+took 104.4 and 98.7 CPU s.

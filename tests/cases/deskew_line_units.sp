@@ -1,11 +1,12 @@
-Deskew measurement on a line with a slow unit in stage 6
+Deskew measurement on a line with slower units in stages 3 and 6
 
 .param vdd=1.2 base=10p
-.param unit0=2p unit1=2p unit2=2p unit3=2p unit4=2p unit5=2p unit6=3p unit7=2p
+.param unit0=2p unit1=2p unit2=2p unit3=3p unit4=2p unit5=2p unit6=4p unit7=2p
 .csparam vdd={vdd}
 .csparam warmup=5n
 .csparam period=1.7n
 .csparam growth=3p
+.csparam short_hold=1.2n
 
 * Stand in for a delay stage
 * A steep comparator charges one RC node, so the delay is R C ln 2 and every
@@ -83,7 +84,7 @@ xline in out
 
 .control
 set num_threads=1
-tran 2p 249.2n
+tran 2p 238.82n
 let node0 = v(in)
 let node1 = v(xline.n1)
 let node2 = v(xline.n2)
