@@ -249,7 +249,12 @@ def deck(plan, header, netlist, receiver=None, stop=None, initial=None, vectors=
     if initial:
         lines += ["", "* slow nodes of the front end, from the start-up characterisation"]
         lines += [f".ic v({node})={value:.6f}" for node, value in initial.items()]
+    written = VECTORS if vectors is None else vectors
     lines += [
+        "",
+        "* Save only the written vectors. All 12,250 unknowns of the lane, kept at every time point and",
+        "* then linearized, take 1.5 GB after 80 bits and 4 GB after 280, against 0.2 GB.",
+        ".save " + " ".join(saved(written)),
         "",
         "* KLU takes the same time points as Sparse at a quarter of its factor and solve time. The run",
         "* skips the operating point, which is where KLU failed on the lane.",
@@ -262,7 +267,7 @@ def deck(plan, header, netlist, receiver=None, stop=None, initial=None, vectors=
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
-        f"wrdata {output} " + " ".join(VECTORS if vectors is None else vectors),
+        f"wrdata {output} " + " ".join(written),
         ".endc",
         ".end",
     ]
@@ -275,6 +280,21 @@ VECTORS = [
     *(f"v(rxd{bit})" for bit in range(WORD)), *(f"v(rxe{bit})" for bit in range(WORD)),
     "i(vm_tx)", "v(vddtx_lane,vsstx_lane)", "i(vm_rx)", "v(vddrx_lane)", "i(vm_vddt)", "v(vddt_lane)",
 ]
+
+
+def saved(vectors):
+    """The nodes and branches that a .save card must keep for `vectors`, each once, a difference
+    such as v(a,b) split into its two nodes."""
+    kept = []
+    for vector in vectors:
+        kind, _, inside = vector.partition("(")
+        if kind.lower() not in ("v", "i") or not inside.endswith(")") or not inside[:-1]:
+            raise ValueError(f"can't save the vector {vector}")
+        for node in inside[:-1].split(","):
+            name = f"{kind}({node.strip()})"
+            if name not in kept:
+                kept.append(name)
+    return kept
 
 
 def cards(text):

@@ -310,6 +310,28 @@ def test_deck_runs_on_klu_with_the_bank_decoupling_as_one_instance_each():
     assert "\nxdecap_rx0 vddt_lane 0 rx_decap\n" in full and "xdecap_tx1 " not in full
 
 
+def test_deck_saves_only_the_written_vectors(tmp_path):
+    plan = lane.Plan("typical", 1.2, 60, 132, {"eq": 4, "dsk": 59, "qd": 0, "iref_ua": 50})
+    full, _ = lane.deck(plan, "header.spice", "cells.spice")
+    kept = [line for line in full.splitlines() if line.startswith(".save ")]
+    assert len(kept) == 1
+    nodes = kept[0].split()[1:]
+    assert nodes[:3] == ["v(xrx.cmbp)", "v(xrx.cmbn)", "v(xrx.vref)"]
+    assert "i(vm_tx)" in nodes and "v(vddtx_lane)" in nodes and "v(vsstx_lane)" in nodes
+    assert not any("," in node for node in nodes)
+    assert len(nodes) == len(set(nodes)) == len(lane.VECTORS) + 1
+    check, _ = lane.deck(plan, "header.spice", "cells.spice", receiver=tmp_path / "rx_front.spice", stop=4.05e-9,
+                         vectors=["v(xrx.vref)", "v(xrx.xvref.mid1)"], output="check.txt")
+    assert "\n.save v(xrx.vref) v(xrx.xvref.mid1)\n" in check
+
+
+def test_saved_splits_differences_and_refuses_an_expression():
+    assert lane.saved(["v(a, b)", "i(vm)", "v(b)", "V(c)"]) == ["v(a)", "v(b)", "i(vm)", "V(c)"]
+    for vector in ("v(a)*2", "a", "v()", "db(v(a))"):
+        with pytest.raises(ValueError):
+            lane.saved([vector])
+
+
 def test_quiet_deck_holds_the_pads_in_place_of_the_transmit_side(tmp_path):
     plan = lane.Plan("typical", 1.2, 60, 132, {"eq": 4, "dsk": 59, "qd": 0, "iref_ua": 50})
     quiet, _ = lane.deck(plan, "header.spice", "cells.spice", receiver=tmp_path / "rx_front.spice", stop=4.05e-9,
