@@ -300,6 +300,53 @@ model's training, which is not part of this cut, stayed at 330 to 500 CPU s.
 Scaled from the 3.9 s a bit that the landing measured on a quiet machine, the
 cut costs about 3.6 s a bit at typical.
 
+Saved vectors and the start-up length
+-------------------------------------
+
+Every deck of the lane now saves only the vectors that it writes. ngspice
+otherwise keeps all 12,250 unknowns of the lane at every time point and
+linearizes them at the end, which took 1.46 GB after 80 bits of the typical
+deck against 0.22 GB with the ``.save`` card, and about 4 GB after the 280
+bits of a long run. An 80-bit deck wrote the same file to the byte either way,
+with the same 3,680 time points and 14,727 Newton iterations, in 384.7 CPU s
+against 396.5 s when the two ran side by side. Over the whole bench the saving
+is lost in the load, and every printed figure stayed the same to its last
+digit.
+
+Bench ``lane`` was run as landed and with the ``.save`` card side by side at
+typical and at slow (``signoff sim``, 200 bits, extracted ``rx_eq``), with the
+model characterised and trained in the run. The machine was more loaded than
+for the first runs of the same day, which took 3.88 CPU s a bit at typical
+and 3.27 s at slow with the landed code.
+
+.. list-table:: CPU of bench ``lane``, landed code against the ``.save`` card, run side by side
+   :header-rows: 1
+
+   * - Corner
+     - CPU s a bit
+     - Start-up CPU s
+     - Characterisation and training CPU s
+     - Whole bench CPU s
+   * - Typical
+     - 4.43 to 4.45
+     - 75.4 to 74.6
+     - 250.2 to 242.4
+     - 1,219 to 1,214
+   * - Slow
+     - 3.16 to 3.14
+     - 72.0 to 70.5
+     - 184.6 to 183.3
+     - 896 to 888
+   * - Fast, landed code only
+     - 4.48
+     - 83.4
+     - 252.2
+     - 1,240
+
+Fast is the slowest corner at 20.7 CPU min, so the bench's time limit is now
+75 minutes. The start-up and the margin could not be cut (note
+lane-startup-length).
+
 Why 2 CPU seconds a bit is out of reach
 ---------------------------------------
 
@@ -308,7 +355,7 @@ round, 62% of the whole lane's 143.3 s, and almost all of that is the
 evaluation of its 2,115 MOS devices at close to four Newton iterations a time
 point. Even with a transmit side and channels that cost nothing, the lane
 would cost about 2.2 CPU s a bit on a quiet machine, where it now costs about
-3.6. These three attempts to go lower were measured and not kept:
+3.6. These five attempts to go lower were measured and not kept:
 
 #. A longer step. At 40 ps the lane took 6 to 8% less CPU, and the receiver
    alone 676 time points against 820, but CKD moved another 9 ps. With
@@ -328,3 +375,13 @@ would cost about 2.2 CPU s a bit on a quiet machine, where it now costs about
    which would still leave about 2.6 CPU s a bit. Such a channel needs the
    coupling of the three lines in modes and a fit of their loss and
    impedance, and it was not built.
+#. A PSP 103 compiled on this machine. The kit's PSP 103 Verilog-A source,
+   compiled here with OpenVAF at ``--target_cpu x86-64-v2``, ran a chain of
+   600 devices (inverters) 7% slower than the kit's own ``psp103.osdi``: 50.8 s
+   of analysis against 47.1 s, with 13,524 Newton iterations in both, or about
+   5.3 us a device evaluation. The target must stay generic rather than
+   ``native``, because the library has to load on every machine of the
+   project.
+#. Bypass. ``.option bypass=1`` left the load time of the same chain at
+   40.7 s against 40.4 s, because ngspice evaluates every OSDI device on every
+   iteration.
