@@ -314,7 +314,7 @@ is lost in the load, and every printed figure stayed the same to its last
 digit.
 
 Bench ``lane`` was run as landed and with the ``.save`` card side by side at
-typical and at slow (``signoff sim``, 200 bits, extracted ``rx_eq``), with the
+typical and at slow, and one after the other at fast (``signoff sim``, 200 bits, extracted ``rx_eq``), with the
 model characterised and trained in the run. The machine was more loaded than
 for the first runs of the same day, which took 3.88 CPU s a bit at typical
 and 3.27 s at slow with the landed code.
@@ -337,14 +337,14 @@ and 3.27 s at slow with the landed code.
      - 72.0 to 70.5
      - 184.6 to 183.3
      - 896 to 888
-   * - Fast, landed code only
-     - 4.48
-     - 83.4
-     - 252.2
-     - 1,240
+   * - Fast, not side by side
+     - 4.48 to 4.60
+     - 83.4 to 63.5
+     - 252.2 to 265.4
+     - 1,240 to 1,256
 
-Fast is the slowest corner at 20.7 CPU min, so the bench's time limit is now
-75 minutes. The start-up and the margin could not be cut (note
+Fast is the slowest corner at up to 20.9 CPU min, so the bench's time limit is
+now 75 minutes. The start-up and the margin could not be cut (note
 lane-startup-length).
 
 Why 2 CPU seconds a bit is out of reach
