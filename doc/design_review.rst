@@ -56,7 +56,7 @@ Faults found in the plan
      - Thermometer codes: one unit switches at each step, in the lines and in
        the equaliser's DAC.
      - Bench ``deskew`` steps the code one unit at a time with the clock
-       running: largest step 13.7 ps at slow. The dynamic bench with the skew
+       running: largest step 13.5 ps at slow. The dynamic bench with the skew
        between code bits swept, and an ``eq`` step during data: not yet run.
    * - 4
      - A single 40 ns pole leaves ``vref`` 82 mV off when the lane starts
@@ -134,7 +134,9 @@ Faults found in the plan
        other lanes running beside it). The lane bench was sized from it: 140
        bits of start-up, 136 compared and 24 of margin. The lane prints its
        CPU seconds a bit at every corner; ``signoff run`` prints the time of
-       each check, not of each bench and corner.
+       each check, not of each bench and corner. The clean-clone run on
+       41e689a gave 3.96, 3.42 and 4.28 CPU s a bit at typical, slow and fast,
+       with a 20 ps step on KLU, against 2 wanted (note lane-cpu-profile).
    * - 12
      - Word alignment was never trained, and at wake the receiver can lose a
        clock cycle.
@@ -247,8 +249,10 @@ reading and hand calculation.
      - The CI budget left out the faults and the drawn block's configuration.
      - medium
      - A CPU table with every bench and fault, faults aimed at short benches.
-     - ``.ci/run`` prints the CPU minutes of the whole run: 174.2 minutes
-       on the clean-clone run of this landing, against 154.3 before the
+     - ``.ci/run`` prints the CPU minutes of the whole run: 137.1 minutes
+       on the clean-clone run of 41e689a, with the README's table of every
+       bench at every corner. It was 174.2 minutes at the drawn equaliser's
+       landing, against 154.3 before the
        equaliser was drawn, because every bench with it now simulates its
        extracted netlist and ``signoff/rx_eq.toml`` runs beside the models
        configuration. The three faults of the models configuration rerun
@@ -299,8 +303,8 @@ that shows it.
        of ``vddt`` by design, as the pads do (fault 6), and ``vddt`` moved
        16 mV. ``vddt`` now has its own decoupling, ``rx_decap`` (note
        vref-rail-decoupling), and the lane starts the channel's skin rungs
-       at their DC current (note lane-line-start). ``vref_data``: 2.97, 3.04
-       and 2.94 mV. Lane row ``lane_vref_pp``: 3.0, 2.9 and 3.6 mV at
+       at their DC current (note lane-line-start). ``vref_data``: 2.97, 3.03
+       and 2.94 mV. Lane row ``lane_vref_pp``: 3.0, 2.9 and 3.7 mV at
        typical, slow and fast, met.
    * - 24
      - The clock receiver switches 10 to 13 mV below ``vref``, about 26 ps of
@@ -425,6 +429,10 @@ that shows it.
        bisection; the demultiplexer bench keeps its nominal run.
      - Slicer offset sample 72 to 145 CPU s before, about 11 after. Lane
        19.6, 15.9 and 20.5 CPU minutes a corner, training included. CI: 135.8 CPU minutes.
+       After the drawn equaliser (174.2 minutes) the block benches were cut
+       again and the lane moved to KLU: 137.1 CPU minutes on the clean-clone
+       run of 41e689a, lane 18.5, 16.0 and 20.2 minutes a corner. CI still
+       misses 120 minutes by 17 (note ci-cpu-budget).
    * - 36
      - ``lane.figures()`` and the decks' measurements had no tests.
      - medium

@@ -145,19 +145,19 @@ Lane on the extracted equaliser
 Bench ``lane`` characterises the blocks with the extracted ``rx_eq`` at its
 corner, trains the logic on the model built from them, and runs the
 transistor lane on the trained codes. Figures from the clean-clone CI run of
-this landing, 60 start-up bits and the compared bits given:
+commit 41e689a, 60 start-up bits and the compared bits given:
 
 ==========================================  ===========  ===========  ===========
 Figure                                      Typical      Slow         Fast
 ==========================================  ===========  ===========  ===========
-Trained ``qd``, ``dsk``, ``eq``             67, 76, 12   60, 55, 11   46, 71, 13
+Trained ``qd``, ``dsk``, ``eq``             67, 76, 12   60, 56, 11   46, 70, 13
 Errors in compared PRBS7 bits               0 in 136     0 in 136     0 in 134
-Eye height at the combiner output           206 mV       208 mV       192 mV
+Eye height at the combiner output           206 mV       211 mV       191 mV
 Eye width                                   0.91 UI      0.86 UI      0.91 UI
-Energy per bit, lane and clock path         10.17 pJ     8.59 pJ      11.79 pJ
-Model's eye over the transistors'           13.1%        8.6%         12.8%
-DLL phase detector's share of ones          0            0.54         1.0
-CPU of the bench                            19.0 min     16.7 min     20.7 min
+Energy per bit, lane and clock path         10.17 pJ     8.60 pJ      11.78 pJ
+Model's eye over the transistors'           13.1%        7.3%         13.7%
+DLL phase detector's share of ones          0            0.49         1.0
+CPU of the bench                            18.5 min     16.0 min     20.2 min
 ==========================================  ===========  ===========  ===========
 
 The eye rows hold the slow corner, 100 mV and 0.5 UI. The schematic equaliser,

@@ -20,45 +20,45 @@ One data lane and its clock path are designed at transistor level. Leaf cells ar
 
 ## Results
 
-Every transistor figure below comes from ngspice 45 with the kit's models, by `signoff sim` of the bench named on the sources of this landing. The equaliser `rx_eq` is drawn, and every bench with it simulates its extracted netlist (capacitance only). The other cells are simulated from their schematics, with estimated wire loads. Figures marked "model" come from the statistical model, and "logic" figures from the logic bench on the model's tables. A lane run proves no low error rate: it compares the bits stated and no more, after 60 bits of start-up, with ngspice's devices silent. The rails ramp up from zero, the slow nodes of the front end start from the levels that a short characterisation of the front end alone gives, and the channel's skin rungs start with the DC current that the terminations draw at the clock pad's mean (`ottra/lane.py`, `startup`, note lane-line-start).
+Every transistor figure below comes from ngspice 45 with the kit's models, in the bench named, from the clean-clone `.ci/run` of commit 41e689a (`signoff run`). The equaliser `rx_eq` is drawn, and every bench with it simulates its extracted netlist (capacitance only). The other cells are simulated from their schematics, with estimated wire loads. Figures marked "model" come from the statistical model, and "logic" figures from the logic bench on the model's tables. A lane run proves no low error rate: it compares the bits stated and no more, after 60 bits of start-up, with ngspice's devices silent. The rails ramp up from zero, the slow nodes of the front end start from the levels that a short characterisation of the front end alone gives, and the channel's skin rungs start with the DC current that the terminations draw at the clock pad's mean (`ottra/lane.py`, `startup`, note lane-line-start).
 
 The lane takes its codes from training. Bench `lane` first characterises the blocks at its corner, builds the model's tables, and runs the logic bench's training case on them. The transistor lane then runs with the trained `qd` and with the `dsk` and `eq` of the physical lane whose package skew is least, because the transistor lane has none.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
 | PRBS7 errors through the channel, aggressors switching, trained codes | 0 in 136 bits at typical, 0 in 136 at slow, 0 in 134 at fast | 0 in at least 127 | bench `lane` |
-| Trained codes `qd`, `dsk`, `eq` (logic on the model's tables) | 67, 76, 12 at typical; 60, 55, 11 at slow; 46, 71, 13 at fast | | bench `lane` |
-| Energy per bit, lane and clock path | 10.17 pJ/bit at typical (8.59 at slow, 11.79 at fast) | at most 15 (stretch 10) | bench `lane` |
-| Eye at the combiner output, extracted equaliser | 208 mV and 0.86 UI at slow; 206 mV and 0.91 UI at typical, 192 mV and 0.91 UI at fast | at slow: at least 100 mV and 0.5 UI | bench `lane` |
-| Model's eye at the combiner, noise off, same bits, code and measure, against the transistors' | 233 mV, 13.1% over, at typical; 226 mV, 8.6% over at slow; 217 mV, 12.8% over at fast | at most 20% | bench `lane` |
-| CKD against the eye's centre, DLL phase detector's share of ones | -0.059 UI and 0 at typical, -0.091 UI and 0.54 at slow, -0.020 UI and 1.0 at fast | within 0.1 UI, 0.2 to 0.8 (own rows, the second open at typical and fast) | bench `lane` |
+| Trained codes `qd`, `dsk`, `eq` (logic on the model's tables) | 67, 76, 12 at typical; 60, 56, 11 at slow; 46, 70, 13 at fast | | bench `lane` |
+| Energy per bit, lane and clock path | 10.17 pJ/bit at typical (8.60 at slow, 11.78 at fast) | at most 15 (stretch 10) | bench `lane` |
+| Eye at the combiner output, extracted equaliser | 211 mV and 0.86 UI at slow; 206 mV and 0.91 UI at typical, 191 mV and 0.91 UI at fast | at slow: at least 100 mV and 0.5 UI | bench `lane` |
+| Model's eye at the combiner, noise off, same bits, code and measure, against the transistors' | 234 mV, 13.1% over, at typical; 226 mV, 7.3% over at slow; 218 mV, 13.7% over at fast | at most 20% | bench `lane` |
+| CKD against the eye's centre, DLL phase detector's share of ones | -0.059 UI and 0 at typical, -0.070 UI and 0.49 at slow, -0.030 UI and 1.0 at fast | within 0.1 UI, 0.2 to 0.8 (own rows, the second open at typical and fast) | bench `lane` |
 | `vref` minus the clock's mean at the first compared bit | 0.9 mV at typical, -0.1 mV at slow, 1.6 mV at fast | within 5 (own row) | bench `lane` |
-| `vref` peak to peak over the compared bits | 3.0 mV at typical, 2.9 mV at slow, 3.6 mV at fast | at most 5 | bench `lane` |
-| CPU time of a lane corner | about 19.0, 16.7 and 20.7 minutes at typical, slow and fast; at typical 223 s of characterisation and training, 128 s of start-up characterisation and 3.9 s a bit for 196 bits | at most 25 | bench `lane` |
-| Reset to error-free, wake to error-free, codes changed by a wake (logic on the model) | 632, 30 and 0 at typical; 640, 30 and 0 at slow; 832, 30 and 0 at fast | at most 2,000, 32 and 0 | bench `model` |
-| Timing margin at 1e-12 (model estimate with 1.5 ps rms random jitter, 4 mV rms noise and the bank's supply noise) | 0.677 UI at typical, 0.675 UI at slow, 0.622 UI at fast | at least 0.3 (stretch) | bench `model` |
+| `vref` peak to peak over the compared bits | 3.0 mV at typical, 2.9 mV at slow, 3.7 mV at fast | at most 5 | bench `lane` |
+| CPU time of a lane corner | 18.5, 16.0 and 20.2 minutes at typical, slow and fast; at typical 246 s of characterisation and training, 71 s of start-up characterisation and 3.96 s a bit for 200 bits (3.42 at slow, 4.28 at fast) | at most 25, and 2 s a bit (missed, note lane-cpu-profile) | bench `lane` |
+| Reset to error-free, wake to error-free, codes changed by a wake (logic on the model) | 616, 30 and 0 at typical; 696, 30 and 0 at slow; 888, 30 and 0 at fast | at most 2,000, 32 and 0 | bench `model` |
+| Timing margin at 1e-12 (model estimate with 1.5 ps rms random jitter, 4 mV rms noise and the bank's supply noise) | 0.613 UI at typical, 0.601 UI at slow, 0.592 UI at fast | at least 0.3 (stretch) | bench `model` |
 | Logic bench failures and cases (nominal tables, lane skews over 1.2 UI) | 7 failed checks in 11 cases, all on the fast tables | 0 failures, at least 4 cases | bench `logic` |
 | Outputs unknown after reset, outputs checked | 0 of 3,053 | 0 | bench `reset` |
 | Peaking at 1 GHz, code 15 and code 0, extracted equaliser | 6.33 and -4.59 dB, smallest step 0.30 dB (schematic 9.05 and -2.15 dB) | at least 6, at most 1, rising | bench `ctle`, slow |
 | Equaliser DAC, standard deviation of the 15 unit currents, 30 mismatch samples, extracted | 1.47 to 2.69% | at most 4% in every sample (own row) | bench `eq_units`, typical |
 | Equaliser layout, area and wiring capacitance | 19,805 um² and 748 fF (879 fF in Magic's netlist before its floating resistor bodies are reduced) | | `signoff/rx_eq.toml` |
 | Equaliser single-bit response, full swing against twice the half swing, codes 0, 8 and 15, extracted | 7.5% at most | at most 10% (own row) | bench `eq_linearity`, slow |
-| Deskew range, largest step, duty error | 614 ps at fast, 13.7 ps at slow, 6.2 ps at worst | at least 500, at most 20, at most 10 | bench `deskew` |
+| Deskew range, largest step, duty error | 614 ps at fast, 13.5 ps at slow, 5.8 ps at worst | at least 500, at most 20, at most 10 | bench `deskew` |
 | DLL lock of the quadrature line with the lane's loads, CKD against the ideal point, and the line's duty error | -5.2, 4.4 and 0.6 ps; duty 9.7, 24.0 and 7.0 ps at typical, slow and fast | within 50, at most 10 (own rows, the duty open at slow) | bench `deskew_qd` |
 | Slicer resolution of 25 mV | 331 ps at slow (242 at typical, 184 at fast) | at most 450 | bench `slicer` |
-| Slicer offset sigma, 30 mismatch samples | 5.53 mV | at most 8 | bench `slicer`, typical |
+| Slicer offset sigma, 30 mismatch samples | 5.54 mV | at most 8 | bench `slicer`, typical |
 | Bits lost by the four slicers and their retiming, inputs from 1 to 300 mV | 0 of 144 at typical, slow and fast | 0 (own rows) | bench `retimer` |
 | Rail droop, 16 drivers in phase through the package | 42.9 mV | at most 60 | bench `droop`, slow |
 | Demultiplexer outputs, setup and hold to the falling edge of the clock that takes them, worst of the four divider chain phases | 1741 and 2223 ps at typical (1623 and 2329 at slow, 1812 and 2164 at fast) | at least 300 | bench `demux_phase` |
 | Demultiplexer timing window, data change after the CKD rising edge that gives no error | 936 ps at typical, 876 at slow, 961 at fast | | `make demux-sweep` |
 | Driver impedance, pull-up and pull-down | 51.1 and 50.6 ohm (44.7 to 58.4 over corners) | 42 to 65 (own rows) | bench `driver` |
-| Clock receiver duty error, 0.6 V swing and the channel's swing | -1.5, 6.2 and -8.3 ps; 14.7, 37.7 and 4.2 ps at typical, slow and fast | within 10 (own rows, the second open at typical and slow) | benches `clkrx`, `clkrx_swing` |
+| Clock receiver duty error, 0.6 V swing and the channel's swing | -1.5, 6.2 and -8.3 ps; 14.6, 37.7 and 4.2 ps at typical, slow and fast | within 10 (own rows, the second open at typical and slow) | benches `clkrx`, `clkrx_swing` |
 | Clock receiver duty error with the channel's swing, 30 mismatch samples | 21.5 ps mean, 39.5 ps standard deviation, 140 ps at three sigma | at most 20 at three sigma (own row, open) | bench `clkrx_mismatch`, typical |
-| `vref` settling to 2 mV and ripple, clock receiver and extracted equaliser on it, the worse of `vref` and `vref_eq` | 32.8 ns and 0.42 mV at typical, 39.3 ns and 0.22 mV at slow, 27.7 ns and 0.79 mV at fast | at most 40 ns and 1 mV (own rows) | bench `vref` |
-| `vref` peak to peak, PRBS7 on the data line, every aggressor switching | 2.97, 3.04 and 2.94 mV, and 1.21, 1.27 and 1.28 mV less half of `vddt`, at typical, slow and fast | at most 5 mV (own rows) | bench `vref_data` |
+| `vref` settling to 2 mV and ripple, clock receiver and extracted equaliser on it, the worse of `vref` and `vref_eq` | 32.8 ns and 0.42 mV at typical, 39.3 ns and 0.23 mV at slow, 27.7 ns and 0.79 mV at fast | at most 40 ns and 1 mV (own rows) | bench `vref` |
+| `vref` peak to peak, PRBS7 on the data line, every aggressor switching | 2.97, 3.03 and 2.94 mV, and 1.21, 1.27 and 1.28 mV less half of `vddt`, at typical, slow and fast | at most 5 mV (own rows) | bench `vref_data` |
 | Peak impedance of `vddt`, 17 `rx_decap` units against the package | 72.7 mohm at 163 MHz, 30.8 mohm at 1 GHz, at typical | at most 80 (own row) | bench `vddt_rail` |
 | Equaliser rejection of `vddt` and `vdd`, extracted, worst of codes 0 and 15 | 22.6, 21.4 and 21.4 dB at typical, slow and fast | at least 20 (own row) | bench `eq_supply` |
-| CPU time of the whole CI | 174.2 CPU minutes | near 160 | `.ci/run` on a clean clone |
+| CPU time of the whole CI | 137.1 CPU minutes, 28.6 minutes on eight cores | at most 120 before the logic's flow (missed, see CPU below) | `.ci/run` on a clean clone |
 
 ![Combiner output of the transistor lane at typical, with the CKD sampling instants](doc/plots/lane_eye_typical.png)
 
@@ -66,11 +66,54 @@ The equaliser is drawn in Magic by `layout/rx_eq.tcl` and signed off alone by `s
 
 ![Layout of rx_eq, 21 columns of DAC units and fixed path between the two halves' loads and capacitors](doc/plots/rx_eq_layout.png)
 
-The model's pulse is taken with the lane's slicers on the combiner and the lane's multiplexer ahead of the driver, and its eye is measured as the lane measures the transistors', so the two eyes agree within 20% and training puts CKD within 0.1 UI of the transistor eye's centre (notes model-slicer-load, model-driver-input, model-eye-definition and model-delay-marker). With the equaliser extracted, the phase detector reads 1 in 54% of the compared bits at slow, so the held `qd` sits on the lane's lock there. At typical the trained `qd` (67) is one code early and the detector reads no ones, where the first floorplan's run trained 68 and read 33%, and at fast it reads 1 throughout, because half a code is 5 to 8 ps and the model's detector instant is not that close (note model-detector-instant). Both corners are open in `signoff/pending`.
+The model's pulse is taken with the lane's slicers on the combiner and the lane's multiplexer ahead of the driver, and its eye is measured as the lane measures the transistors', so the two eyes agree within 20% and training puts CKD within 0.1 UI of the transistor eye's centre (notes model-slicer-load, model-driver-input, model-eye-definition and model-delay-marker). With the equaliser extracted, the phase detector reads 1 in 49% of the compared bits at slow, so the held `qd` sits on the lane's lock there. At typical the trained `qd` (67) is one code early and the detector reads no ones, where the first floorplan's run trained 68 and read 33%, and at fast it reads 1 throughout, because half a code is 5 to 8 ps and the model's detector instant is not that close (note model-detector-instant). Both corners are open in `signoff/pending`.
 
 ![Bathtub of the worst lane at slow, model estimate](doc/plots/model_bathtub_slow.png)
 
 `signoff run` holds every row of the specification and the project's own rows. What is not met or not built yet is listed, with its reason, in `signoff/pending`.
+
+## CPU
+
+A CI run must fit a machine of two cores, so `.ci/run` prints the CPU minutes of everything it ran. The clean-clone run of commit 41e689a took 137.1 CPU minutes in 28.6 minutes on eight cores, against 120 that CI may spend before the logic's flow (160 with it). The miss is 17 minutes, and note ci-cpu-budget gives where the time goes and what was tried.
+
+The table below comes from that run. A deck's figure is the time of each of its runs between the files that `signoff` writes at its start and end, summed over samples. Each run is one single-threaded ngspice process, and for the 15 runs of over a minute whose CPU was also sampled from `/proc` throughout, the CPU came to 98 to 100% of that time. Benches `lane` and `model` give the CPU that they print (training, start-up and per-bit CPU for the lane). `logic` and `reset` run once, with no corner.
+
+| Bench | Typical | Slow | Fast | 30 samples at typical | All |
+|---|---|---|---|---|---|
+| `lane` | 18.49 | 15.99 | 20.15 |  | 54.63 |
+| `model` | 4.67 | 3.89 | 5.24 |  | 13.81 |
+| `deskew_qd` | 2.95 | 2.97 | 3.23 |  | 9.15 |
+| `vref` | 3.14 | 3.16 | 2.65 |  | 8.95 |
+| `vref_data` | 2.51 | 2.70 | 2.48 |  | 7.69 |
+| `demux_phase` | 2.51 | 2.29 | 2.79 |  | 7.59 |
+| `deskew` | 1.25 | 1.39 | 1.54 |  | 4.18 |
+| `clkrx_wake` | 1.18 | 1.11 | 1.05 |  | 3.34 |
+| `demux` | 0.91 | 0.81 | 0.94 |  | 2.65 |
+| `clkrx_mismatch` |  |  |  | 2.40 | 2.40 |
+| `eq_step` | 0.71 | 0.79 | 0.79 |  | 2.28 |
+| `slicer` | 0.05 | 0.06 | 0.06 | 2.09 | 2.26 |
+| `retimer` | 0.48 | 0.45 | 0.50 |  | 1.43 |
+| `demux_pd` | 0.37 | 0.37 | 0.37 |  | 1.11 |
+| `logic` |  |  |  |  | 1.06 |
+| `tx_lane` | 0.34 | 0.32 | 0.28 |  | 0.94 |
+| `eq_units` |  |  |  | 0.86 | 0.86 |
+| `clkrx` | 0.25 | 0.23 | 0.18 |  | 0.66 |
+| `droop` |  | 0.44 |  |  | 0.44 |
+| `clkrx_swing` | 0.13 | 0.16 | 0.15 |  | 0.44 |
+| `eq_linearity` |  | 0.25 |  |  | 0.25 |
+| `demux_div` | 0.05 | 0.05 | 0.05 |  | 0.15 |
+| `eq_supply` | 0.04 | 0.04 | 0.04 |  | 0.12 |
+| `driver` | 0.04 | 0.04 | 0.03 |  | 0.12 |
+| `ctle` |  | 0.09 |  |  | 0.09 |
+| `ckbuf` | 0.02 | 0.02 | 0.02 |  | 0.05 |
+| `reset` |  |  |  |  | 0.04 |
+| `tx_decap` | 0.00 | 0.01 | 0.00 |  | 0.01 |
+| `vddt_rail` | 0.00 | 0.00 | 0.00 |  | 0.01 |
+| Faults of `signoff/ottra.toml` (`model` at typical, `driver`, `reset`) |  |  |  |  | 4.47 |
+| `signoff/rx_eq.toml` (DRC, LVS, extraction, `ctle` at slow, layout fault) |  |  |  |  | 0.5 |
+| Setup, netlists, layout, logic bench build and pytest |  |  |  |  | 5.4 |
+
+Every bench's time limit is at least three times its CPU: 75 minutes for `lane`, 24 for `model`, 10 for `logic`, 2 for `reset` and the default 30 for each run of a deck.
 
 ## Getting started
 
