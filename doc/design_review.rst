@@ -380,7 +380,7 @@ that shows it.
        by own rows. ``rx_eq`` is now drawn and every bench simulates its
        extracted netlist, so the lane prints ``eye_height_mv`` and
        ``eye_width_ui`` for the locked rows.
-     - Bench ``lane`` at slow, extracted equaliser: 208 mV and 0.86 UI,
+     - Bench ``lane`` at slow, extracted equaliser: 211 mV and 0.86 UI,
        0 errors in 136 bits (doc/equaliser_layout.rst).
    * - 31
      - Benches without a row never ran in CI.
