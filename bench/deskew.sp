@@ -2,10 +2,11 @@ Deskew line code sweep
 
 .include spice/rx_dly.spice
 .csparam vdd={vdd}
-.csparam warmup=5n
-.csparam period=1.7n
-.csparam growth=3p
-.csparam short_hold=1.2n
+.param warmup=5n period=1.7n growth=3p short_hold=1.2n
+.csparam warmup={warmup}
+.csparam period={period}
+.csparam growth={growth}
+.csparam short_hold={short_hold}
 
 * Feed the supplies
 * The supply net is not named vdd, which ngspice would wrap in braces on the

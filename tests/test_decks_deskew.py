@@ -93,36 +93,24 @@ def test_symmetric_line_has_no_duty_error(stand_in):
     assert found["max_duty_error_ps"] < 0.5
 
 
-def test_line_without_a_stage_node_fails(tmp_path):
-    code, output = run_variant(tmp_path, "garbled",
-                               ("xstage4 n4 n5", "xstage4 n4 m5"),
-                               ("xstage5 n5 n6", "xstage5 m5 n6"),
-                               (WHOLE_RUN, "tran 2p 8n"))
+# Broken variants of the stand-in, each with the message that must stop the measurement
+BROKEN = {
+    "garbled": ([("xstage4 n4 n5", "xstage4 n4 m5"), ("xstage5 n5 n6", "xstage5 m5 n6"),
+                 (WHOLE_RUN, "tran 2p 8n")],
+                re.escape("deskew: lost the rise edge at node 5 for code 0")),
+    "hurried": ([("period=1.7n growth", "period=1n growth"), (WHOLE_RUN, "tran 2p 10n")],
+                re.escape("deskew: the fall edge for code 1 is overtaken by the next step")),
+    "short": ([(WHOLE_RUN, "tran 2p 30n")],
+              r"^deskew: no (rise|fall) edge at node \d for code \d+$"),
+    "early": ([("short_hold=1.2n\n", "short_hold=0.3n\n"), (WHOLE_RUN, "tran 2p 25n")],
+              re.escape("deskew: the rise edge for code 8 is overtaken by the next step")),
+}
+
+
+@pytest.mark.parametrize("name", BROKEN)
+def test_broken_variant_fails(tmp_path, name):
+    changes, message = BROKEN[name]
+    code, output = run_variant(tmp_path, name, *changes)
     assert code != 0
-    assert "deskew: lost the rise edge at node 5 for code 0" in output
-    assert "range_ps" not in output
-
-
-def test_steps_closer_than_the_line_allows_fail(tmp_path):
-    code, output = run_variant(tmp_path, "hurried",
-                               (".csparam period=1.7n", ".csparam period=1n"),
-                               (WHOLE_RUN, "tran 2p 10n"))
-    assert code != 0
-    assert "deskew: the fall edge for code 1 is overtaken by the next step" in output
-    assert "range_ps" not in output
-
-
-def test_run_that_ends_before_the_last_code_fails(tmp_path):
-    code, output = run_variant(tmp_path, "short", (WHOLE_RUN, "tran 2p 30n"))
-    assert code != 0
-    assert re.search(r"^deskew: no (rise|fall) edge at node \d for code \d+$", output, re.MULTILINE)
-    assert "range_ps" not in output
-
-
-def test_step_onto_stage_zero_too_early_fails(tmp_path):
-    code, output = run_variant(tmp_path, "early",
-                               (".csparam short_hold=1.2n", ".csparam short_hold=0.3n"),
-                               (WHOLE_RUN, "tran 2p 25n"))
-    assert code != 0
-    assert "deskew: the rise edge for code 8 is overtaken by the next step" in output
+    assert re.search(message, output, re.MULTILINE)
     assert "range_ps" not in output

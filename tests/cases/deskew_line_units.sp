@@ -3,10 +3,11 @@ Deskew measurement on a line with slower units in stages 3 and 6
 .param vdd=1.2 base=10p
 .param unit0=2p unit1=2p unit2=2p unit3=3p unit4=2p unit5=2p unit6=4p unit7=2p
 .csparam vdd={vdd}
-.csparam warmup=5n
-.csparam period=1.7n
-.csparam growth=3p
-.csparam short_hold=1.2n
+.param warmup=5n period=1.7n growth=3p short_hold=1.2n
+.csparam warmup={warmup}
+.csparam period={period}
+.csparam growth={growth}
+.csparam short_hold={short_hold}
 
 * Stand in for a delay stage
 * A steep comparator charges one RC node, so the delay is R C ln 2 and every
