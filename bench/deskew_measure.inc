@@ -21,11 +21,13 @@ let room = vector(129) + 1
 * List the switch times of all codes
 let switches = vector(130)
 let switches[0] = warmup
+let short = vector(129) * 0
 let code = 0
 while code < 129
   let hold = period + growth * code
   if code > 0 & code - 8 * floor(code / 8) = 0
     let hold = short_hold
+    let short[code] = 1
   end
   let switches[code + 1] = switches[code] + hold
   let code = code + 1
@@ -122,7 +124,7 @@ let short_room = 1
 let long_room = 1
 let code = 0
 while code < 128
-  if code > 0 & code - 8 * floor(code / 8) = 0
+  if short[code] = 1
     let short_room = min(short_room, room[code])
   else
     let long_room = min(long_room, room[code])
