@@ -135,8 +135,9 @@ Faults found in the plan
        bits of start-up, 136 compared and 24 of margin. The lane prints its
        CPU seconds a bit at every corner; ``signoff run`` prints the time of
        each check, not of each bench and corner. The clean-clone run on
-       41e689a gave 3.96, 3.42 and 4.28 CPU s a bit at typical, slow and fast,
-       with a 20 ps step on KLU, against 2 wanted (note lane-cpu-profile).
+       6dcbcc3 gave 4.23, 3.91 and 4.51 CPU s a bit at typical, slow and fast
+       (3.96, 3.42 and 4.28 on 41e689a), with a 20 ps step on KLU, against 2
+       wanted (note lane-cpu-profile).
    * - 12
      - Word alignment was never trained, and at wake the receiver can lose a
        clock cycle.
@@ -249,8 +250,9 @@ reading and hand calculation.
      - The CI budget left out the faults and the drawn block's configuration.
      - medium
      - A CPU table with every bench and fault, faults aimed at short benches.
-     - ``.ci/run`` prints the CPU minutes of the whole run: 137.1 minutes
-       on the clean-clone run of 41e689a, with the README's table of every
+     - ``.ci/run`` prints the CPU minutes of the whole run: 148.1 minutes
+       on the clean-clone run of 6dcbcc3 (137.1 on 41e689a, with the same
+       figures), with the README's table of every
        bench at every corner. It was 174.2 minutes at the drawn equaliser's
        landing, against 154.3 before the
        equaliser was drawn, because every bench with it now simulates its
@@ -430,9 +432,9 @@ that shows it.
      - Slicer offset sample 72 to 145 CPU s before, about 11 after. Lane
        19.6, 15.9 and 20.5 CPU minutes a corner, training included. CI: 135.8 CPU minutes.
        After the drawn equaliser (174.2 minutes) the block benches were cut
-       again and the lane moved to KLU: 137.1 CPU minutes on the clean-clone
-       run of 41e689a, lane 18.5, 16.0 and 20.2 minutes a corner. CI still
-       misses 120 minutes by 17 (note ci-cpu-budget).
+       again and the lane moved to KLU: 148.1 CPU minutes on the clean-clone
+       run of 6dcbcc3 (137.1 on 41e689a), lane 19.2, 17.6 and 21.1 minutes a
+       corner. CI still misses 120 minutes by 17 to 28 (note ci-cpu-budget).
    * - 36
      - ``lane.figures()`` and the decks' measurements had no tests.
      - medium

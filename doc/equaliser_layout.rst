@@ -145,7 +145,8 @@ Lane on the extracted equaliser
 Bench ``lane`` characterises the blocks with the extracted ``rx_eq`` at its
 corner, trains the logic on the model built from them, and runs the
 transistor lane on the trained codes. Figures from the clean-clone CI run of
-commit 41e689a, 60 start-up bits and the compared bits given:
+commit 41e689a (the run of 6dcbcc3 gave the same figures in 19.2, 17.6 and
+21.1 CPU minutes), 60 start-up bits and the compared bits given:
 
 ==========================================  ===========  ===========  ===========
 Figure                                      Typical      Slow         Fast

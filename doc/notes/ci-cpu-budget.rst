@@ -3,37 +3,39 @@ CI misses its 120 CPU minutes
 
 CI may spend 120 CPU minutes before the logic's flow, so that a machine of two
 cores finishes within its 120 minutes with the flow's 40 on top. The
-clean-clone ``.ci/run`` of commit 41e689a took 137.1 CPU minutes (28.6 minutes
-on eight cores), against 174.2 at the drawn equaliser's landing, so the miss
-is now 17 minutes. The README's CPU section gives every bench at every corner
-from that run.
+clean-clone ``.ci/run`` of commit 6dcbcc3 took 148.1 CPU minutes (29.9 minutes
+on eight cores), against 174.2 at the drawn equaliser's landing. The run of
+41e689a just before it, with the same benches and the same figures to the last
+digit, took 137.1, so the same work moves by about 8% with the machine, and
+the miss is 17 to 28 minutes. The README's CPU section gives every bench at
+every corner from the run of 6dcbcc3.
 
 Where the time goes
 -------------------
 
-.. list-table:: CPU minutes of the run on 41e689a
+.. list-table:: CPU minutes of the run on 6dcbcc3
    :header-rows: 1
 
    * - Part
      - CPU minutes
    * - Bench ``lane``, three corners: transistor transients of 200 bits
-     - 38.9
+     - 42.2
    * - Bench ``lane``: characterisation and training on the model
-     - 12.5
+     - 12.2
    * - Bench ``lane``: start-up characterisation of the front end
-     - 3.2
+     - 3.6
    * - Bench ``model``, three corners
-     - 13.8
-   * - Block decks, 27 benches
-     - 57.2
+     - 13.7
+   * - Block decks, 25 benches
+     - 64.5
    * - Faults (``model`` at typical, ``driver``, ``reset``)
-     - 4.5
+     - 4.4
    * - Logic bench and reset test
      - 1.1
    * - ``signoff/rx_eq.toml``
      - 0.5
    * - Setup, netlists, layout, logic bench build and pytest
-     - 5.4
+     - 5.9
 
 Every row holds the same corners, bits and samples as before. The block
 benches were cut where their measurements allowed, each in its own note:
@@ -52,31 +54,31 @@ size compares).
      - Notes
    * - ``deskew_qd``
      - 26
-     - 9.2
+     - 10.6
      - deskew-qd-operating-point, deskew-qd-bench-cpu
    * - ``clkrx_wake``
      - 24.5
-     - 3.3
+     - 4.3
      - rxclk-bench-steps, rxclk-wake-step
    * - ``vref_data``
      - 22.6
-     - 7.7
+     - 9.9
      - vref-bench-length, vref-data-start
    * - ``deskew``
      - 16.1
-     - 4.2
+     - 4.6
      - deskew-bench-cpu
    * - ``vref``
      - 15.3
-     - 9.0
+     - 9.8
      - vref-bench-length
    * - ``slicer``
      - 15.1
-     - 2.3
+     - 2.4
      - slicer-bench-steps
    * - ``eq_step``
      - 14.7
-     - 2.3
+     - 2.5
      - eq-bench-cpu
 
 Cuts that were measured and not kept
@@ -107,7 +109,7 @@ Cuts that were measured and not kept
 What is left
 ------------
 
-The lane's transients alone take 39 CPU minutes at 3.4 to 4.3 CPU s a bit,
+The lane's transients alone take 42 CPU minutes at 3.9 to 4.5 CPU s a bit,
 and the characterisation, run once in each of benches ``model`` and ``lane``,
 takes 26. Either the lane at 2 s a bit or one characterisation a corner would
 bring CI under 120 minutes, and neither can be had without a change to the

@@ -20,7 +20,7 @@ One data lane and its clock path are designed at transistor level. Leaf cells ar
 
 ## Results
 
-Every transistor figure below comes from ngspice 45 with the kit's models, in the bench named, from the clean-clone `.ci/run` of commit 41e689a (`signoff run`). The equaliser `rx_eq` is drawn, and every bench with it simulates its extracted netlist (capacitance only). The other cells are simulated from their schematics, with estimated wire loads. Figures marked "model" come from the statistical model, and "logic" figures from the logic bench on the model's tables. A lane run proves no low error rate: it compares the bits stated and no more, after 60 bits of start-up, with ngspice's devices silent. The rails ramp up from zero, the slow nodes of the front end start from the levels that a short characterisation of the front end alone gives, and the channel's skin rungs start with the DC current that the terminations draw at the clock pad's mean (`ottra/lane.py`, `startup`, note lane-line-start).
+Every transistor figure below comes from ngspice 45 with the kit's models, in the bench named, from the clean-clone `.ci/run` of commit 6dcbcc3 (`signoff run`), which gave every figure of the earlier run on 41e689a to its last digit. The equaliser `rx_eq` is drawn, and every bench with it simulates its extracted netlist (capacitance only). The other cells are simulated from their schematics, with estimated wire loads. Figures marked "model" come from the statistical model, and "logic" figures from the logic bench on the model's tables. A lane run proves no low error rate: it compares the bits stated and no more, after 60 bits of start-up, with ngspice's devices silent. The rails ramp up from zero, the slow nodes of the front end start from the levels that a short characterisation of the front end alone gives, and the channel's skin rungs start with the DC current that the terminations draw at the clock pad's mean (`ottra/lane.py`, `startup`, note lane-line-start).
 
 The lane takes its codes from training. Bench `lane` first characterises the blocks at its corner, builds the model's tables, and runs the logic bench's training case on them. The transistor lane then runs with the trained `qd` and with the `dsk` and `eq` of the physical lane whose package skew is least, because the transistor lane has none.
 
@@ -34,7 +34,7 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 | CKD against the eye's centre, DLL phase detector's share of ones | -0.059 UI and 0 at typical, -0.070 UI and 0.49 at slow, -0.030 UI and 1.0 at fast | within 0.1 UI, 0.2 to 0.8 (own rows, the second open at typical and fast) | bench `lane` |
 | `vref` minus the clock's mean at the first compared bit | 0.9 mV at typical, -0.1 mV at slow, 1.6 mV at fast | within 5 (own row) | bench `lane` |
 | `vref` peak to peak over the compared bits | 3.0 mV at typical, 2.9 mV at slow, 3.7 mV at fast | at most 5 | bench `lane` |
-| CPU time of a lane corner | 18.5, 16.0 and 20.2 minutes at typical, slow and fast; at typical 246 s of characterisation and training, 71 s of start-up characterisation and 3.96 s a bit for 200 bits (3.42 at slow, 4.28 at fast) | at most 25, and 2 s a bit (missed, note lane-cpu-profile) | bench `lane` |
+| CPU time of a lane corner | 19.2, 17.6 and 21.1 minutes at typical, slow and fast; at typical 238 s of characterisation and training, 71 s of start-up characterisation and 4.23 s a bit for 200 bits (3.91 at slow, 4.51 at fast) | at most 25, and 2 s a bit (missed, note lane-cpu-profile) | bench `lane` |
 | Reset to error-free, wake to error-free, codes changed by a wake (logic on the model) | 616, 30 and 0 at typical; 696, 30 and 0 at slow; 888, 30 and 0 at fast | at most 2,000, 32 and 0 | bench `model` |
 | Timing margin at 1e-12 (model estimate with 1.5 ps rms random jitter, 4 mV rms noise and the bank's supply noise) | 0.613 UI at typical, 0.601 UI at slow, 0.592 UI at fast | at least 0.3 (stretch) | bench `model` |
 | Logic bench failures and cases (nominal tables, lane skews over 1.2 UI) | 7 failed checks in 11 cases, all on the fast tables | 0 failures, at least 4 cases | bench `logic` |
@@ -58,7 +58,7 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 | `vref` peak to peak, PRBS7 on the data line, every aggressor switching | 2.97, 3.03 and 2.94 mV, and 1.21, 1.27 and 1.28 mV less half of `vddt`, at typical, slow and fast | at most 5 mV (own rows) | bench `vref_data` |
 | Peak impedance of `vddt`, 17 `rx_decap` units against the package | 72.7 mohm at 163 MHz, 30.8 mohm at 1 GHz, at typical | at most 80 (own row) | bench `vddt_rail` |
 | Equaliser rejection of `vddt` and `vdd`, extracted, worst of codes 0 and 15 | 22.6, 21.4 and 21.4 dB at typical, slow and fast | at least 20 (own row) | bench `eq_supply` |
-| CPU time of the whole CI | 137.1 CPU minutes, 28.6 minutes on eight cores | at most 120 before the logic's flow (missed, see CPU below) | `.ci/run` on a clean clone |
+| CPU time of the whole CI | 148.1 CPU minutes, 29.9 minutes on eight cores (137.1 on 41e689a) | at most 120 before the logic's flow (missed, see CPU below) | `.ci/run` on a clean clone |
 
 ![Combiner output of the transistor lane at typical, with the CKD sampling instants](doc/plots/lane_eye_typical.png)
 
@@ -74,44 +74,44 @@ The model's pulse is taken with the lane's slicers on the combiner and the lane'
 
 ## CPU
 
-A CI run must fit a machine of two cores, so `.ci/run` prints the CPU minutes of everything it ran. The clean-clone run of commit 41e689a took 137.1 CPU minutes in 28.6 minutes on eight cores, against 120 that CI may spend before the logic's flow (160 with it). The miss is 17 minutes, and note ci-cpu-budget gives where the time goes and what was tried.
+A CI run must fit a machine of two cores, so `.ci/run` prints the CPU minutes of everything it ran. The clean-clone run of commit 6dcbcc3 took 148.1 CPU minutes in 29.9 minutes on eight cores, against 120 that CI may spend before the logic's flow (160 with it). The run of 41e689a before it, with the same benches and figures, took 137.1, so the same work varies by about 8% with the machine. The miss is 17 to 28 minutes, and note ci-cpu-budget gives where the time goes and what was tried.
 
-The table below comes from that run. A deck's figure is the time of each of its runs between the files that `signoff` writes at its start and end, summed over samples. Each run is one single-threaded ngspice process, and for the 15 runs of over a minute whose CPU was also sampled from `/proc` throughout, the CPU came to 98 to 100% of that time. Benches `lane` and `model` give the CPU that they print (training, start-up and per-bit CPU for the lane). `logic` and `reset` run once, with no corner.
+The table below comes from that run. A deck's figure is the time of each of its runs between the files that `signoff` writes at its start and end, summed over samples. Each run is one single-threaded ngspice process, and for the 21 runs of over a minute whose CPU was also sampled from `/proc` throughout, the CPU came to 97 to 100% of that time. Benches `lane` and `model` give the CPU that they print (training, start-up and per-bit CPU for the lane). `logic` and `reset` run once, with no corner.
 
 | Bench | Typical | Slow | Fast | 30 samples at typical | All |
 |---|---|---|---|---|---|
-| `lane` | 18.49 | 15.99 | 20.15 |  | 54.63 |
-| `model` | 4.67 | 3.89 | 5.24 |  | 13.81 |
-| `deskew_qd` | 2.95 | 2.97 | 3.23 |  | 9.15 |
-| `vref` | 3.14 | 3.16 | 2.65 |  | 8.95 |
-| `vref_data` | 2.51 | 2.70 | 2.48 |  | 7.69 |
-| `demux_phase` | 2.51 | 2.29 | 2.79 |  | 7.59 |
-| `deskew` | 1.25 | 1.39 | 1.54 |  | 4.18 |
-| `clkrx_wake` | 1.18 | 1.11 | 1.05 |  | 3.34 |
-| `demux` | 0.91 | 0.81 | 0.94 |  | 2.65 |
-| `clkrx_mismatch` |  |  |  | 2.40 | 2.40 |
-| `eq_step` | 0.71 | 0.79 | 0.79 |  | 2.28 |
-| `slicer` | 0.05 | 0.06 | 0.06 | 2.09 | 2.26 |
-| `retimer` | 0.48 | 0.45 | 0.50 |  | 1.43 |
-| `demux_pd` | 0.37 | 0.37 | 0.37 |  | 1.11 |
-| `logic` |  |  |  |  | 1.06 |
-| `tx_lane` | 0.34 | 0.32 | 0.28 |  | 0.94 |
-| `eq_units` |  |  |  | 0.86 | 0.86 |
-| `clkrx` | 0.25 | 0.23 | 0.18 |  | 0.66 |
-| `droop` |  | 0.44 |  |  | 0.44 |
-| `clkrx_swing` | 0.13 | 0.16 | 0.15 |  | 0.44 |
-| `eq_linearity` |  | 0.25 |  |  | 0.25 |
-| `demux_div` | 0.05 | 0.05 | 0.05 |  | 0.15 |
-| `eq_supply` | 0.04 | 0.04 | 0.04 |  | 0.12 |
-| `driver` | 0.04 | 0.04 | 0.03 |  | 0.12 |
-| `ctle` |  | 0.09 |  |  | 0.09 |
-| `ckbuf` | 0.02 | 0.02 | 0.02 |  | 0.05 |
-| `reset` |  |  |  |  | 0.04 |
-| `tx_decap` | 0.00 | 0.01 | 0.00 |  | 0.01 |
+| `lane` | 19.24 | 17.61 | 21.14 |  | 58.00 |
+| `model` | 4.61 | 3.88 | 5.25 |  | 13.73 |
+| `deskew_qd` | 3.50 | 3.29 | 3.80 |  | 10.59 |
+| `vref_data` | 3.35 | 3.19 | 3.38 |  | 9.92 |
+| `vref` | 3.48 | 3.35 | 2.93 |  | 9.76 |
+| `demux_phase` | 2.23 | 2.30 | 2.58 |  | 7.11 |
+| `deskew` | 1.77 | 1.30 | 1.48 |  | 4.55 |
+| `clkrx_wake` | 1.56 | 1.35 | 1.36 |  | 4.27 |
+| `demux` | 1.07 | 1.05 | 1.16 |  | 3.29 |
+| `clkrx_mismatch` |  |  |  | 2.66 | 2.66 |
+| `eq_step` | 0.98 | 0.74 | 0.75 |  | 2.47 |
+| `slicer` | 0.08 | 0.07 | 0.08 | 2.13 | 2.37 |
+| `retimer` | 0.70 | 0.72 | 0.63 |  | 2.05 |
+| `demux_pd` | 0.33 | 0.32 | 0.37 |  | 1.03 |
+| `logic` |  |  |  |  | 1.03 |
+| `eq_units` |  |  |  | 1.00 | 1.00 |
+| `tx_lane` | 0.30 | 0.32 | 0.35 |  | 0.97 |
+| `clkrx` | 0.19 | 0.28 | 0.28 |  | 0.76 |
+| `clkrx_swing` | 0.14 | 0.18 | 0.15 |  | 0.47 |
+| `droop` |  | 0.38 |  |  | 0.38 |
+| `eq_linearity` |  | 0.28 |  |  | 0.28 |
+| `demux_div` | 0.03 | 0.05 | 0.05 |  | 0.14 |
+| `eq_supply` | 0.05 | 0.04 | 0.04 |  | 0.13 |
+| `driver` | 0.04 | 0.04 | 0.03 |  | 0.11 |
+| `ctle` |  | 0.11 |  |  | 0.11 |
+| `ckbuf` | 0.02 | 0.02 | 0.02 |  | 0.07 |
+| `reset` |  |  |  |  | 0.05 |
+| `tx_decap` | 0.01 | 0.01 | 0.01 |  | 0.02 |
 | `vddt_rail` | 0.00 | 0.00 | 0.00 |  | 0.01 |
-| Faults of `signoff/ottra.toml` (`model` at typical, `driver`, `reset`) |  |  |  |  | 4.47 |
+| Faults of `signoff/ottra.toml` (`model` at typical, `driver`, `reset`) |  |  |  |  | 4.4 |
 | `signoff/rx_eq.toml` (DRC, LVS, extraction, `ctle` at slow, layout fault) |  |  |  |  | 0.5 |
-| Setup, netlists, layout, logic bench build and pytest |  |  |  |  | 5.4 |
+| Setup, netlists, layout, logic bench build and pytest |  |  |  |  | 5.9 |
 
 Every bench's time limit is at least three times its CPU: 75 minutes for `lane`, 24 for `model`, 10 for `logic`, 2 for `reset` and the default 30 for each run of a deck.
 
