@@ -4,6 +4,7 @@ OTTRA equaliser AC response at every code
 .include build/netlist/rx_term.spice
 .include build/netlist/rx_vref.spice
 .include build/netlist/rx_bias.spice
+.include bench/eq_load.inc
 
 * Supplies
 Vdd vdd 0 {vdd}
@@ -45,12 +46,9 @@ Xsource iref mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 Xbias iref hi iref_eq iref_clk vdd vss rx_bias
 Xclock_input iref_clk iref_clk vss vss sg13_lv_nmos w=1u l=1u ng=1 m=2
 
-* Equaliser with the slicers' and wire load
+* Equaliser on the lane's slicers
 Xeq pad vref_eq t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 iref_eq outp outn vdd vdd vss rx_eq
-Xslp outp vss cparasitic C=20f
-Xwp outp vss cparasitic C=10f
-Xsln outn vss cparasitic C=20f
-Xwn outn vss cparasitic C=10f
+Xload outp outn vdd vss eq_load
 
 .control
 set num_threads=1

@@ -1,5 +1,7 @@
 OTTRA equaliser PRBS7 eye at every code
 
+.include bench/eq_load.inc
+
 * Supplies and static controls
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -34,10 +36,7 @@ Viref iref_bench iref 0
 Xbias iref en iref_eq iref_clk vdd_cell vss rx_bias
 Xclock_input iref_clk iref_clk vss vss sg13_lv_nmos w=1u l=1u ng=1 m=2
 Xeq pad vref t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 iref_eq outp outn vdd_cell vdd_cell vss rx_eq
-Xslp outp vss cparasitic C=20f
-Xwp outp vss cparasitic C=10f
-Xsln outn vss cparasitic C=20f
-Xwn outn vss cparasitic C=10f
+Xload outp outn vdd vss eq_load
 .ends eq_case
 
 * Every code on its own cell supply

@@ -1,5 +1,7 @@
 OTTRA equaliser rejection of the termination rail and the core supply at codes 0 and 15
 
+.include bench/eq_load.inc
+
 * Shared ground and code levels
 Vss vss 0 0
 Vhigh hi 0 {vdd}
@@ -26,10 +28,7 @@ Xsource iref mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 Xbias iref vdd iref_eq iref_clk vdd vss rx_bias
 Xclock_input iref_clk iref_clk vss vss sg13_lv_nmos w=1u l=1u ng=1 m=2
 Xeq pad vref_eq t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 iref_eq outp outn vdd vddt vss rx_eq
-Xslp outp vss cparasitic C=20f
-Xwp outp vss cparasitic C=10f
-Xsln outn vss cparasitic C=20f
-Xwn outn vss cparasitic C=10f
+Xload outp outn vdd vss eq_load
 .ends supply_case
 
 * Codes 0 and 15

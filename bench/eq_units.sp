@@ -1,5 +1,7 @@
 OTTRA equaliser DAC unit currents
 
+.include bench/eq_load.inc
+
 * Supplies and code levels
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -18,6 +20,7 @@ Xsource iref mirror vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 Xbias iref hi iref_eq iref_clk vdd vss rx_bias
 Xclock_input iref_clk iref_clk vss vss sg13_lv_nmos w=1u l=1u ng=1 m=2
 Xeq pad vref t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0 iref_eq outp outn vdd vdd vss rx_eq
+Xload outp outn vdd vss eq_load
 .ends units_case
 
 * Code 0 steers every unit into its direct pair, code 15 into its high-pass pair

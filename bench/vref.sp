@@ -1,5 +1,7 @@
 OTTRA reference settling and ripple with the clock receiver and the equaliser on the filters
 
+.include bench/eq_load.inc
+
 .param period=1n tedge=30p
 
 * Feed the supplies and the static controls
@@ -29,10 +31,7 @@ Xbias iref hi iref_eq iref_clk vdd vss rx_bias
 Xclkrx pad vref hi ck vdd vss rx_clkrx
 Xstage ck ck_line lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vdd vss rx_dly_stage
 Xeq data_pad vref_eq lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi iref_eq outp outn vdd vddt vss rx_eq
-Xslp outp vss cparasitic C=20f
-Xwp outp vss cparasitic C=10f
-Xsln outn vss cparasitic C=20f
-Xwn outn vss cparasitic C=10f
+Xload outp outn vdd vss eq_load
 .ends front
 Xhigh clk pad_high vref_high vref_eq_high hi lo vdd vddt vss front
 Xlow clk pad_low vref_low vref_eq_low hi lo vdd vddt vss front

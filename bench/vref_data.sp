@@ -2,6 +2,7 @@ OTTRA reference against the data pattern, the lane's front end behind the channe
 
 .include build/channel/channel.spice
 .include bench/package.spice
+.include bench/eq_load.inc
 
 * Feed the core supply, and vddt through the bank's package path with every lane's decoupling
 Vvdd vdd 0 {vdd}
@@ -122,10 +123,7 @@ Xbias iref hi iref_eq iref_clk vdd vss rx_bias
 Xclkrx pad_clk vref hi ck vdd vss rx_clkrx
 Xstage ck ck_line lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo vdd vss rx_dly_stage
 Xeq pad_data vref_eq lo lo lo lo lo lo lo hi hi hi hi hi hi hi hi iref_eq outp outn vdd vddt vss rx_eq
-Xslp outp vss cparasitic C=20f
-Xwp outp vss cparasitic C=10f
-Xsln outn vss cparasitic C=20f
-Xwn outn vss cparasitic C=10f
+Xload outp outn vdd vss eq_load
 
 * Start both references near the clock's mean, which they reach within 40 ns
 .ic v(vref)={0.75*vdd} v(xvref.mid1)={0.75*vdd} v(xvref.mid2)={0.75*vdd}

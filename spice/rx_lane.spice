@@ -48,7 +48,9 @@ xpairing cke ckd pairing pairing_unused vdd_rx vss rx_dmx2
 * equaliser and combiner
 xeq pad_data vref_eq eqt14 eqt13 eqt12 eqt11 eqt10 eqt9 eqt8 eqt7 eqt6 eqt5 eqt4 eqt3 eqt2 eqt1 eqt0 iref_eq cmbp cmbn vdd_rx vddt vss rx_eq
 
-* data and edge slicers
+* data and edge slicers, and the wire from the combiner to them
+xwire_cmbp cmbp vss cparasitic C=10f
+xwire_cmbn cmbn vss cparasitic C=10f
 xslice_d0 cmbp cmbn ckd ckdb sd0 vdd_rx vss rx_slicer
 xslice_d1 cmbp cmbn ckdb ckd sd1 vdd_rx vss rx_slicer
 xslice_e0 cmbp cmbn cke ckeb se0 vdd_rx vss rx_slicer

@@ -51,6 +51,14 @@ def test_copy_instances_renames_inner_nets(tmp_path):
         spice.copy_instances(level, "top", ["cella"], {"p": "pin"}, "")
 
 
+def test_copy_instances_keeps_parameters(tmp_path):
+    print("spice: a copied instance keeps its parameters")
+    level = tmp_path / "level.spice"
+    level.write_text(".subckt top p vss\nxwire p vss cparasitic C=10f\nxa p inner vss cella\n.ends top\n")
+    lines = spice.copy_instances(level, "top", ["cparasitic"], {"p": "pin", "vss": "0"}, "_k")
+    assert lines == ["xwire_k pin 0 cparasitic C=10f"]
+
+
 def test_clock_wave_marker_holds_one_long_high():
     wave, inverse = characterise.clock_wave(6e-9, marker=2.5e-9)
     values = [float(word) for word in wave[4:-1].replace("{vdd}", "1").split()]
@@ -293,13 +301,18 @@ def test_slicers_on_the_combiner_are_half_evaluating_half_reset(tmp_path, monkey
     slicers = ["xs0 cmbp cmbn ckd ckdb s0 vdd_rx vss rx_slicer", "xs1 cmbp cmbn ckdb ckd s1 vdd_rx vss rx_slicer",
                "xs2 cmbp cmbn cke ckeb s2 vdd_rx vss rx_slicer", "xs3 cmbp cmbn ckeb cke s3 vdd_rx vss rx_slicer",
                "xdummy vss vss replica replicab d0 vdd_rx vss rx_slicer"]
-    level.write_text(".subckt rx_lane vdd_rx vss\n" + "\n".join(slicers) + "\n.ends rx_lane\n")
+    wires = ["xwire_p cmbp vss cparasitic C=10f", "xwire_n cmbn vss cparasitic C=12f"]
+    level.write_text(".subckt rx_lane vdd_rx vss\n" + "\n".join(wires + slicers) + "\n.ends rx_lane\n")
     monkeypatch.setattr(characterise, "LANE_LEVEL", level)
     lines = characterise.combiner_slicers(netlist, "_q")
-    assert lines[0] == "xslice_evaluate_q cmbp_q cmbn_q slice_ck slice_ckb slice_evaluate_q vdd 0 rx_slicer m=2"
-    assert lines[2] == "xslice_reset_q cmbp_q cmbn_q lo hi slice_reset_q vdd 0 rx_slicer m=2"
-    level.write_text(".subckt rx_lane vdd_rx vss\n" + "\n".join(slicers[:3]) + "\n.ends rx_lane\n")
-    with pytest.raises(SimulationError):
+    assert lines[:2] == ["xwire_p_q cmbp_q 0 cparasitic C=10f", "xwire_n_q cmbn_q 0 cparasitic C=12f"]
+    assert lines[2] == "xslice_evaluate_q cmbp_q cmbn_q slice_ck slice_ckb slice_evaluate_q vdd 0 rx_slicer m=2"
+    assert lines[4] == "xslice_reset_q cmbp_q cmbn_q lo hi slice_reset_q vdd 0 rx_slicer m=2"
+    level.write_text(".subckt rx_lane vdd_rx vss\n" + "\n".join(wires + slicers[:3]) + "\n.ends rx_lane\n")
+    with pytest.raises(SimulationError, match="even"):
+        characterise.combiner_slicers(netlist, "")
+    level.write_text(".subckt rx_lane vdd_rx vss\n" + "\n".join(wires[:1] + slicers) + "\n.ends rx_lane\n")
+    with pytest.raises(SimulationError, match="wire"):
         characterise.combiner_slicers(netlist, "")
 
 

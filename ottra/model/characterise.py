@@ -332,12 +332,17 @@ def eq_codes_deck(header, netlist, channel_spice, clock_mean):
 # tail 60 ps shorter than in the lane.
 def combiner_slicers(netlist, suffix):
     """The slicers of rx_lane on the combiner of the copy `suffix`, half of them held
-    evaluating from SLICER_START on and half reset."""
+    evaluating from SLICER_START on and half reset, and the lane's wire to them."""
     _, found = spice.instances(LANE_LEVEL, "rx_lane")
-    count = sum(1 for _, nets, cell in found if cell == "rx_slicer" and "cmbp" in nets)
+    count = sum(1 for _, nets, cell, _ in found if cell == "rx_slicer" and "cmbp" in nets)
     if count == 0 or count % 2:
         raise SimulationError(f"rx_lane holds {count} slicers on the combiner, where an even number is expected")
-    lines = []
+    wires = [(name, nets, parameters) for name, nets, cell, parameters in found
+             if cell == "cparasitic" and nets[0] in ("cmbp", "cmbn") and nets[1:] == ["vss"]]
+    if sorted(nets[0] for _, nets, _ in wires) != ["cmbn", "cmbp"]:
+        raise SimulationError("rx_lane holds no wire estimate on each of cmbp and cmbn")
+    lines = [" ".join([f"{name}{suffix}", f"{nets[0]}{suffix}", "0", "cparasitic", *parameters])
+             for name, nets, parameters in wires]
     for state, (clock, inverse) in (("evaluate", ("slice_ck", "slice_ckb")), ("reset", ("lo", "hi"))):
         lines += [
             instance(f"xslice_{state}{suffix}", "rx_slicer", netlist,

@@ -144,7 +144,7 @@ def header_lines(header, netlist, levels=()):
 
 
 def instances(level, subcircuit):
-    """(name, nets, cell) of every instance inside `subcircuit` of the SPICE file `level`."""
+    """(name, nets, cell, parameters) of every instance inside `subcircuit` of the SPICE file `level`."""
     lines = []
     inside = False
     for raw in Path(level).read_text().splitlines():
@@ -164,9 +164,7 @@ def instances(level, subcircuit):
         elif inside and words[0].lower().startswith("x"):
             parameters = [word for word in words[1:] if "=" in word]
             nets = [word for word in words[1:] if "=" not in word]
-            if parameters:
-                raise SimulationError(f"{words[0]} in {subcircuit} takes parameters, which the copy drops")
-            found.append((words[0], nets[:-1], nets[-1]))
+            found.append((words[0], nets[:-1], nets[-1], parameters))
     if subcircuit_ports is None:
         raise SimulationError(f"{Path(level).name} holds no subcircuit {subcircuit}")
     return subcircuit_ports, found
@@ -181,7 +179,7 @@ def copy_instances(level, subcircuit, cells, ports, suffix, netlist=None):
     """
     subcircuit_ports, found = instances(level, subcircuit)
     lines = []
-    for name, nets, cell in found:
+    for name, nets, cell, parameters in found:
         if cell not in cells:
             continue
         if netlist is not None and len(ports_or_none(netlist, cell) or nets) != len(nets):
@@ -195,8 +193,8 @@ def copy_instances(level, subcircuit, cells, ports, suffix, netlist=None):
                 mapped.append(ports[net])
             else:
                 mapped.append(net + suffix)
-        lines.append(f"{name}{suffix} " + " ".join(mapped) + f" {cell}")
-    missing = set(cells) - {cell for _, _, cell in found}
+        lines.append(" ".join([f"{name}{suffix}", *mapped, cell, *parameters]))
+    missing = set(cells) - {cell for _, _, cell, _ in found}
     if missing:
         raise SimulationError(f"{subcircuit} holds no {', '.join(sorted(missing))}")
     return lines
