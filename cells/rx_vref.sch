@@ -72,15 +72,15 @@ C {sg13g2_pr/cap_cmim.sym} 1500 60 0 0 {name=C10 model=cap_cmim w=18u l=18u m=1 
 C {lab_pin.sym} 1500 30 0 0 {name=l29 lab=eq_mid2}
 C {lab_pin.sym} 1500 90 0 0 {name=l30 lab=vss}
 T {the vss side of the second section} 1540 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1800 60 0 0 {name=R6 w=1u l=22.8u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 60 0 0 {name=R6 w=1u l=17u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 30 0 0 {name=l31 lab=eq_mid2}
 C {lab_pin.sym} 1800 90 0 0 {name=l32 lab=vref_eq}
-T {matches R3} 1840 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 60 0 0 {name=C11 model=cap_cmim w=11.3u l=11.3u m=1 spiceprefix=X}
+T {4.5 kohm: 2 ns with C11, C12 and the equaliser's vref wiring, so vref_eq settles with vref} 1840 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2100 60 0 0 {name=C11 model=cap_cmim w=12.3u l=12.3u m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 30 0 0 {name=l33 lab=vref_eq}
 C {lab_pin.sym} 2100 90 0 0 {name=l34 lab=vddt}
-T {about 14 fF under the first cut, which the equaliser's drawn vref wiring gives towards vddt} 2140 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2400 60 0 0 {name=C12 model=cap_cmim w=9.45u l=9.45u m=1 spiceprefix=X}
+T {0.44 pF in all with C12 and the wiring, so that the equaliser's outputs, which follow vdd, move vref_eq through the pairs' gate-drain capacitance 20 dB below the signal} 2140 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2400 60 0 0 {name=C12 model=cap_cmim w=10.95u l=10.95u m=1 spiceprefix=X}
 C {lab_pin.sym} 2400 30 0 0 {name=l35 lab=vref_eq}
 C {lab_pin.sym} 2400 90 0 0 {name=l36 lab=vss}
-T {the vss side of the last section, about 57 fF under the first cut, which the equaliser's drawn vref wiring gives towards vss} 2440 40 0 0 0.2 0.2 {}
+T {the vss side of the last section, 20% smaller, because the drawn vref wiring and the pairs' gates load vref_eq towards vss} 2440 40 0 0 0.2 0.2 {}

@@ -37,32 +37,50 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# Collect the points of the metal3 tracks and metal4 buses
+# Collect the points of the metal3 tracks and of the buses
 set tracks [dict create]
 proc track {net x y} {
     global tracks
     dict lappend tracks "$net [g $x]" $y
 }
 
+# Run outp on metal5, so that the outn tracks pass under it two levels apart instead of one
 set buses [dict create]
 set bus_y [dict create]
+set bus_layer [dict create outp m5]
 proc bus {net x} {
-    global buses bus_y
+    global buses bus_y bus_layer
     set y [dict get $bus_y $net]
     dict lappend buses $net $x
     track $net $x $y
     via via3 $x $y
+    if {[dict exists $bus_layer $net]} {
+        square m4 $x $y 0.4
+        via via4 $x $y
+    }
 }
 
-# Make the device cells
+# Make the device cells. The two-finger devices share their middle contact, the drain, and their
+# outer contacts get no via, so that the drain's metal2 can leave over them.
 set cells [dict create]
-dict set cells pair [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 m 1 botc 0]
-dict set cells tail [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 1 nf 1 m 1 botc 0]
+set twin {nf 2 m 1 conn_gates 1}
+dict set cells pair [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 0.13 {*}$twin topc 0 botc 1 viadrn 0]
+dict set cells switch [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 0.13 {*}$twin botc 0 viadrn 0]
+
+# Shorten the tail's drain via to 70%, because at l = 1 the generator puts its metal2 0.15 um from the gate strap
+dict set cells tail [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 1 {*}$twin botc 0 viadrn 0 viasrc 70]
+dict set cells diode [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 1 nf 1 m 1 botc 0]
+
+# Give the dummies every via, so that one metal2 sheet ties all their terminals
+dict set cells pair_dummy [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 0.13 {*}$twin topc 0 botc 1]
+dict set cells switch_dummy [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 0.13 {*}$twin botc 0]
+dict set cells tail_dummy [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 1 {*}$twin botc 0]
+
 # Move the narrow inverter device's gate contact 0.18 um out, because its drain and gate vias crowd each other otherwise
 dict set cells ninv [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.3 l 0.13 nf 1 m 1 botc 0 gate_to_polycont 0.40]
 dict set cells pinv [magic::gencell_makecell sg13g2::sg13_lv_pmos w 0.6 l 0.13 nf 1 m 1 botc 0]
-set resistors [dict create res_unit {0.5 15.5} res_fixed {0.5 3.65} res_load {1.0 7.55} \
-    res_hp {1.0 3.5} res_bias {0.5 14.5}]
+set resistors [dict create res_unit {0.5 7.61} res_fixed {0.5 1.69} res_load {1.0 3.64} \
+    res_hp {1.0 3.5} res_bias {0.5 7.11}]
 dict for {kind size} $resistors {
     lassign $size width length
     dict set cells $kind [magic::gencell_makecell sg13g2::rppd w $width l $length m 1 bar 0 guard 0]
@@ -72,9 +90,10 @@ dict set cells cap_ref [magic::gencell_makecell sg13g2::cap_cmim w 5.75 l 5.75 n
 dict set cells cap_bias [magic::gencell_makecell sg13g2::cap_cmim w 18 l 18 nx 1 ny 1]
 
 # Set the terminal offsets from a device's origin
-set sd_x [dict create pair 0.255 tail 0.69 ninv 0.255 pinv 0.255]
-set gate_y [dict create pair 0.625 tail 0.625 ninv 0.365 pinv 0.425]
-set gate_width [dict create pair 0.2 tail 0.78 ninv 0.2 pinv 0.2]
+set sd_x [dict create tail 1.38 switch 0.51 pair 0.51 diode 0.69 ninv 0.255 pinv 0.255]
+set gate_y [dict create tail 0.625 switch 0.625 pair -0.625 diode 0.625 ninv 0.365 pinv 0.425]
+set gate_width [dict create tail 0.3 switch 0.2 diode 0.78 ninv 0.2 pinv 0.2]
+set gate_reach [dict create tail 1.08 switch 0.355]
 set sd_y -0.095
 set gate_rise 0.35
 
@@ -82,23 +101,21 @@ load rx_eq
 box values 0 0 0 0
 
 set instance_count 0
-proc place {kind x y {flip 0}} {
+proc place {kind x y} {
     global cells instance_count
     incr instance_count
-    set orient [expr {$flip ? "h" : "0"}]
-    getcell [dict get $cells $kind] $orient child 0 0 parent [g $x] [g $y]
+    getcell [dict get $cells $kind] 0 child 0 0 parent [g $x] [g $y]
     identify "x$instance_count"
 }
 
-# Place a MOS and run its terminals sideways to their tracks. A flipped one has its drain on the right.
-proc mos {kind x y drain gate source {flip 0}} {
+# Place a one-finger MOS, drain on the left, and run its terminals sideways to their tracks
+proc mos {kind x y drain gate source} {
     global sd_x gate_y sd_y gate_width
-    place $kind $x $y $flip
+    place $kind $x $y
     set offset [dict get $sd_x $kind]
-    set side [expr {$flip ? 1 : -1}]
     set terminal_y [expr {$y + $sd_y}]
-    terminal $drain [expr {$x + $side * $offset}] $terminal_y
-    terminal $source [expr {$x - $side * $offset}] $terminal_y
+    terminal $drain [expr {$x - $offset}] $terminal_y
+    terminal $source [expr {$x + $offset}] $terminal_y
     gate_exit $x [expr {$y + [dict get $gate_y $kind]}] $gate [dict get $gate_width $kind]
 
     # Widen the narrow device's metal1 pads to the minimum area
@@ -117,10 +134,13 @@ proc terminal {target pad_x y} {
     via via2 $track_x $y
 }
 
-proc gate_exit {x y gate width} {
+proc gate_exit {x y gate width {rise ""}} {
     global gate_rise
     lassign $gate net track_x
-    set exit_y [expr {$y + $gate_rise}]
+    if {$rise eq ""} {
+        set rise $gate_rise
+    }
+    set exit_y [expr {$y + $rise}]
     vwire m2 $x $y [expr {$exit_y + 0.13}] $width
     if {$track_x < $x} {
         hwire m2 $exit_y [expr {$track_x - 0.15}] [expr {$x + 0.1}]
@@ -129,6 +149,70 @@ proc gate_exit {x y gate width} {
     }
     track $net $track_x $exit_y
     via via2 $track_x $exit_y
+}
+
+# Join the outer contacts of a two-finger device with metal1 on the side away from its gate. The
+# strap stays 0.4 um off the drain pad, because every pair's source coupled 0.04 fF more to its output at 0.18 um.
+proc outer_strap {kind x y} {
+    set offset [dict get $::sd_x $kind]
+    set direction [expr {[dict get $::gate_y $kind] > 0 ? -1 : 1}]
+    set near [expr {$y + 0.5 * $direction}]
+    set far [expr {$y + 1.1 * $direction}]
+    rect m1 [expr {$x - $offset - 0.13}] [expr {$y + 0.94 * $direction}] [expr {$x + $offset + 0.13}] $far
+    foreach pad_x [list [expr {$x - $offset}] [expr {$x + $offset}]] {
+        rect m1 [expr {$pad_x - 0.13}] $near [expr {$pad_x + 0.13}] $far
+    }
+}
+
+# Place a two-finger MOS of the lower bands, gate on top. The middle contact runs sideways on its
+# metal2 and the outer contacts through a via on the side of their track, so the two tracks must
+# lie on opposite sides.
+proc twin_mos {kind x y drain gate source} {
+    global sd_x gate_y sd_y gate_width gate_reach
+    place $kind $x $y
+    outer_strap $kind $x $y
+    set terminal_y [expr {$y + $sd_y}]
+    set drain_side [expr {[lindex $drain 1] < $x ? -1 : 1}]
+    set source_side [expr {[lindex $source 1] < $x ? -1 : 1}]
+    if {$drain_side == $source_side} {
+        error "twin_mos at $x $y: drain and source tracks on one side"
+    }
+    terminal $drain $x $terminal_y
+    set pad_x [expr {$x + $source_side * [dict get $sd_x $kind]}]
+    rect m2 [expr {$pad_x - 0.15}] [expr {$terminal_y - 0.13}] [expr {$pad_x + 0.15}] [expr {$terminal_y + 0.13}]
+    via via1 $pad_x $terminal_y
+    terminal $source $pad_x $terminal_y
+
+    # Fill the gate strap out to its via pads, and leave it higher than a one-finger gate, clear of them
+    set gate_level [expr {$y + [dict get $gate_y $kind]}]
+    set reach [dict get $gate_reach $kind]
+    rect m2 [expr {$x - $reach}] [expr {$gate_level - 0.1}] [expr {$x + $reach}] [expr {$gate_level + 0.145}]
+    gate_exit $x $gate_level $gate [dict get $gate_width $kind] 0.5
+}
+
+# Place an input pair, gate contact below. Its drain leaves straight up to the output buses, and its
+# gate and source straight down, so no input track runs beside an output track. side gives the outer
+# contact that carries the source.
+proc pair {x y drain gate source side} {
+    place pair $x $y
+    outer_strap pair $x $y
+    set terminal_y [expr {$y - $::sd_y}]
+    via via2 $x $terminal_y
+    track $drain $x $terminal_y
+
+    # Take the gate off beside the drain rather than under it
+    set gate_x [expr {$x - 0.35 * $side}]
+    set gate_level [expr {$y + [dict get $::gate_y pair]}]
+    rect m2 [expr {$gate_x - 0.2}] [expr {$gate_level - 0.165}] [expr {$gate_x + 0.2}] [expr {$gate_level + 0.14}]
+    via via2 $gate_x $gate_level
+    track $gate $gate_x $gate_level
+
+    set pad_x [expr {$x + $side * [dict get $::sd_x pair]}]
+    rect m2 [expr {$pad_x - 0.15}] [expr {$terminal_y - 0.25}] [expr {$pad_x + 0.15}] [expr {$terminal_y + 0.25}]
+    via via1 $pad_x $terminal_y
+    via via2 $pad_x $terminal_y
+    track $source $pad_x $terminal_y
+    return [list $pad_x $gate_x]
 }
 
 # Tie every terminal of a dummy MOS to vss
@@ -141,6 +225,16 @@ proc dummy_mos {kind x y vss_x} {
     hwire m2 [expr {$y + $sd_y}] $x [expr {$vss_x + 0.15}]
     track vss $vss_x [expr {$y + $sd_y}]
     via via2 $vss_x [expr {$y + $sd_y}]
+}
+
+# Tie a two-finger dummy the same way
+proc dummy_twin {kind x y vss_x} {
+    place ${kind}_dummy $x $y
+    set reach [expr {[dict get $::sd_x $kind] + 0.1}]
+    rect m2 [expr {$x - $reach}] [expr {$y - 0.46}] [expr {$x + $reach}] [expr {$y + 0.77}]
+    hwire m2 [expr {$y + $::sd_y}] $x [expr {$vss_x + 0.15}]
+    track vss $vss_x [expr {$y + $::sd_y}]
+    via via2 $vss_x [expr {$y + $::sd_y}]
 }
 
 # Find the resistor ends, half the length plus 0.28 um from the centre
@@ -160,36 +254,41 @@ proc resistor {kind x y} {
 }
 
 # Set the floorplan of the row
-set column_width 12.3
+set column_width 8.4
 set columns {dummy 13 11 9 7 5 3 1 fixed0 fixed1 0 fixed2 fixed3 2 4 6 8 10 12 14 dummy}
 set row_width [expr {[llength $columns] * $column_width}]
 
-# Set the track offsets in a column, 1 um apart. in runs between the two outputs, and each output has
-# one high-pass net on its other side (outp hp_ref, outn hp), so vddt and vdd reach both outputs alike.
-set left_slots [dict create vref 0.4 hp_ref 1.4 outp 2.4 in 3.4 outn 4.4 hp 5.4 \
-    iref 2.05 t 2.6 t_b 3.15 unit 3.7 hp_bias 4.25]
-set device_x 6.25
+# Set the pairs of a column side by side, each half the mirror image of the other. The reference
+# pairs on the left take their sources out on the left, the in and hp pairs on the right on the right,
+# and each degeneration resistor lies under its pair's source.
+set pair_x [dict create hp_ref 1.0 vref 2.6 in 4.6 hp 6.2]
+set pair_side [dict create hp_ref -1 vref -1 in 1 hp 1]
+set pair_drain [dict create hp_ref outp vref outp in outn hp outn]
 
-# Place the pairs that drive outp next to its track, to keep their drain stubs short
-set ref_pair_x 3.0
-set res_slots {7.55 8.5 9.45 10.4}
-set vss_slot 11.1
-set vdd_slot 11.7
+# Set the track offsets of the lower bands
+set left_slots [dict create iref 0.5 t 1.05 t_b 1.6 unit 2.15 hp_bias 2.7]
+set device_x 4.6
+set direct_slot 5.6
+set peak_slot 6.2
+set vss_slot 7.3
+set vdd_slot 7.9
 
-# Set the heights of the strips, bands and buses, with the outputs 2 um from the other buses.
-# vddt and vss share one line between vref and hp_ref, which keeps vref off hp_ref.
+# Set the heights of the strips, bands and buses. The input buses lie between the resistors and the
+# pairs, and the output buses above the pairs. vddt and vss share one line between vref and hp_ref,
+# which keeps vref off hp_ref. The column vss tracks stop below the output buses, so that none crosses
+# them, and the top strip takes vss through the ring.
 set tie_bottom 0.6
-set band [dict create tail1 4.2 tail2 6.4 switch1 8.6 switch2 10.8 ninv 13.0 pinv 16.6 \
-    pair1 37.0 pair2 39.2 pair3 41.4 pair4 43.6]
+set band [dict create tail1 4.2 tail2 6.4 switch1 8.6 switch2 10.8 ninv 13.0 pinv 16.6 pair 35.8]
 set ntap_y 15.1
 set well_bottom 14.2
 set well_top 18.0
-set res_y 27.2
+set peak_y 18.5
+set res_y 23.25
 set bus_y [dict create iref 1.8 hp_bias 2.4 tail_fixed 3.0 vdd 3.6 \
-    outn 45.4 hp 47.4 in 48.3 source_fixed_in 49.2 source_fixed_ref 50.1 \
-    vref 51.9 vddt 52.8 vss 52.8 hp_ref 53.7 outp 55.7]
-set shield_y 51.0
-set tie_top 56.9
+    hp_ref 28.3 vddt 29.2 vss 29.2 vref 30.1 source_fixed_ref 31.9 source_fixed_in 32.8 in 33.7 hp 34.6 \
+    outn 39.0 outp 37.0]
+set shield_y 31.0
+set tie_top 41.8
 
 # Size the side blocks and the ring
 set side_width 44.0
@@ -209,28 +308,34 @@ proc tie_down {net x y} {
     via via2 $x $y
 }
 
+# Find where a pair's source and resistor lie
+proc source_x {column_x name} {
+    return [expr {$column_x + [dict get $::pair_x $name] + [dict get $::pair_side $name] * [dict get $::sd_x pair]}]
+}
+
 # Draw one DAC unit column
 proc unit_column {column_x code} {
-    global band device_x res_slots vss_slot vdd_slot res_y ntap_y tie_bottom tie_top
+    global band device_x direct_slot peak_slot vss_slot vdd_slot res_y peak_y ntap_y tie_bottom pair_x pair_side pair_drain
     set x [expr {$column_x + $device_x}]
-    foreach {r0 r1 r2 r3} [lmap slot $res_slots {expr {$column_x + $slot}}] {}
     set vss [expr {$column_x + $vss_slot}]
     set vdd [expr {$column_x + $vdd_slot}]
+    set direct [expr {$column_x + $direct_slot}]
+    set peak [expr {$column_x + $peak_slot}]
     set code_net "t\[$code\]"
     set tail_direct "tail_direct_$code"
     set tail_peak "tail_peak_$code"
     set unit "unit_$code"
     set t_b "t_b$code"
 
-    # Draw the tail and steering switches
+    # Draw the tails and steering switches
     foreach name {tail1 tail2} {
-        mos tail $x [dict get $band $name] [list $unit [slot $column_x unit]] \
+        twin_mos tail $x [dict get $band $name] [list $unit [slot $column_x unit]] \
             [list iref [slot $column_x iref]] [list vss $vss]
     }
-    mos pair $x [dict get $band switch1] [list $tail_peak $r2] \
-        [list $code_net [slot $column_x t]] [list $unit [slot $column_x unit]] 1
-    mos pair $x [dict get $band switch2] [list $tail_direct $r0] \
-        [list $t_b [slot $column_x t_b]] [list $unit [slot $column_x unit]] 1
+    twin_mos switch $x [dict get $band switch1] [list $tail_peak $peak] \
+        [list $code_net [slot $column_x t]] [list $unit [slot $column_x unit]]
+    twin_mos switch $x [dict get $band switch2] [list $tail_direct $direct] \
+        [list $t_b [slot $column_x t_b]] [list $unit [slot $column_x unit]]
 
     # Draw the inverter for the complement
     mos ninv $x [dict get $band ninv] [list $t_b [slot $column_x t_b]] \
@@ -239,130 +344,136 @@ proc unit_column {column_x code} {
         [list $code_net [slot $column_x t]] [list vdd $vdd]
     tie_down vdd $vdd $ntap_y
     bus vdd $vdd
+    bus iref [slot $column_x iref]
 
     # Run the code track to the bottom edge for its port
     track $code_net [slot $column_x t] 0.3
 
-    # Place the degeneration resistors, sources on top
-    foreach slot_x [list $r0 $r1 $r2 $r3] net [list source_direct_in_$code source_direct_ref_$code \
-            source_peak_in_$code source_peak_ref_$code] {
-        resistor res_unit $slot_x $res_y
-        lassign [res_ends res_unit $res_y] top bottom
-        track $net $slot_x $top
-        via via2 $slot_x $top
-    }
+    # Draw the pairs and the degeneration resistors under their sources
     lassign [res_ends res_unit $res_y] top bottom
-    hwire m2 $bottom $r0 $r1
-    track $tail_direct $r0 $bottom
-    via via2 $r0 $bottom
-    hwire m2 $bottom $r2 $r3
-    track $tail_peak $r2 $bottom
-    via via2 $r2 $bottom
-
-    # Draw the direct and high-pass pairs
-    mos pair $x [dict get $band pair1] [list outn [slot $column_x outn]] \
-        [list in [slot $column_x in]] [list source_direct_in_$code $r0]
-    set x_ref [expr {$column_x + $::ref_pair_x}]
-    mos pair $x_ref [dict get $band pair2] [list outp [slot $column_x outp]] \
-        [list vref [slot $column_x vref]] [list source_direct_ref_$code $r1]
-    mos pair $x [dict get $band pair3] [list outn [slot $column_x outn]] \
-        [list hp [slot $column_x hp]] [list source_peak_in_$code $r2]
-    mos pair $x_ref [dict get $band pair4] [list outp [slot $column_x outp]] \
-        [list hp_ref [slot $column_x hp_ref]] [list source_peak_ref_$code $r3]
-    foreach net {outn outp in vref hp hp_ref iref} {
-        bus $net [slot $column_x $net]
+    set ends [dict create]
+    foreach name {hp_ref vref in hp} path {peak_ref direct_ref direct_in peak_in} {
+        set net source_${path}_$code
+        lassign [pair [expr {$column_x + [dict get $pair_x $name]}] [dict get $band pair] \
+            [dict get $pair_drain $name] $name $net [dict get $pair_side $name]] source gate
+        resistor res_unit $source $res_y
+        track $net $source $top
+        via via2 $source $top
+        dict set ends $path $source
+        bus [dict get $pair_drain $name] [expr {$column_x + [dict get $pair_x $name]}]
+        bus $name $gate
     }
 
-    # Tie to the substrate at both ends
+    # Join the direct resistors' tails at their ends, and the peaking ones' a little lower, across them
+    hwire m2 $bottom [dict get $ends direct_ref] [expr {$direct + 0.15}]
+    track $tail_direct $direct $bottom
+    via via2 $direct $bottom
+    foreach name {peak_ref peak_in} {
+        vwire m2 [dict get $ends $name] [expr {$peak_y - 0.13}] $bottom
+    }
+    hwire m2 $peak_y [expr {[dict get $ends peak_ref] - 0.15}] [expr {[dict get $ends peak_in] + 0.15}]
+    track $tail_peak $peak $peak_y
+    via via2 $peak $peak_y
+
+    # Tie to the substrate strip below
     tie_down vss $vss $tie_bottom
-    tie_down vss $vss $tie_top
 }
 
 # Draw one column of the fixed direct path, with its share of the mirror
 proc fixed_column {column_x bias resistor} {
-    global band device_x res_slots vss_slot res_y tie_bottom tie_top
+    global band device_x vss_slot res_y tie_bottom pair_x pair_side pair_drain
     set x [expr {$column_x + $device_x}]
-    foreach {r0 r1 r2 r3} [lmap slot $res_slots {expr {$column_x + $slot}}] {}
     set vss [expr {$column_x + $vss_slot}]
+    set tail_x [slot $column_x unit]
 
     # Draw the tails of the fixed path
     foreach name {tail1 tail2} {
-        mos tail $x [dict get $band $name] [list tail_fixed [slot $column_x unit]] \
+        twin_mos tail $x [dict get $band $name] [list tail_fixed $tail_x] \
             [list iref [slot $column_x iref]] [list vss $vss]
     }
-    bus tail_fixed [slot $column_x unit]
+    bus tail_fixed $tail_x
+    bus iref [slot $column_x iref]
 
-    # Put the mirror fingers in the switch bands
+    # Put the mirror fingers in the switch bands. M1 has five fingers, so one of them is a device of its own.
     foreach name {switch1 switch2} device $bias {
+        set y [dict get $band $name]
         switch $device {
             diode {
-                mos tail $x [dict get $band $name] [list iref [slot $column_x iref]] \
-                    [list iref [slot $column_x iref]] [list vss $vss]
+                twin_mos tail $x $y [list iref [slot $column_x iref]] [list iref [slot $column_x iref]] [list vss $vss]
+            }
+            single {
+                mos diode $x $y [list iref [slot $column_x iref]] [list iref [slot $column_x iref]] [list vss $vss]
             }
             bias {
-                mos tail $x [dict get $band $name] [list hp_bias [slot $column_x hp_bias]] \
-                    [list iref [slot $column_x iref]] [list vss $vss]
+                twin_mos tail $x $y [list hp_bias [slot $column_x hp_bias]] [list iref [slot $column_x iref]] [list vss $vss]
                 bus hp_bias [slot $column_x hp_bias]
             }
         }
     }
 
-    # Draw the pair of the fixed path
-    mos pair $x [dict get $band pair1] [list outn [slot $column_x outn]] \
-        [list in [slot $column_x in]] [list source_fixed_in $r0]
-    mos pair [expr {$column_x + $::ref_pair_x}] [dict get $band pair2] [list outp [slot $column_x outp]] \
-        [list vref [slot $column_x vref]] [list source_fixed_ref $r1]
-    bus source_fixed_in $r0
-    bus source_fixed_ref $r1
-    foreach net {outn outp in vref iref} {
-        bus $net [slot $column_x $net]
+    # Draw the pairs of the fixed path
+    foreach name {vref in} path {ref in} {
+        lassign [pair [expr {$column_x + [dict get $pair_x $name]}] [dict get $band pair] \
+            [dict get $pair_drain $name] $name source_fixed_$path [dict get $pair_side $name]] source gate
+        bus source_fixed_$path $source
+        bus [dict get $pair_drain $name] [expr {$column_x + [dict get $pair_x $name]}]
+        bus $name $gate
+        set sources($path) $source
     }
 
-    # Place its quarter-length degeneration in a free slot, top end level with the unit resistors
+    # Place its quarter-length degeneration under the source, top end level with the unit resistors,
+    # and bring the bottom end across to the tail track
     if {$resistor ne ""} {
         lassign [res_ends res_unit $res_y] unit_top
         set centre [expr {$unit_top - [lindex [res_ends res_fixed 0] 0]}]
         lassign [res_ends res_fixed $centre] top bottom
-        lassign [expr {$resistor eq "in" ? [list $r2 $r0] : [list $r3 $r1]}] slot_x source_x
+        set slot_x $sources($resistor)
         resistor res_fixed $slot_x $centre
-        hwire m2 $top [expr {$source_x - 0.15}] $slot_x
-        track source_fixed_$resistor $source_x $top
-        via via2 $source_x $top
-        track tail_fixed $slot_x $bottom
-        via via2 $slot_x $bottom
-        bus tail_fixed $slot_x
+        track source_fixed_$resistor $slot_x $top
+        via via2 $slot_x $top
+        hwire m2 $bottom [expr {$tail_x - 0.15}] $slot_x
+        track tail_fixed $tail_x $bottom
+        via via2 $tail_x $bottom
     }
 
     tie_down vss $vss $tie_bottom
-    tie_down vss $vss $tie_top
 }
 
 # Draw an end column of dummies tied to vss
 proc dummy_column {column_x} {
-    global band device_x res_slots vss_slot res_y tie_bottom tie_top
+    global band device_x vss_slot res_y tie_bottom pair_x
     set x [expr {$column_x + $device_x}]
     set vss [expr {$column_x + $vss_slot}]
     foreach name {tail1 tail2} {
-        dummy_mos tail $x [dict get $band $name] $vss
+        dummy_twin tail $x [dict get $band $name] $vss
     }
-    foreach name {switch1 switch2 pair1 pair2 pair3 pair4} {
-        dummy_mos pair $x [dict get $band $name] $vss
+    foreach name {switch1 switch2} {
+        dummy_twin switch $x [dict get $band $name] $vss
     }
     dummy_mos ninv $x [dict get $band ninv] $vss
     foreach pad_x [list [expr {$x - 0.255}] [expr {$x + 0.255}]] {
         set pad_y [expr {[dict get $band ninv] - 0.095}]
         rect m1 [expr {$pad_x - 0.15}] [expr {$pad_y - 0.26}] [expr {$pad_x + 0.15}] [expr {$pad_y + 0.105}]
     }
-    foreach slot $res_slots {
-        resistor res_unit [expr {$column_x + $slot}] $res_y
+
+    # Tie the dummy pairs and resistors to vss
+    set pair_level [dict get $band pair]
+    set terminal_y [expr {$pair_level - $::sd_y}]
+    foreach name {hp_ref vref in hp} {
+        set centre [expr {$column_x + [dict get $pair_x $name]}]
+        place pair_dummy $centre $pair_level
+        rect m2 [expr {$centre - 0.61}] [expr {$pair_level - 0.77}] [expr {$centre + 0.61}] [expr {$pair_level + 0.46}]
+        resistor res_unit [source_x $column_x $name] $res_y
     }
+    hwire m2 $terminal_y [expr {$column_x + [dict get $pair_x hp_ref]}] [expr {$vss + 0.15}]
+    track vss $vss $terminal_y
+    via via2 $vss $terminal_y
     foreach end [res_ends res_unit $res_y] {
-        hwire m2 $end [expr {$column_x + [lindex $res_slots 0]}] [expr {$vss + 0.15}]
+        hwire m2 $end [source_x $column_x hp_ref] [expr {$vss + 0.15}]
         track vss $vss $end
         via via2 $vss $end
     }
     tie_down vss $vss $tie_bottom
-    tie_down vss $vss $tie_top
 }
 
 # Place the row. The line between vref and hp_ref is vss under the first ten columns and vddt beyond,
@@ -374,15 +485,16 @@ foreach column $columns {
     set column_x [expr {$index * $column_width}]
     switch -glob $column {
         dummy { dummy_column $column_x }
-        fixed0 { fixed_column $column_x {diode diode} "" }
-        fixed1 { fixed_column $column_x {bias diode} in }
-        fixed2 { fixed_column $column_x {diode bias} ref }
+        fixed0 { fixed_column $column_x {diode none} "" }
+        fixed1 { fixed_column $column_x {bias single} in }
+        fixed2 { fixed_column $column_x {bias none} ref }
         fixed3 { fixed_column $column_x {diode none} "" }
         default { unit_column $column_x $column }
     }
     if {$index < $shield_split} {
         bus vss [expr {$column_x + $vss_slot}]
     }
+    track vss [expr {$column_x + $vss_slot}] $shield_y
     via via3 [expr {$column_x + $vss_slot}] $shield_y
     incr index
 }
@@ -390,12 +502,12 @@ foreach column $columns {
 # Shield vref from the buses of the direct path with a vss line
 hwire m4 $shield_y [expr {$vss_slot - 0.15}] [expr {$column_x + $vss_slot + 0.15}] 0.3
 
-# Run a side resistor's ends to their buses, the top end through a jog to the right
-proc side_resistor {kind x y upper lower} {
+# Run a side resistor's ends to their buses, the top end through a jog to one side
+proc side_resistor {kind x y upper lower side} {
     resistor $kind $x $y
     lassign [res_ends $kind $y] top bottom
-    set jog_x [expr {$x + 1.0}]
-    hwire m2 $top $x [expr {$jog_x + 0.15}]
+    set jog_x [expr {$x + $side}]
+    hwire m2 $top $x [expr {$jog_x + 0.15 * $side}]
     track $upper $jog_x $top
     via via2 $jog_x $top
     bus $upper $jog_x
@@ -461,9 +573,10 @@ foreach {net x y} [cap_block cap_bias $centre_x 12.2 vdd hp_bias -1] {
 foreach {net x y} [cap_block cap_hp $centre_x 31.0 hp in -1] {
     plate_to_bus $net $x $y
 }
-side_resistor res_load -5.0 $res_y outn vdd
-side_resistor res_hp -3.0 $res_y hp hp_bias
-side_resistor res_bias -41.0 $res_y vdd hp_bias
+# Keep the loads' jogs away from the high-pass resistors, whose top ends are hp and hp_ref
+side_resistor res_load -3.0 $res_y outn vdd 1
+side_resistor res_hp -6.0 $res_y hp hp_bias -1
+side_resistor res_bias -41.0 $res_y vdd hp_bias 1
 
 # Draw the vref and hp_ref side, mirrored
 set centre_x [expr {$row_width + 20.0}]
@@ -495,8 +608,8 @@ foreach {net x y} [cap_block cap_ref $centre_x 36.0 hp_ref vss 1] {
         plate_to_bus $net $x $y
     }
 }
-side_resistor res_load [expr {$row_width + 3.0}] $res_y outp vdd
-side_resistor res_hp [expr {$row_width + 5.0}] $res_y hp_ref hp_bias
+side_resistor res_load [expr {$row_width + 3.0}] $res_y outp vdd -1
+side_resistor res_hp [expr {$row_width + 6.0}] $res_y hp_ref hp_bias 1
 
 # Draw the substrate tie ring
 proc tie_strip {x1 y1 x2 y2} {
@@ -543,7 +656,8 @@ dict for {key points} $tracks {
 # Paint the buses
 dict for {net points} $buses {
     set y [dict get $bus_y $net]
-    hwire m4 $y [expr {[tcl::mathfunc::min {*}$points] - 0.15}] \
+    set layer [expr {[dict exists $bus_layer $net] ? [dict get $bus_layer $net] : "m4"}]
+    hwire $layer $y [expr {[tcl::mathfunc::min {*}$points] - 0.15}] \
         [expr {[tcl::mathfunc::max {*}$points] + 0.15}] [wire_width $net]
 }
 
@@ -570,7 +684,7 @@ for {set code 14} {$code >= 0} {incr code -1} {
     port_label "t\[$code\]" m3 [slot $column_x t] 0.3
 }
 port_label iref m4 [tcl::mathfunc::min {*}[dict get $buses iref]] [dict get $bus_y iref]
-port_label outp m4 [tcl::mathfunc::max {*}[dict get $buses outp]] [dict get $bus_y outp]
+port_label outp m5 [tcl::mathfunc::max {*}[dict get $buses outp]] [dict get $bus_y outp]
 port_label outn m4 [tcl::mathfunc::min {*}[dict get $buses outn]] [dict get $bus_y outn]
 port_label vdd m4 [tcl::mathfunc::min {*}[dict get $buses vdd]] [dict get $bus_y vdd]
 port_label vddt m5 {*}$vddt_point
