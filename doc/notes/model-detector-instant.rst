@@ -76,5 +76,24 @@ training gave ``qd`` 67, and the detector read no ones. The clock path changed
 only by the trimmed last section of the equaliser's reference filter, which
 hangs on the clock pad, so the model's lock lay within a fraction of a code of
 the boundary between 67 and 68 and was kept only by chance. The typical corner
-is now listed apart as row ``lane_dll_dither_typical``. The repair is the one
-named above, a detector instant taken from the lane's own detector.
+was then listed apart, and the next section gives the cause that was found
+later.
+
+The held code
+-------------
+
+The trace of case ``training`` shows the cause of those moves. Once locked,
+the DLL on the model alternates every 16 word clocks between its lock point,
+where ``pd`` reads 1 and the loop steps down, and the code below it, where
+``pd`` reads 0 and it steps up: 67 and 68 at typical, 59 and 60 at slow, 45
+and 46 at fast. The logic bench printed whichever of the two the loop held
+when the case ended, and that followed only the length of the training. The
+redrawn equaliser trained the lanes in 552 word clocks at slow instead of
+728, and all three corners ended on the lower code, where the lane's detector
+read no ones at slow and typical.
+
+The bench now prints the lock point as the trained ``qd`` and the held code
+apart (``held qd``). On the lock points 68, 60 and 46, bench ``lane`` read
+51%, 48% and 100% ones at typical, slow and fast, so the typical corner meets
+its row again and joins the slow corner in row ``lane_dll_dither``. The fast
+corner stays open for the reason above.

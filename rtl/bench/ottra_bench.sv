@@ -475,8 +475,24 @@ module ottra_bench;
         for (int p = 0; p < LANES; p++) model.wake_drop[p] = 0;
     endtask
 
+    // The bang-bang DLL alternates between its lock point, where the phase detector reads 1,
+    // and the code below it, and which of the two it holds at the end of a case depends only
+    // on the case's length. The lock point is printed as the trained qd, the held code apart.
+    int qd_before = -1;
+    int qd_now = -1;
+    always @(model.qd_code) begin
+        qd_before = qd_now;
+        qd_now = model.qd_code;
+    end
+
+    function automatic int lock_qd();
+        if (qd_before - qd_now == 1) return qd_before;
+        return model.qd_code;
+    endfunction
+
     task automatic print_codes();
-        $display("trained qd = %0d", model.qd_code);
+        $display("trained qd = %0d", lock_qd());
+        $display("held qd = %0d", model.qd_code);
         for (int p = 0; p < LANES; p++)
             $display("trained lane = %0d dsk = %0d eq = %0d", p, model.dsk_code[p], model.eq_code[p]);
     endtask

@@ -79,7 +79,8 @@ At the end the bench prints its figures:
 | `reset_word_clocks` | chiplet word clocks from the later reset release to the first word of the good run, case `training` |
 | `wake_word_clocks` | word clocks from the wake request to the first word of the good run, worst wake of case `wake` |
 | `wake_code_changes` | `dsk`, `eq` and `qd` units and map changes between the chiplet's entry to idle (step 12) and the first good word, all wakes |
-| `trained qd`, `trained lane` | codes after case `training` |
+| `trained qd`, `trained lane` | codes after case `training`; `trained qd` is the DLL's lock point, the upper of the two codes that its bang-bang loop alternates between, where `pd` reads 1 |
+| `held qd` | the code that the DLL held when case `training` ended, either of those two |
 
 ## Command bench
 
