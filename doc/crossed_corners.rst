@@ -5,10 +5,11 @@ The locked corners pair slow devices with low supply, high temperature and
 slow passives, and fast devices with the opposite. The crossings below pull
 those apart. Each block's shortest benches were run once at each crossing with
 ``signoff sim bench/crossed.toml BENCH --corner CROSSING``, on the schematic
-netlists, outside CI. Once the equaliser was drawn, ``ctle``, ``eq_linearity``
-and ``eq_supply`` were run again on its extracted netlist, and their rows say
-so. The other benches with the equaliser in them (``eq_step``, ``vref``,
-``vref_data``) were not run again and show the schematic's figures. A row that holds only at one locked corner (droop at
+netlists, outside CI. After the equaliser was scaled to twice its current and
+redrawn, ``ctle``, ``eq_linearity``, ``eq_supply`` and ``eq_step`` were run
+again on its extracted netlist with the lane's slicers on its outputs, and
+their rows say so. The other benches with the equaliser in them (``vref``,
+``vref_data``) were not run again and show the figures of the cells before. A row that holds only at one locked corner (droop at
 slow) is still shown against its limit here.
 
 .. list-table::
@@ -71,23 +72,23 @@ slow) is still shown against its limit here.
      - not run
      - not run
    * - ``ctle``, code 15, code 0, step, extracted
-     - 6.18, -4.69, 0.29 dB, met
-     - 6.52, -3.23, 0.23 dB, met
-     - 6.46, -3.39, 0.23 dB, met
-     - 6.21, -4.54, 0.28 dB, met
+     - 7.54, -3.29, 0.28 dB, met
+     - 7.26, -2.46, 0.22 dB, met
+     - 7.36, -2.46, 0.23 dB, met
+     - 7.37, -3.32, 0.28 dB, met
    * - ``eq_linearity`` (10%), extracted
-     - 5.1%
+     - 5.3%
      - **16.0%**
-     - 4.7%
-     - **23.9%**
+     - 4.9%
+     - **23.7%**
    * - ``eq_supply`` (20 dB), extracted
-     - 22.2 dB
-     - 21.4 dB
-     - 21.5 dB
      - 21.7 dB
-   * - ``eq_step``
+     - 21.3 dB
+     - 20.9 dB
+     - 22.0 dB
+   * - ``eq_step``, extracted
      - met
-     - met (idle 0.91 uA)
+     - **idle 1.68 uA** (1 uA)
      - met
      - met
    * - ``vref`` settling (40 ns), ripple (1 mV)
@@ -115,6 +116,9 @@ late bits went with the latch that replaced its flop (note
 slicer-small-input). The retimer and ``vref`` rows above were run again on
 those cells; the other rows come from the cells before them. The equaliser's linearity
 misses where fast devices meet high temperature or slow passives, at code 0
-alone (note eq-linearity-fast-devices). Each miss stands in ``signoff/pending``
+alone (note eq-linearity-fast-devices). With ``en`` low the scaled equaliser
+leaks 1.68 uA at ``fast_hot_low``, about twice its 0.91 uA before the scaling
+doubled every device of its current path,
+against the 1 uA of its own row, which holds at the three locked corners. Each miss stands in ``signoff/pending``
 under a ``crossed-`` key. ``clkrx_wake``, ``demux_phase``, the slicer's offset
 samples, the model and the transistor lane were not run at the crossings.
