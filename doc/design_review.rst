@@ -135,9 +135,8 @@ Faults found in the plan
        bits of start-up, 136 compared and 24 of margin. The lane prints its
        CPU seconds a bit at every corner; ``signoff run`` prints the time of
        each check, not of each bench and corner. The clean-clone run on
-       6dcbcc3 gave 4.23, 3.91 and 4.51 CPU s a bit at typical, slow and fast
-       (3.96, 3.42 and 4.28 on 41e689a), with a 20 ps step on KLU, against 2
-       wanted (note lane-cpu-profile).
+       a9f2d90 gave 3.71, 3.21 and 3.88 CPU s a bit at typical, slow and fast,
+       with a 20 ps step on KLU, against 2 wanted (note lane-cpu-profile).
    * - 12
      - Word alignment was never trained, and at wake the receiver can lose a
        clock cycle.
@@ -250,9 +249,9 @@ reading and hand calculation.
      - The CI budget left out the faults and the drawn block's configuration.
      - medium
      - A CPU table with every bench and fault, faults aimed at short benches.
-     - ``.ci/run`` prints the CPU minutes of the whole run: 148.1 minutes
-       on the clean-clone run of 6dcbcc3 (137.1 on 41e689a, with the same
-       figures), with the README's table of every
+     - ``.ci/run`` prints the CPU minutes of the whole run: 135.1 minutes
+       on the clean-clone run of a9f2d90 (148.1 on 6dcbcc3), with the
+       README's table of every
        bench at every corner. It was 174.2 minutes at the drawn equaliser's
        landing, against 154.3 before the
        equaliser was drawn, because every bench with it now simulates its
@@ -329,12 +328,11 @@ that shows it.
      - The equaliser limited instead of equalising: its direct pair was
        linear to about 100 mV.
      - high
-     - Each of 19 units of 20 uA has its own direct and high-pass pair with
-       8 kohm in every source.
-     - Bench ``eq_linearity`` at slow: the full swing's response is 2.116,
-       2.018 and 1.992 times the half swing's at codes 0, 8 and 15, 7.5% at
-       worst (row, at most 10%). At ff with passives wcs, code 0 gives 23.6%
-       (crossed corners, listed).
+     - Each of 19 units has its own direct and high-pass pair with
+       degeneration in every source, now 40 uA and 4 kohm (finding 37).
+     - Bench ``eq_linearity`` at slow, extracted, on the lane's slicers:
+       7.4% at worst over codes 0, 8 and 15 (row, at most 10%). At ff with
+       passives wcs, code 0 gives 23.7% (crossed corners, listed).
    * - 26
      - The DLL's lock was set by two unmatched offsets, 30 to 70 ps and 31 to
        63 ps.
@@ -345,9 +343,11 @@ that shows it.
        from the ideal point; the replica is within 11.5 ps of the line. The
        model's pulse now carries the lane's slicers and multiplexer, and its
        detector instant is a rising input's (notes model-slicer-load and
-       model-detector-instant). Lane: ``ckd_from_eye_centre_ui`` -0.047,
-       -0.071 and -0.028 UI and ``dll_pd_high_fraction`` 0.32, 0.47 and 1.0
-       at typical, slow and fast. The fast corner stays open
+       model-detector-instant). The lane holds the DLL's lock point from
+       training, the upper of the two codes its loop alternates between.
+       Lane, CI run of a9f2d90: ``ckd_from_eye_centre_ui`` -0.045, -0.091
+       and -0.001 UI and ``dll_pd_high_fraction`` 0.51, 0.48 and 1.0 at
+       typical, slow and fast. The fast corner stays open
        (``lane_dll_dither_fast``).
    * - 27
      - Code-dependent duty error in the lines, 18.1 ps at slow.
@@ -382,16 +382,17 @@ that shows it.
        by own rows. ``rx_eq`` is now drawn and every bench simulates its
        extracted netlist, so the lane prints ``eye_height_mv`` and
        ``eye_width_ui`` for the locked rows.
-     - Bench ``lane`` at slow, extracted equaliser: 211 mV and 0.86 UI,
-       0 errors in 136 bits (doc/equaliser_layout.rst).
+     - Bench ``lane`` at slow, extracted equaliser: 291 mV and 0.88 UI,
+       0 errors in 136 bits, CI run of a9f2d90 (doc/equaliser_layout.rst).
    * - 31
      - Benches without a row never ran in CI.
      - high
      - The peaking rows read bench ``ctle`` on the extracted equaliser;
        ``demux_pd`` and ``tx_decap`` have rows; ``eq_codes`` and the
        demultiplexer sweep are make targets.
-     - ``ctle`` at slow, extracted: 6.33 dB at code 15, -4.59 dB at code 0,
-       smallest step 0.30 dB (schematic 9.05, -2.15 and 0.30 dB).
+     - ``ctle`` at slow, extracted, on the lane's slicers: 7.71 dB at code
+       15, -3.13 dB at code 0, smallest step 0.29 dB (schematic 8.66, -2.28
+       and 0.29 dB).
    * - 32
      - The reference bench left ``vref`` unloaded.
      - high
@@ -433,8 +434,9 @@ that shows it.
        19.6, 15.9 and 20.5 CPU minutes a corner, training included. CI: 135.8 CPU minutes.
        After the drawn equaliser (174.2 minutes) the block benches were cut
        again and the lane moved to KLU: 148.1 CPU minutes on the clean-clone
-       run of 6dcbcc3 (137.1 on 41e689a), lane 19.2, 17.6 and 21.1 minutes a
-       corner. CI still misses 120 minutes by 17 to 28 (note ci-cpu-budget).
+       run of 6dcbcc3, lane 19.2, 17.6 and 21.1 minutes a corner. With the
+       scaled equaliser, 135.1 CPU minutes on a9f2d90, lane 16.7, 14.9 and
+       17.6. CI still misses 120 minutes (note ci-cpu-budget).
    * - 36
      - ``lane.figures()`` and the decks' measurements had no tests.
      - medium
@@ -442,3 +444,20 @@ that shows it.
        ``tests/cases/`` for the slicer offset, droop, deskew range and step,
        and ``vref`` settling.
      - ``make test`` runs them with pytest.
+   * - 37
+     - The peaking rows were met on a stand-in load of 20 fF and 10 fF a side.
+       On the lane's four slicers, about 74 fF a side, the combiner's output
+       pole fell to about 480 MHz: 4.09 dB at code 15 at slow, extracted, and
+       19.66 dB of supply rejection at slow.
+     - high
+     - Every bench with ``rx_eq`` takes the lane's slicers and wire from
+       ``bench/eq_load.inc``. The combiner carries twice the current at half
+       the load, 1 kohm, with two-finger pairs about one drain; the layout
+       was redrawn with short output tracks away from the inputs, and the
+       last section of ``vref_eq`` was resized (notes eq-output-pole and
+       layout-rx_eq-scaled).
+     - CI run of a9f2d90, extracted: ``ctle`` 7.71 dB at code 15, -3.13 dB at
+       code 0, smallest step 0.29 dB at slow; ``eq_supply`` 22.8, 21.3 and
+       20.6 dB at typical, slow and fast; lane eye at slow 291 mV and
+       0.88 UI. At the four crossed corners ``ctle`` gives 7.26 to 7.54 dB at
+       code 15 (``signoff sim``, doc/crossed_corners.rst).

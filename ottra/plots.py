@@ -35,7 +35,7 @@ def eye_plot(folder, output, corner, start_bits=lane.STARTUP_BITS):
             axes.axvline(moment + shift, color="tab:red", linewidth=0.6, linestyle="--")
     axes.set_xlabel("time (UI)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title(f"Combiner output, transistor lane, {corner}, schematic", fontsize=9)
+    axes.set_title(f"Combiner output, transistor lane, {corner}, extracted equaliser", fontsize=9)
     axes.set_xlim(0, 2)
     figure.tight_layout()
     figure.savefig(output)

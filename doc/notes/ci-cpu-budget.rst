@@ -114,3 +114,13 @@ and the characterisation, run once in each of benches ``model`` and ``lane``,
 takes 26. Either the lane at 2 s a bit or one characterisation a corner would
 bring CI under 120 minutes, and neither can be had without a change to the
 lane's circuits or to the plan's bench structure.
+
+After the equaliser was scaled
+------------------------------
+
+The clean-clone run of a9f2d90 took 135.1 CPU minutes in 24.4 minutes on
+eight cores. The lane costs 3.2 to 3.9 CPU s a bit, 14.9 to 17.6 minutes a
+corner, where the run of 6dcbcc3 gave 3.9 to 4.5 s and 17.6 to 21.1 minutes.
+Benches ``vref``, ``vref_data`` and ``eq_step`` now carry the lane's four
+slicers on each equaliser copy and cost 14.0, 12.5 and 5.7 minutes over their
+corners, against 9.8, 9.9 and 2.5. CI still misses 120 minutes by about 15.

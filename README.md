@@ -20,29 +20,29 @@ One data lane and its clock path are designed at transistor level. Leaf cells ar
 
 ## Results
 
-Every transistor figure below comes from ngspice 45 with the kit's models, in the bench named, from the clean-clone `.ci/run` of commit 6dcbcc3 (`signoff run`), which gave every figure of the earlier run on 41e689a to its last digit. The equaliser `rx_eq` is drawn, and every bench with it simulates its extracted netlist (capacitance only). The other cells are simulated from their schematics, with estimated wire loads. Figures marked "model" come from the statistical model, and "logic" figures from the logic bench on the model's tables. A lane run proves no low error rate: it compares the bits stated and no more, after 60 bits of start-up, with ngspice's devices silent. The rails ramp up from zero, the slow nodes of the front end start from the levels that a short characterisation of the front end alone gives, and the channel's skin rungs start with the DC current that the terminations draw at the clock pad's mean (`ottra/lane.py`, `startup`, note lane-line-start).
+Every transistor figure below comes from ngspice 45 with the kit's models, in the bench named, from the clean-clone `.ci/run` of commit a9f2d90 (`signoff run`). The equaliser `rx_eq` is drawn, and every bench with it simulates its extracted netlist (capacitance only). The other cells are simulated from their schematics, with estimated wire loads. Figures marked "model" come from the statistical model, and "logic" figures from the logic bench on the model's tables. A lane run proves no low error rate: it compares the bits stated and no more, after 60 bits of start-up, with ngspice's devices silent. The rails ramp up from zero, the slow nodes of the front end start from the levels that a short characterisation of the front end alone gives, and the channel's skin rungs start with the DC current that the terminations draw at the clock pad's mean (`ottra/lane.py`, `startup`, note lane-line-start).
 
-The lane takes its codes from training. Bench `lane` first characterises the blocks at its corner, builds the model's tables, and runs the logic bench's training case on them. The transistor lane then runs with the trained `qd` and with the `dsk` and `eq` of the physical lane whose package skew is least, because the transistor lane has none.
+The lane takes its codes from training. Bench `lane` first characterises the blocks at its corner, builds the model's tables, and runs the logic bench's training case on them. The transistor lane then runs with the trained `qd` and with the `dsk` and `eq` of the physical lane whose package skew is least, because the transistor lane has none. The trained `qd` is the DLL's lock point, the upper of the two codes between which its bang-bang loop alternates, where its phase detector reads 1.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| PRBS7 errors through the channel, aggressors switching, trained codes | 0 in 136 bits at typical, 0 in 136 at slow, 0 in 134 at fast | 0 in at least 127 | bench `lane` |
-| Trained codes `qd`, `dsk`, `eq` (logic on the model's tables) | 67, 76, 12 at typical; 60, 56, 11 at slow; 46, 70, 13 at fast | | bench `lane` |
-| Energy per bit, lane and clock path | 10.17 pJ/bit at typical (8.60 at slow, 11.78 at fast) | at most 15 (stretch 10) | bench `lane` |
-| Eye at the combiner output, extracted equaliser | 211 mV and 0.86 UI at slow; 206 mV and 0.91 UI at typical, 191 mV and 0.91 UI at fast | at slow: at least 100 mV and 0.5 UI | bench `lane` |
-| Model's eye at the combiner, noise off, same bits, code and measure, against the transistors' | 234 mV, 13.1% over, at typical; 226 mV, 7.3% over at slow; 218 mV, 13.7% over at fast | at most 20% | bench `lane` |
-| CKD against the eye's centre, DLL phase detector's share of ones | -0.059 UI and 0 at typical, -0.070 UI and 0.49 at slow, -0.030 UI and 1.0 at fast | within 0.1 UI, 0.2 to 0.8 (own rows, the second open at typical and fast) | bench `lane` |
+| PRBS7 errors through the channel, aggressors switching, trained codes | 0 in 134 bits at typical, 0 in 136 at slow, 0 in 134 at fast | 0 in at least 127 | bench `lane` |
+| Trained codes `qd`, `dsk`, `eq` (logic on the model's tables) | 68, 71, 9 at typical; 60, 52, 8 at slow; 46, 65, 10 at fast | | bench `lane` |
+| Energy per bit, lane and clock path | 10.43 pJ/bit at typical (8.77 at slow, 12.03 at fast) | at most 15 (stretch 10) | bench `lane` |
+| Eye at the combiner output, extracted equaliser | 291 mV and 0.88 UI at slow; 273 mV and 0.91 UI at typical, 248 mV and 0.89 UI at fast | at slow: at least 100 mV and 0.5 UI | bench `lane` |
+| Model's eye at the combiner, noise off, same bits, code and measure, against the transistors' | 319 mV, 16.9% over, at typical; 324 mV, 11.5% over at slow; 295 mV, 18.8% over at fast | at most 20% | bench `lane` |
+| CKD against the eye's centre, DLL phase detector's share of ones | -0.045 UI and 0.51 at typical, -0.091 UI and 0.48 at slow, -0.001 UI and 1.0 at fast | within 0.1 UI, 0.2 to 0.8 (own rows, the second open at fast) | bench `lane` |
 | `vref` minus the clock's mean at the first compared bit | 0.9 mV at typical, -0.1 mV at slow, 1.6 mV at fast | within 5 (own row) | bench `lane` |
 | `vref` peak to peak over the compared bits | 3.0 mV at typical, 2.9 mV at slow, 3.7 mV at fast | at most 5 | bench `lane` |
-| CPU time of a lane corner | 19.2, 17.6 and 21.1 minutes at typical, slow and fast; at typical 238 s of characterisation and training, 71 s of start-up characterisation and 4.23 s a bit for 200 bits (3.91 at slow, 4.51 at fast) | at most 25, and 2 s a bit (missed, note lane-cpu-profile) | bench `lane` |
-| Reset to error-free, wake to error-free, codes changed by a wake (logic on the model) | 616, 30 and 0 at typical; 696, 30 and 0 at slow; 888, 30 and 0 at fast | at most 2,000, 32 and 0 | bench `model` |
-| Timing margin at 1e-12 (model estimate with 1.5 ps rms random jitter, 4 mV rms noise and the bank's supply noise) | 0.613 UI at typical, 0.601 UI at slow, 0.592 UI at fast | at least 0.3 (stretch) | bench `model` |
+| CPU time of a lane corner | 16.7, 14.9 and 17.6 minutes at typical, slow and fast; at typical 186 s of characterisation and training, 76 s of start-up characterisation and 3.71 s a bit for 200 bits (3.21 at slow, 3.88 at fast) | at most 25, and 2 s a bit (missed, note lane-cpu-profile) | bench `lane` |
+| Reset to error-free, wake to error-free, codes changed by a wake (logic on the model) | 520, 30 and 0 at typical; 552, 30 and 0 at slow; 784, 30 and 0 at fast | at most 2,000, 32 and 0 | bench `model` |
+| Timing margin at 1e-12 (model estimate with 1.5 ps rms random jitter, 4 mV rms noise and the bank's supply noise) | 0.711 UI at typical, 0.731 UI at slow, 0.683 UI at fast | at least 0.3 (stretch) | bench `model` |
 | Logic bench failures and cases (nominal tables, lane skews over 1.2 UI) | 7 failed checks in 11 cases, all on the fast tables | 0 failures, at least 4 cases | bench `logic` |
 | Outputs unknown after reset, outputs checked | 0 of 3,053 | 0 | bench `reset` |
-| Peaking at 1 GHz, code 15 and code 0, extracted equaliser | 6.33 and -4.59 dB, smallest step 0.30 dB (schematic 9.05 and -2.15 dB) | at least 6, at most 1, rising | bench `ctle`, slow |
-| Equaliser DAC, standard deviation of the 15 unit currents, 30 mismatch samples, extracted | 1.47 to 2.69% | at most 4% in every sample (own row) | bench `eq_units`, typical |
-| Equaliser layout, area and wiring capacitance | 19,805 um² and 748 fF (879 fF in Magic's netlist before its floating resistor bodies are reduced) | | `signoff/rx_eq.toml` |
-| Equaliser single-bit response, full swing against twice the half swing, codes 0, 8 and 15, extracted | 7.5% at most | at most 10% (own row) | bench `eq_linearity`, slow |
+| Peaking at 1 GHz, code 15 and code 0, extracted equaliser, the lane's four slicers on its outputs | 7.71 and -3.13 dB, smallest step 0.29 dB (schematic 8.66 and -2.28 dB) | at least 6, at most 1, rising | bench `ctle`, slow |
+| Equaliser DAC, standard deviation of the 15 unit currents, 30 mismatch samples, extracted | 1.13 to 2.15% | at most 4% in every sample (own row) | bench `eq_units`, typical |
+| Equaliser layout, area and wiring capacitance | 11,128 um² and 720 fF (788 fF in Magic's netlist before its floating resistor bodies are reduced) | | `signoff/rx_eq.toml` |
+| Equaliser single-bit response, full swing against twice the half swing, codes 0, 8 and 15, extracted | 7.4% at most | at most 10% (own row) | bench `eq_linearity`, slow |
 | Deskew range, largest step, duty error | 614 ps at fast, 13.5 ps at slow, 5.8 ps at worst | at least 500, at most 20, at most 10 | bench `deskew` |
 | DLL lock of the quadrature line with the lane's loads, CKD against the ideal point, and the line's duty error | -5.2, 4.4 and 0.6 ps; duty 9.7, 24.0 and 7.0 ps at typical, slow and fast | within 50, at most 10 (own rows, the duty open at slow) | bench `deskew_qd` |
 | Slicer resolution of 25 mV | 331 ps at slow (242 at typical, 184 at fast) | at most 450 | bench `slicer` |
@@ -54,19 +54,19 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 | Driver impedance, pull-up and pull-down | 51.1 and 50.6 ohm (44.7 to 58.4 over corners) | 42 to 65 (own rows) | bench `driver` |
 | Clock receiver duty error, 0.6 V swing and the channel's swing | -1.5, 6.2 and -8.3 ps; 14.6, 37.7 and 4.2 ps at typical, slow and fast | within 10 (own rows, the second open at typical and slow) | benches `clkrx`, `clkrx_swing` |
 | Clock receiver duty error with the channel's swing, 30 mismatch samples | 21.5 ps mean, 39.5 ps standard deviation, 140 ps at three sigma | at most 20 at three sigma (own row, open) | bench `clkrx_mismatch`, typical |
-| `vref` settling to 2 mV and ripple, clock receiver and extracted equaliser on it, the worse of `vref` and `vref_eq` | 32.8 ns and 0.42 mV at typical, 39.3 ns and 0.23 mV at slow, 27.7 ns and 0.79 mV at fast | at most 40 ns and 1 mV (own rows) | bench `vref` |
+| `vref` settling to 2 mV and ripple, clock receiver and extracted equaliser on it, the worse of `vref` and `vref_eq` | 32.8 ns and 0.46 mV at typical, 39.3 ns and 0.25 mV at slow, 27.7 ns and 0.88 mV at fast | at most 40 ns and 1 mV (own rows) | bench `vref` |
 | `vref` peak to peak, PRBS7 on the data line, every aggressor switching | 2.97, 3.03 and 2.94 mV, and 1.21, 1.27 and 1.28 mV less half of `vddt`, at typical, slow and fast | at most 5 mV (own rows) | bench `vref_data` |
 | Peak impedance of `vddt`, 17 `rx_decap` units against the package | 72.7 mohm at 163 MHz, 30.8 mohm at 1 GHz, at typical | at most 80 (own row) | bench `vddt_rail` |
-| Equaliser rejection of `vddt` and `vdd`, extracted, worst of codes 0 and 15 | 22.6, 21.4 and 21.4 dB at typical, slow and fast | at least 20 (own row) | bench `eq_supply` |
-| CPU time of the whole CI | 148.1 CPU minutes, 29.9 minutes on eight cores (137.1 on 41e689a) | at most 120 before the logic's flow (missed, see CPU below) | `.ci/run` on a clean clone |
+| Equaliser rejection of `vddt` and `vdd`, extracted, worst of codes 0 and 15 | 22.8, 21.3 and 20.6 dB at typical, slow and fast | at least 20 (own row) | bench `eq_supply` |
+| CPU time of the whole CI | 135.1 CPU minutes, 24.4 minutes on eight cores | at most 120 before the logic's flow (missed, see CPU below) | `.ci/run` on a clean clone |
 
-![Combiner output of the transistor lane at typical, with the CKD sampling instants](doc/plots/lane_eye_typical.png)
+![Combiner output of the transistor lane at typical, with the CKD rising edges, bench lane in the CI run of a9f2d90](doc/plots/lane_eye_typical.png)
 
 The equaliser is drawn in Magic by `layout/rx_eq.tcl` and signed off alone by `signoff/rx_eq.toml` (DRC, LVS, extraction and its peaking row). `doc/equaliser_layout.rst` gives its floorplan, its wiring capacitance, the peaking at every code on the schematic and extracted, the DAC's matching and the lane on the extracted block.
 
 ![Layout of rx_eq, 21 columns of DAC units and fixed path between the two halves' loads and capacitors](doc/plots/rx_eq_layout.png)
 
-The model's pulse is taken with the lane's slicers on the combiner and the lane's multiplexer ahead of the driver, and its eye is measured as the lane measures the transistors', so the two eyes agree within 20% and training puts CKD within 0.1 UI of the transistor eye's centre (notes model-slicer-load, model-driver-input, model-eye-definition and model-delay-marker). With the equaliser extracted, the phase detector reads 1 in 49% of the compared bits at slow, so the held `qd` sits on the lane's lock there. At typical the trained `qd` (67) is one code early and the detector reads no ones, where the first floorplan's run trained 68 and read 33%, and at fast it reads 1 throughout, because half a code is 5 to 8 ps and the model's detector instant is not that close (note model-detector-instant). Both corners are open in `signoff/pending`.
+The model's pulse is taken with the lane's slicers on the combiner and the lane's multiplexer ahead of the driver, and its eye is measured as the lane measures the transistors', so the two eyes agree within 20% and training puts CKD within 0.1 UI of the transistor eye's centre (notes model-slicer-load, model-driver-input, model-eye-definition and model-delay-marker). On the DLL's lock point from training, the lane's phase detector reads 1 in 51% and 48% of the compared bits at typical and slow, so the held `qd` sits on the lane's lock there. At fast it reads 1 throughout, because half a code is about 5 ps and the model's detector instant is not that close (note model-detector-instant), and that corner is open in `signoff/pending`. Note that CKD's rising edge is the clock, and the slicer takes its input 33 to 54 ps after it (the characterisation's sampler bench), so a sampling instant at the eye's centre puts the edge that much ahead of it.
 
 ![Bathtub of the worst lane at slow, model estimate](doc/plots/model_bathtub_slow.png)
 
@@ -74,44 +74,44 @@ The model's pulse is taken with the lane's slicers on the combiner and the lane'
 
 ## CPU
 
-A CI run must fit a machine of two cores, so `.ci/run` prints the CPU minutes of everything it ran. The clean-clone run of commit 6dcbcc3 took 148.1 CPU minutes in 29.9 minutes on eight cores, against 120 that CI may spend before the logic's flow (160 with it). The run of 41e689a before it, with the same benches and figures, took 137.1, so the same work varies by about 8% with the machine. The miss is 17 to 28 minutes, and note ci-cpu-budget gives where the time goes and what was tried.
+A CI run must fit a machine of two cores, so `.ci/run` prints the CPU minutes of everything it ran. The clean-clone run of commit a9f2d90 took 135.1 CPU minutes in 24.4 minutes on eight cores, against 120 that CI may spend before the logic's flow (160 with it). The same work has varied by about 8% with the machine, and note ci-cpu-budget gives where the time goes and what was tried. Against the run of 6dcbcc3 (148.1 minutes), the lane is cheaper with the faster equaliser, and `vref`, `vref_data` and `eq_step` cost more with the lane's eight slicers on their two equaliser copies.
 
-The table below comes from that run. A deck's figure is the time of each of its runs between the files that `signoff` writes at its start and end, summed over samples. Each run is one single-threaded ngspice process, and for the 21 runs of over a minute whose CPU was also sampled from `/proc` throughout, the CPU came to 97 to 100% of that time. Benches `lane` and `model` give the CPU that they print (training, start-up and per-bit CPU for the lane). `logic` and `reset` run once, with no corner.
+The table below comes from that run. A deck's figure is the time of each of its runs between the files that `signoff` writes at its start and end, summed over samples. Each run is one single-threaded ngspice process, and in the run of 6dcbcc3, for the 21 runs of over a minute whose CPU was also sampled from `/proc` throughout, the CPU came to 97 to 100% of that time. Benches `lane` and `model` give the CPU that they print (training, start-up and per-bit CPU for the lane), and `logic` and `reset`, which run once with no corner, the time of their command.
 
 | Bench | Typical | Slow | Fast | 30 samples at typical | All |
 |---|---|---|---|---|---|
-| `lane` | 19.24 | 17.61 | 21.14 |  | 58.00 |
-| `model` | 4.61 | 3.88 | 5.25 |  | 13.73 |
-| `deskew_qd` | 3.50 | 3.29 | 3.80 |  | 10.59 |
-| `vref_data` | 3.35 | 3.19 | 3.38 |  | 9.92 |
-| `vref` | 3.48 | 3.35 | 2.93 |  | 9.76 |
-| `demux_phase` | 2.23 | 2.30 | 2.58 |  | 7.11 |
-| `deskew` | 1.77 | 1.30 | 1.48 |  | 4.55 |
-| `clkrx_wake` | 1.56 | 1.35 | 1.36 |  | 4.27 |
-| `demux` | 1.07 | 1.05 | 1.16 |  | 3.29 |
-| `clkrx_mismatch` |  |  |  | 2.66 | 2.66 |
-| `eq_step` | 0.98 | 0.74 | 0.75 |  | 2.47 |
-| `slicer` | 0.08 | 0.07 | 0.08 | 2.13 | 2.37 |
-| `retimer` | 0.70 | 0.72 | 0.63 |  | 2.05 |
-| `demux_pd` | 0.33 | 0.32 | 0.37 |  | 1.03 |
-| `logic` |  |  |  |  | 1.03 |
-| `eq_units` |  |  |  | 1.00 | 1.00 |
-| `tx_lane` | 0.30 | 0.32 | 0.35 |  | 0.97 |
-| `clkrx` | 0.19 | 0.28 | 0.28 |  | 0.76 |
-| `clkrx_swing` | 0.14 | 0.18 | 0.15 |  | 0.47 |
-| `droop` |  | 0.38 |  |  | 0.38 |
-| `eq_linearity` |  | 0.28 |  |  | 0.28 |
-| `demux_div` | 0.03 | 0.05 | 0.05 |  | 0.14 |
-| `eq_supply` | 0.05 | 0.04 | 0.04 |  | 0.13 |
-| `driver` | 0.04 | 0.04 | 0.03 |  | 0.11 |
-| `ctle` |  | 0.11 |  |  | 0.11 |
+| `lane` | 16.72 | 14.88 | 17.64 |  | 49.24 |
+| `vref` | 4.85 | 4.90 | 4.27 |  | 14.02 |
+| `vref_data` | 3.94 | 3.95 | 4.63 |  | 12.52 |
+| `model` | 3.24 | 3.12 | 4.03 |  | 10.39 |
+| `deskew_qd` | 2.51 | 2.34 | 3.01 |  | 7.86 |
+| `demux_phase` | 1.79 | 2.02 | 1.94 |  | 5.74 |
+| `eq_step` | 1.58 | 1.74 | 2.34 |  | 5.66 |
+| `deskew` | 0.96 | 0.87 | 0.93 |  | 2.76 |
+| `eq_units` |  |  |  | 2.64 | 2.64 |
+| `clkrx_wake` | 0.90 | 0.85 | 0.82 |  | 2.58 |
+| `demux` | 0.81 | 0.71 | 0.85 |  | 2.37 |
+| `clkrx_mismatch` |  |  |  | 2.04 | 2.04 |
+| `slicer` | 0.05 | 0.05 | 0.04 | 1.50 | 1.64 |
+| `retimer` | 0.50 | 0.53 | 0.56 |  | 1.59 |
+| `eq_supply` | 0.09 | 0.08 | 1.00 |  | 1.17 |
+| `demux_pd` | 0.32 | 0.39 | 0.37 |  | 1.08 |
+| `logic` |  |  |  |  | 0.64 |
+| `clkrx` | 0.23 | 0.22 | 0.19 |  | 0.64 |
+| `tx_lane` | 0.16 | 0.18 | 0.16 |  | 0.51 |
+| `eq_linearity` |  | 0.50 |  |  | 0.50 |
+| `clkrx_swing` | 0.18 | 0.11 | 0.11 |  | 0.41 |
+| `droop` |  | 0.27 |  |  | 0.27 |
+| `ctle` |  | 0.18 |  |  | 0.18 |
+| `demux_div` | 0.03 | 0.04 | 0.03 |  | 0.09 |
 | `ckbuf` | 0.02 | 0.02 | 0.02 |  | 0.07 |
-| `reset` |  |  |  |  | 0.05 |
-| `tx_decap` | 0.01 | 0.01 | 0.01 |  | 0.02 |
-| `vddt_rail` | 0.00 | 0.00 | 0.00 |  | 0.01 |
-| Faults of `signoff/ottra.toml` (`model` at typical, `driver`, `reset`) |  |  |  |  | 4.4 |
+| `driver` | 0.02 | 0.02 | 0.02 |  | 0.06 |
+| `reset` |  |  |  |  | 0.03 |
+| `vddt_rail` | 0.00 | 0.00 | 0.01 |  | 0.01 |
+| `tx_decap` | 0.00 | 0.00 | 0.00 |  | 0.01 |
+| Faults of `signoff/ottra.toml` (`model` at typical, `driver`, `reset`) |  |  |  |  | 3.7 |
 | `signoff/rx_eq.toml` (DRC, LVS, extraction, `ctle` at slow, layout fault) |  |  |  |  | 0.5 |
-| Setup, netlists, layout, logic bench build and pytest |  |  |  |  | 5.9 |
+| Setup, netlists, layout, logic bench build and pytest |  |  |  |  | 4.2 |
 
 Every bench's time limit is at least three times its CPU: 75 minutes for `lane`, 24 for `model`, 10 for `logic`, 2 for `reset` and the default 30 for each run of a deck.
 
@@ -164,7 +164,7 @@ A single bench runs with `signoff sim signoff/ottra.toml BENCH --corner typical 
 | rx_clkrx | pad vref en ck vdd vss | NMOS pair against `vref` behind a local rppd and cap_cmim filter, CMOS stages, and a clock gate whose enable is synchronised to the received clock |
 | rx_dly_stage | in out t[15] ... t[0] vdd vss | two inverters, each with eight switched cap_cmim units |
 | rx_ckbuf | in ck ckb vdd vss | complementary outputs, crossing within 5 ps |
-| rx_eq | in vref t[14] ... t[0] iref outp outn vdd vddt vss | split-path equaliser, 19 units of 20 uA, each with its own degenerated direct and high-pass pair; 15 of them steered by the code |
+| rx_eq | in vref t[14] ... t[0] iref outp outn vdd vddt vss | split-path equaliser, 19 units of 40 uA, each with its own degenerated direct and high-pass pair of two-finger devices; 15 of them steered by the code; 1 kohm loads, output pole near 1 GHz with the lane's four slicers |
 | rx_slicer | inp inn ck ckb q vdd vss | StrongARM with neutralised inputs, NAND SR latch, retiming latch open while `ck` is low |
 | rx_div2 | ck rstb q qb vdd vss | static divide by two with asynchronous reset |
 | rx_dmx2 | d ck q0 q1 vdd vss | 1:2 demultiplexer; q0 takes the rising edge, q1 the falling edge, both change together |
@@ -265,6 +265,7 @@ Each die has its own register bus on its word clock. A write takes effect on the
 - The decoupling resistor is 2 ohm, the low end of the damping range, which gave the least droop.
 - `vddt` has a decoupling cell of its own, `rx_decap`, with six times the capacitance of `decap`, because the terminations' data current through the package moved `vref` by 8 mV with the shared cell.
 - `rx_eq` has a `vddt` port, so that the capacitor of its matched high-pass network is split between `vddt` and `vss` like `vref`.
+- `rx_eq`'s output pole lies near 1 GHz with the lane's four slicers and its drawn wiring on the outputs, not well above it. The loads are 1 kohm at 0.85 mA, twice the current of the first design, which put the pole near 480 MHz on the slicers (note eq-output-pole). Every bench with `rx_eq` loads it with the lane's slicers from `bench/eq_load.inc`.
 - `rx_vref` holds a second filter for the equaliser, so that the data pattern cannot reach the clock receiver's reference, and `rx_bias` gates the reference current at its source, because a switch in the equaliser's input ran out of compliance at ss and -20 C.
 - `rx_slicer` ends in a latch that is open while `ck` is low, not in a flop on `ckb`. A decision that settles only during the precharge still reaches `q` before the latch closes on the next rising edge of `ck`, and a decision in time leaves `q` as it did from the flop (note slicer-small-input).
 - `rx_lane` has four dividers. The stream that its slicer retimes on the CKD edge, and both edge streams (retimed once more on CKD), are demultiplexed from dividers on CKDB, so every stream is taken half a period away from where it changes, at any quadrature lock.
