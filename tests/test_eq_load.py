@@ -3,6 +3,8 @@
 import re
 from pathlib import Path
 
+from ottra.model import spice
+
 ROOT = Path(__file__).resolve().parent.parent
 LOAD = ROOT / "bench" / "eq_load.inc"
 LANE = ROOT / "spice" / "rx_lane.spice"
@@ -18,32 +20,19 @@ def joined(path):
     return lines
 
 
-def body(path, subcircuit):
-    inside, found = False, []
-    for line in joined(path):
-        words = line.split()
-        if words[:2] == [".subckt", subcircuit]:
-            inside = True
-        elif words[:1] == [".ends"] and inside:
-            return found
-        elif inside and words and words[0].lower().startswith("x"):
-            found.append(line)
-    raise AssertionError(f"{path.name} holds no whole subcircuit {subcircuit}")
-
-
-def combiner_lines(lines):
-    return {line for line in lines
-            if line.split()[1] in ("cmbp", "cmbn") and line.split()[-1] in ("rx_slicer",) or
-            re.match(r"\S+ cmb[pn] vss cparasitic ", line)}
+def combiner_load(path, subcircuit):
+    """The slicers and wire estimates that hang on cmbp and cmbn inside `subcircuit`."""
+    _, found = spice.instances(path, subcircuit)
+    return {(name, tuple(nets), cell, tuple(parameters)) for name, nets, cell, parameters in found
+            if nets and nets[0] in ("cmbp", "cmbn") and cell in ("rx_slicer", "cparasitic")}
 
 
 def test_load_is_the_lanes_slicers_and_wire():
     print("eq_load: the slicer and wire lines equal those of rx_lane")
-    load = set(body(LOAD, "eq_load"))
-    lane = combiner_lines(body(LANE, "rx_lane"))
-    assert len([line for line in lane if line.endswith("rx_slicer")]) == 4
-    assert len([line for line in lane if "cparasitic" in line]) == 2
-    assert load == lane
+    lane = combiner_load(LANE, "rx_lane")
+    assert sum(cell == "rx_slicer" for _, _, cell, _ in lane) == 4
+    assert sum(cell == "cparasitic" for _, _, cell, _ in lane) == 2
+    assert combiner_load(LOAD, "eq_load") == lane
 
 
 def test_every_equaliser_bench_takes_the_load():
