@@ -102,8 +102,8 @@ Faults found in the plan
        the specification's 500 ps; larger unit loads lose the clock or the
        duty limit at slow (note deskew-range-fast). Logic bench, case
        ``temperature``: passes on the slow tables (105 to -20 C), and on the
-       fast tables with skews over 1.2 UI four lanes end at a ``dsk`` rail.
-       Open.
+       fast tables with skews spread across 1.2 UI four lanes end at a
+       ``dsk`` rail. Open.
    * - 8
      - Four slicers on one node kick each other by 13 to 25 mV.
      - medium
@@ -116,8 +116,8 @@ Faults found in the plan
      - All 17 lanes train at once; a repair only remaps and checks.
      - Logic bench, case ``repair`` (lanes 0, 8 and 15): 718 to 785 word
        clocks on the typical tables and passes on the slow tables; on the
-       fast tables with skews over 1.2 UI it fails with the deskew range of
-       fault 7.
+       fast tables with skews spread across 1.2 UI it fails with the deskew
+       range of fault 7.
    * - 10
      - The driver could not hold 50 ohm within ±15% untrimmed.
      - medium
@@ -461,3 +461,10 @@ that shows it.
        20.6 dB at typical, slow and fast; lane eye at slow 291 mV and
        0.88 UI. At the four crossed corners ``ctle`` gives 7.26 to 7.54 dB at
        code 15 (``signoff sim``, doc/crossed_corners.rst).
+   * - 39
+     - At fast the deskew line cannot hold every lane skew over temperature.
+     - high
+     - Open; the README gives the lane skews that each training figure
+       assumes.
+     - Logic bench, fast tables: a lock point exists for 268 of every 500 ps
+       of skew; ``logic_failures`` pending.

@@ -1,7 +1,7 @@
-Deskew range too short at fast for skews over a UI
-==================================================
+Deskew range too short at fast for skews across a UI
+====================================================
 
-The logic bench with lane skews spread over 1.2 UI trains every lane on the
+The logic bench with lane skews spread across 1.2 UI trains every lane on the
 typical tables, but not on the model's nominal fast tables. There the deskew
 line spans 834 to 1402 ps, 568 ps in all, so a lock point at least 150 ps from
 both ends exists only for 268 ps of every 500 ps of skew. Lanes whose skew
@@ -21,8 +21,8 @@ tables' own skews and seeds 1 to 3, one lane's ``dsk`` moved at most 12 units
 105 C, and at most 4 units (36 to 49 ps) up from its lock at 105 C as the slow
 tables were ramped to -20 C. Counting the loop's dither, no lane spanned more
 than 12 units (about 50 ps) at fast or 5 units (about 60 ps) at slow. With
-skews over 1.2 UI the slow ramp gives the same figures, and the fast ramp
-does not run because training fails at -20 C. Training can take place at
+skews spread across 1.2 UI the slow ramp gives the same figures, and the fast
+ramp does not run because training fails at -20 C. Training can take place at
 either end of the range, so a lock point can drift about 60 ps towards either
 end of the line. The drift alone would call for one UI plus about 120 ps
 (620 ps), and the 150 ps margin of the training, which holds the drift about

@@ -1,6 +1,6 @@
 # OTTRA
 
-OTTRA is a die-to-die PHY slice in IHP SG13G2 (sg13_lv devices, 1.2 V ±5%, -20 to 105 °C). It carries 16 data lanes and a spare at 2 Gb/s each, single-ended NRZ, from the core die to the I/O chiplet of a switch ASIC over an organic package. A half-rate 1 GHz clock is forwarded beside the data and deskewed in every receiving lane, and a split-path equaliser, whose 4-bit constant-total DAC sets the ratio of a passive high-pass path to a direct path, opens the eye after a channel that loses 6 dB at 1 GHz.
+OTTRA is a die-to-die PHY slice in IHP SG13G2 (sg13_lv devices, 1.2 V ±5%, -20 to 105 °C). `vddt`, the termination supply of the receive die, is at the level of `vdd` (1.2 V ±5%). It carries 16 data lanes and a spare at 2 Gb/s each, single-ended NRZ, from the core die to the I/O chiplet of a switch ASIC over an organic package. A half-rate 1 GHz clock is forwarded beside the data and deskewed in every receiving lane, and a split-path equaliser, whose 4-bit constant-total DAC sets the ratio of a passive high-pass path to a direct path, opens the eye after a channel that loses 6 dB at 1 GHz.
 
 One data lane and its clock path are designed at transistor level. Leaf cells are xschem schematics, the levels above them are hand-written SPICE, and the channel and package are the project's own bench models. The logic of both dies is synthesisable SystemVerilog in `rtl/`, and the statistical model of the 17 lanes is a Python package in `ottra/model/`, fed by short transistor benches at the same corner. The logic trains on the model, and the transistor lane runs on the codes that it found.
 
@@ -35,9 +35,9 @@ The lane takes its codes from training. Bench `lane` first characterises the blo
 | `vref` minus the clock's mean at the first compared bit | 0.9 mV at typical, -0.1 mV at slow, 1.6 mV at fast | within 5 (own row) | bench `lane` |
 | `vref` peak to peak over the compared bits | 3.0 mV at typical, 2.9 mV at slow, 3.7 mV at fast | at most 5 | bench `lane` |
 | CPU time of a lane corner | 16.7, 14.9 and 17.6 minutes at typical, slow and fast; at typical 186 s of characterisation and training, 76 s of start-up characterisation and 3.71 s a bit for 200 bits (3.21 at slow, 3.88 at fast) | at most 25, and 2 s a bit (missed, note lane-cpu-profile) | bench `lane` |
-| Reset to error-free, wake to error-free, codes changed by a wake (logic on the model) | 520, 30 and 0 at typical; 552, 30 and 0 at slow; 784, 30 and 0 at fast | at most 2,000, 32 and 0 | bench `model` |
+| Reset to error-free, wake to error-free, codes changed by a wake (logic on the model, with the model's package skews: 15 ps rms, within ±45 ps) | 520, 30 and 0 at typical; 552, 30 and 0 at slow; 784, 30 and 0 at fast | at most 2,000, 32 and 0 | bench `model` |
 | Timing margin at 1e-12 (model estimate with 1.5 ps rms random jitter, 4 mV rms noise and the bank's supply noise) | 0.711 UI at typical, 0.731 UI at slow, 0.683 UI at fast | at least 0.3 (stretch) | bench `model` |
-| Logic bench failures and cases (nominal tables, lane skews over 1.2 UI) | 7 failed checks in 11 cases, all on the fast tables | 0 failures, at least 4 cases | bench `logic` |
+| Logic bench failures and cases (nominal tables, lane skews spread across 1.2 UI) | 7 failed checks in 11 cases, all on the fast tables | 0 failures, at least 4 cases | bench `logic` |
 | Outputs unknown after reset, outputs checked | 0 of 3,053 | 0 | bench `reset` |
 | Peaking at 1 GHz, code 15 and code 0, extracted equaliser, the lane's four slicers on its outputs | 7.71 and -3.13 dB, smallest step 0.29 dB (schematic 8.66 and -2.28 dB) | at least 6, at most 1, rising | bench `ctle`, slow |
 | Equaliser DAC, standard deviation of the 15 unit currents, 30 mismatch samples, extracted | 1.13 to 2.15% | at most 4% in every sample (own row) | bench `eq_units`, typical |
@@ -271,7 +271,7 @@ Each die has its own register bus on its word clock. A write takes effect on the
 - `rx_lane` has four dividers. The stream that its slicer retimes on the CKD edge, and both edge streams (retimed once more on CKD), are demultiplexed from dividers on CKDB, so every stream is taken half a period away from where it changes, at any quadrature lock.
 - `rx_lane` has a reset input `rstb` for its dividers, and an output `pairing`, CKE sampled by CKD, from which the logic chooses the edge and data pairing after DLL lock.
 - The logic keeps one `qd` for the bank (a bank DLL on one lane's replica), so that its registers fit, and each lane keeps its own `dsk` and `eq`.
-- The deskew line spans 614 ps at fast, short of the plan's 800 ps. Larger unit loads lose the clock or the duty limit at slow, and a line of PMOS gate units that reached 815 ps drifted 136 ps over temperature at fast and still lost words in the logic bench's temperature ramp, so the line stays as drawn, and training cannot keep a lock point 150 ps from both ends for every skew at fast (note deskew-range-fast).
+- The deskew line spans 614 ps at fast, short of the plan's 800 ps. Larger unit loads lose the clock or the duty limit at slow, and a line of PMOS gate units that reached 815 ps drifted 136 ps over temperature at fast and still lost words in the logic bench's temperature ramp, so the line stays as drawn (note deskew-range-fast). On the model's fast tables the line spans 568 ps, so a lock point 150 ps from both ends exists for only 268 ps of every 500 ps of lane skew, and with lane skews spread wider than the package skews a lane can be marked failed and training can fail (note logic-fast-deskew-range).
 - The transistor lane takes the `dsk` and `eq` that training gave the physical lane of least package skew, because the lane bench has no skew of its own.
 - `rx_lane` brings out the clock of its CKDB divider chain as `rxclkx`. The two chains start in any of four relative phases, and in one of them the odd streams change 230 ps before the falling edge of `rxclk` at typical and 110 ps before it at slow. You take `rxd0`, `rxd2`, `rxd4` and `rxd6` on the falling edge of `rxclk` and the other twelve bits on the falling edge of `rxclkx`, which leaves at least 300 ps of setup and hold in every phase (bench `demux_phase`), and `ottra_rx` carries the twelve bits into `rxclk` through a FIFO of their own.
 

@@ -84,7 +84,7 @@ At the end the bench prints its figures:
 
 ## Command bench
 
-Bench `logic` (`signoff/benches/logic.toml`) runs `rtl/bench/logic_bench.tcl`. The script builds the bench and writes the model's nominal tables for the typical, slow and fast corners into the run folder. It then runs every case on the typical tables, with the fast and slow tables for the ramps, and case `repair` again on the slow and on the fast tables, each with seed 1, lane skews spread over 1.2 UI and the corner's output window. It prints the figures of the typical run and the totals `failures` and `cases` of all three, and keeps each run's whole output in `logic-typical.log`, `logic-slow.log` and `logic-fast.log`. It fails when the bench does not build, a table cannot be written, or a run stops before it prints its totals.
+Bench `logic` (`signoff/benches/logic.toml`) runs `rtl/bench/logic_bench.tcl`. The script builds the bench and writes the model's nominal tables for the typical, slow and fast corners into the run folder. It then runs every case on the typical tables, with the fast and slow tables for the ramps, and case `repair` again on the slow and on the fast tables, each with seed 1, lane skews spread across 1.2 UI and the corner's output window. It prints the figures of the typical run and the totals `failures` and `cases` of all three, and keeps each run's whole output in `logic-typical.log`, `logic-slow.log` and `logic-fast.log`. It fails when the bench does not build, a table cannot be written, or a run stops before it prints its totals.
 
 ## Lane model test
 
