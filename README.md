@@ -74,7 +74,7 @@ The model's pulse is taken with the lane's slicers on the combiner and the lane'
 
 ## CPU
 
-A CI run must fit a machine of two cores, so `.ci/run` prints the CPU minutes of everything it ran. The clean-clone run of commit a9f2d90 took 135.1 CPU minutes in 24.4 minutes on eight cores, against 120 that CI may spend before the logic's flow (160 with it). The clean-clone run of 09e7631, which changed documents alone, printed 145.2 CPU minutes in 25.6 minutes, with every lane corner under 19 CPU minutes; the same work has varied by up to 8% with the machine's load, and note ci-cpu-budget gives where the time goes and what was tried. Against the run of 6dcbcc3 (148.1 minutes), the lane is cheaper with the faster equaliser, and `vref`, `vref_data` and `eq_step` cost more with the lane's eight slicers on their two equaliser copies.
+A CI run must fit a machine of two cores, so `.ci/run` prints the CPU minutes of everything it ran. The clean-clone run of commit a9f2d90 took 135.1 CPU minutes in 24.4 minutes on eight cores, against 120 that CI may spend before the logic's flow (160 with it). The clean-clone runs of 09e7631 and 5e4e3ff, which changed documents alone, printed 145.2 CPU minutes in 25.6 minutes (its start overlapped another simulation on the machine) and 136.8 CPU minutes in 25.0 minutes, every lane corner under 19 CPU minutes; the same work has varied by up to 8% with the machine's load, and note ci-cpu-budget gives where the time goes and what was tried. Against the run of 6dcbcc3 (148.1 minutes), the lane is cheaper with the faster equaliser, and `vref`, `vref_data` and `eq_step` cost more with the lane's eight slicers on their two equaliser copies.
 
 The table below comes from that run. A deck's figure is the time of each of its runs between the files that `signoff` writes at its start and end, summed over samples. Each run is one single-threaded ngspice process, and in the run of 6dcbcc3, for the 21 runs of over a minute whose CPU was also sampled from `/proc` throughout, the CPU came to 97 to 100% of that time. Benches `lane` and `model` give the CPU that they print (training, start-up and per-bit CPU for the lane), and `logic` and `reset`, which run once with no corner, the time of their command.
 
